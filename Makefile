@@ -3,36 +3,68 @@ BENCHES := ac psrr noise thd slew power function stability supply_step range_swi
 BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: channel sim test signoff check bias crossings
+CROSSINGS := ss_hot_high ff_hot_low ff_wcs ss_bcs
+BLOCK_BENCHES := block_ota block_feedback block_buffer
+CHANNEL_BENCHES := ac thd noise function slew stability psrr
+
+.PHONY: channel sim test layout rules plot signoff check bias blocks crossings
 
 # every bench of the channel at one corner
-channel:
+channel: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # one bench at one corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn buffer, from its script
+layout: build/gds/buffer.gds
+
+build/gds/buffer.gds: layout/buffer.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/buffer.py
+	@test -s $@
+
+# the project's own LU.b and wide-metal check
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/buffer.gds --cell buffer
+
+# the committed layout picture
+plot: layout
+	klayout -zz -r layout/plot.py
+
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # the test command CI runs
-check: test signoff
+check: test rules signoff
+
+# signoff sim exits 0 when a run fails and names the log on a line ending "; see LOG", so that line fails the target
+DESIGN_SIM = out=$$(signoff sim bench/design.toml $$bench --corner $$corner -j 2 --out build/signoff/blocks/$$bench.$$corner) || status=1; \
+	echo "$$out"; case "$$out" in *"; see "*) status=1;; esac
 
 # bias currents and headroom against supply, slow corners
 bias:
-	@for corner in ss_cold ss_hot; do \
-	  signoff sim bench/design.toml bias_sweep --corner $$corner --out build/signoff/bias_sweep.$$corner || exit 1; \
-	done
+	@status=0; for corner in ss_cold ss_hot; do bench=bias_sweep; $(DESIGN_SIM); done; exit $$status
 
-# block benches at the corner crossings
+# block benches at the five corners
+blocks:
+	@status=0; \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  for bench in $(BLOCK_BENCHES); do $(DESIGN_SIM); done; \
+	done; \
+	exit $$status
+
+# block and channel benches at the corner crossings
 crossings:
-	@for corner in ss_hot_high ff_hot_low ff_wcs ss_bcs; do \
-	  for bench in slew stability psrr; do \
-	    signoff sim bench/design.toml $$bench --corner $$corner --out build/signoff/crossings.$$bench.$$corner || exit 1; \
-	  done; \
-	done
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCK_BENCHES) $(CHANNEL_BENCHES); do $(DESIGN_SIM); done; \
+	done; \
+	exit $$status

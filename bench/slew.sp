@@ -1,13 +1,16 @@
 buffer slew, 250 mV steps into 10 kOhm || 5 pF
+* the buffer's own configuration does not list the bias block
+.include circuit/bias.spice
 Vsupply vdd 0 {vdd}
 I1 vdd iref 10u
 R1 vdd iref 10meg
 Xbias vdd 0 iref vbn vbnc vbp vbpc ibuf bias
-Xbuf vdd 0 sense out ibuf buffer
+Vbufsupply vdd vddbuf dc 0
+Xbuf vddbuf 0 sense out ibuf buffer
 
 * input through 1 kOhm, 1 ns edges
 Vbase drive0 0 dc 0.3
-Vstep drive drive0 dc 0 pulse(0 0.25 1u 1n 1n 2u 10u)
+Vstep drive drive0 dc 0 pulse(0 0.25 0.5u 1n 1n 1u 10u)
 Rin drive sense 1k
 
 * load returned to mid-scale
@@ -17,7 +20,7 @@ Vret ret 0 dc 0.8
 
 .control
 set num_threads=1
-save all @n.xbuf.xm4.nsg13_lv_pmos[ids]
+save v(vdd) v(out) v(xbuf.x) v(xbuf.y) i(vbufsupply)
 
 * mid-scale level, then the levels with the load returned there
 dc vbase 0.3 0.55 0.005
@@ -38,22 +41,22 @@ alter vret dc = $mid
 
 * idle at mid-scale
 alter vbase dc = 0.425
-alter @vstep[pulse] = [ 0 0 1u 1n 1n 2u 10u ]
-tran 2n 1u
-meas tran m4_idle find @n.xbuf.xm4.nsg13_lv_pmos[ids] at=0.9u
-let m4_idle_ua = abs(m4_idle)*1e6
-echo "m4_idle_ua = $&m4_idle_ua"
+alter @vstep[pulse] = [ 0 0 0.5u 1n 1n 1u 10u ]
+tran 2n 0.5u
+meas tran supply_idle find i(vbufsupply) at=0.45u
+let idle_ua = abs(supply_idle)*1e6
+echo "idle_ua = $&idle_ua"
 
 * rising first
 alter vbase dc = 0.3
-alter @vstep[pulse] = [ 0 0.25 1u 1n 1n 2u 10u ]
-tran 0.5n 5u
+alter @vstep[pulse] = [ 0 0.25 0.5u 1n 1n 1u 10u ]
+tran 0.5n 2.5u 0 4n
 write slew_rise_first.raw v(out)
 
 * falling first
 alter vbase dc = 0.55
-alter @vstep[pulse] = [ 0 -0.25 1u 1n 1n 2u 10u ]
-tran 0.5n 5u
+alter @vstep[pulse] = [ 0 -0.25 0.5u 1n 1n 1u 10u ]
+tran 0.5n 2.5u 0 4n
 write slew_fall_first.raw v(out)
 .endc
 .end

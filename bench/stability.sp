@@ -33,9 +33,9 @@ Xbias2 vdd 0 iref2 vbn2 vbnc2 vbp2 vbpc2 ibuf2 bias
 Iref2 vdd iref2 10u
 Rref2 vdd iref2 10meg
 Xbuf2 vdd 0 step_in out2 ibuf2 buffer
-Vstep step_source 0 pwl(0 0.30 1u 0.30 1.001u 0.31 2u 0.31 2.001u 0.30
-+ 3u 0.30 3.001u 0.425 4u 0.425 4.001u 0.435 5u 0.435 5.001u 0.425
-+ 6u 0.425 6.001u 0.55 7u 0.55 7.001u 0.54 8u 0.54 8.001u 0.55 9u 0.55)
+Vstep step_source 0 pwl(0 0.30 0.5u 0.30 0.501u 0.31 1u 0.31 1.001u 0.30
++ 1.5u 0.30 1.501u 0.425 2u 0.425 2.001u 0.435 2.5u 0.435 2.501u 0.425
++ 3u 0.425 3.001u 0.55 3.5u 0.55 3.501u 0.54 4u 0.54 4.001u 0.55 4.5u 0.55)
 Rstep step_source step_in 1k
 Rload2 out2 mid 10k
 Cload2 out2 mid 5p
@@ -98,28 +98,28 @@ echo "pm_100k_deg = $pm100"
 echo "pm_10k_deg = $pm10"
 
 * buffer steps, up and down at dark, mid-scale and full scale
-tran 1n 9u
+tran 1n 4.5u 0 4n
 let over = vector(6)
-meas tran top1 max v(out2) from=1u to=2u
-meas tran end1 avg v(out2) from=1.9u to=2u
-meas tran base1 avg v(out2) from=0.9u to=1u
+meas tran top1 max v(out2) from=0.5u to=1u
+meas tran end1 avg v(out2) from=0.95u to=1u
+meas tran base1 avg v(out2) from=0.45u to=0.5u
 let over[0] = (top1 - end1) / (end1 - base1)
-meas tran low2 min v(out2) from=2u to=3u
-meas tran end2 avg v(out2) from=2.9u to=3u
+meas tran low2 min v(out2) from=1u to=1.5u
+meas tran end2 avg v(out2) from=1.45u to=1.5u
 let over[1] = (end2 - low2) / (end1 - end2)
-meas tran top3 max v(out2) from=4u to=5u
-meas tran end3 avg v(out2) from=4.9u to=5u
-meas tran base3 avg v(out2) from=3.9u to=4u
+meas tran top3 max v(out2) from=2u to=2.5u
+meas tran end3 avg v(out2) from=2.45u to=2.5u
+meas tran base3 avg v(out2) from=1.95u to=2u
 let over[2] = (top3 - end3) / (end3 - base3)
-meas tran low4 min v(out2) from=5u to=6u
-meas tran end4 avg v(out2) from=5.9u to=6u
+meas tran low4 min v(out2) from=2.5u to=3u
+meas tran end4 avg v(out2) from=2.95u to=3u
 let over[3] = (end4 - low4) / (end3 - end4)
-meas tran low5 min v(out2) from=7u to=8u
-meas tran end5 avg v(out2) from=7.9u to=8u
-meas tran base5 avg v(out2) from=6.9u to=7u
+meas tran low5 min v(out2) from=3.5u to=4u
+meas tran end5 avg v(out2) from=3.95u to=4u
+meas tran base5 avg v(out2) from=3.45u to=3.5u
 let over[4] = (end5 - low5) / (base5 - end5)
-meas tran top6 max v(out2) from=8u to=9u
-meas tran end6 avg v(out2) from=8.9u to=9u
+meas tran top6 max v(out2) from=4u to=4.5u
+meas tran end6 avg v(out2) from=4.45u to=4.5u
 let over[5] = (top6 - end6) / (end6 - end5)
 let buffer_overshoot_pct = 100 * vecmax(over)
 echo "buffer_overshoot_pct = $&buffer_overshoot_pct"

@@ -3,24 +3,23 @@
 
 * input follower
 XM2 x IN OUT OUT sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-* about 18 uA keeps VSG near 0.44 V at ss_cold, so M4 still has 60 mV at full scale; narrower than
-* a weak-inversion device so gm2 per uA, and with it the loop's crossover, stays low
+* 13 uA keeps VSG near 0.44 V at ss_cold, so M4 keeps room at full scale
 
 * pull-down, current-limited
-XML OUT vl d1 VSS sg13_lv_nmos w=32u l=3u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u
-* 64 copies of MD put the limit near 1.8 times M1's idle, so d1 stays near 0.1 V at dark
-XM1 d1 x VSS VSS sg13_lv_nmos w=18u l=0.3u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u
-* 6 unit fingers, about 160 uA at tt. More fingers raise the idle current and the loop's crossover.
+XML OUT vl d1 VSS sg13_lv_nmos w=60u l=3u ng=120 as=11.55p ad=11.4p ps=107.2u pd=105.6u
+* 120 copies of MD: the limit follows M4's full drive and sets the fall
+XM1 d1 x VSS VSS sg13_lv_nmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+* 8 unit fingers hold x low enough for M2 at ff_hot in the dark
 
 * level shifter
-XM3 VDD x y VSS sg13_lv_nmos w=120u l=0.3u ng=40 as=23.7p ad=22.8p ps=141.8u pd=135.2u
-* 40 unit fingers at 6 uA against 6 in M1 put y near 0.27 V at tt
-XMS2 y nb VSS VSS sg13_lv_nmos w=4.8u l=1u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-* Ib2, 0.6 of a unit, 6 uA
+XM3 VDD x y VSS sg13_lv_nmos w=162u l=0.3u ng=54 as=31.68p ad=30.78p ps=189.1u pd=182.5u
+* 54 unit fingers at 6 uA against 8 in M1 put y near 0.23 V at tt
+XMS2 y nb VSS VSS sg13_lv_nmos w=9.6u l=2u ng=12 as=2.064p ad=1.824p ps=16.36u pd=14.16u
+* Ib2, 12 mirror fingers, 6 uA
 
 * pull-up
-XM4 OUT y VDD VDD sg13_lv_pmos w=4.6u l=0.3u ng=1 as=1.564p ad=1.564p ps=9.88u pd=9.88u
-* about 55 uA in triode at ss_cold full scale, which keeps M1 conducting there
+XM4 OUT y VDD VDD sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u
+* sets the rise at full drive, 14 V/us at ss_cold; idle about 135 uA at tt
 
 * limiter reference, M4 at full drive
 XMR1 r1 VSS VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -29,32 +28,48 @@ XMR3 r3 VSS r2 VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u 
 XMR4 r4 VSS r3 VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMR5 r5 VSS r4 VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMR6 vl VSS r5 VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* six in series at M4's length, about 4.6 uA at tt. The long stack runs in triode, which flattens
-* the limit from ff_cold to ff_hot, so the fall stays within the ratio at cold and M1 keeps room at hot.
+* six in series at M4's length, about 4.6 uA at tt; the stack runs in triode, which flattens
+* the limit over temperature
 XMD vl vl VSS VSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * one limiter unit
 
-* bias mirrors from IBIAS
-XMBC nb IBIAS n0 VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMB n0 nb VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 10 uA unit, wide for a low saturation voltage
-XRB IBIAS nb VSS rppd w=0.5u l=38.5u
+* bias mirrors from IBIAS, 0.8 um / 2 um fingers
+XMBC nb IBIAS n0 VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMB n0 nb VSS VSS sg13_lv_nmos w=16u l=2u ng=20 as=3.28p ad=3.04p ps=25.8u pd=23.6u
+* 20 fingers carry IBIAS less the boost bias; long fingers for matching, since Ib1 and
+* Ib2 set the bias of M2 and M3
+XRB1 IBIAS rb1 VSS rppd w=0.5u l=9.625u
+XRB2 rb1 rb2 VSS rppd w=0.5u l=9.625u
+XRB3 rb2 rb3 VSS rppd w=0.5u l=9.625u
+XRB4 rb3 nb VSS rppd w=0.5u l=9.625u
 * 20 kOhm lifts the cascode gates 0.2 V above nb
-XMS1C x IBIAS n1 VSS sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMS1 n1 nb VSS VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* Ib1, 1.5 units. M4 sources this current at full scale, so less of it leaves M4 more room at ss_cold.
+XMS1C x IBIAS n1 VSS sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMS1 n1 nb VSS VSS sg13_lv_nmos w=20.8u l=2u ng=26 as=4.192p ad=3.952p ps=32.88u pd=30.68u
+* Ib1, 26 fingers, 13 uA. M4 sources this current at full scale, so less of it leaves M4 room
+* at ss_cold.
+
+* rise boost
+XMSB x g VSS VSS sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
+* off in the dark (under 1 uA); a rising step on IN turns it on and pulls x down fast,
+* so the rise is set by M4 and not by Ib1 against the Miller capacitor
+XMSR g nb VSS VSS sg13_lv_nmos w=2.4u l=2u ng=3 as=0.576p ad=0.608p ps=5.26u pd=5.12u
+* three mirror fingers through RBT hold g 0.15 to 0.21 V below nb
+XRBT1 nb rt1 VSS rppd w=0.5u l=36u
+XRBT2 rt1 rt2 VSS rppd w=0.5u l=36u
+XRBT3 rt2 rt3 VSS rppd w=0.5u l=36u
+XRBT4 rt3 rt4 VSS rppd w=0.5u l=36u
+XRBT5 rt4 rt5 VSS rppd w=0.5u l=36u
+XRBT6 rt5 rt6 VSS rppd w=0.5u l=36u
+XRBT7 rt6 rt7 VSS rppd w=0.5u l=36u
+XRBT8 rt7 g VSS rppd w=0.5u l=36u
+* 150 kOhm; with CBT about 140 ns, longer than an edge
+XCBT IN g cap_cmim w=23u l=23u
+* 0.8 pF couples 0.2 V of a 250 mV step; a 10 mV step moves MSB by under 0.3 uA
 
 * compensation at x
-XRC x c VSS rppd w=2u l=55u
-* 7.2 kOhm lets x drop below c on a rising edge, which sets the rise at the ff corners. Larger values
-* speed the rise but raise the 10 mV step's overshoot.
+XRC1 x rc1 VSS rppd w=2u l=15u
+XRC2 rc1 c VSS rppd w=2u l=15u
+* 3.9 kOhm keeps the zero above the loop's crossover
 XCC c OUT cap_cmim w=27u l=27u
 * 1.1 pF Miller capacitor
-
-* wire loads
-XW1 OUT VSS cparasitic c=20f
-XW2 x VSS cparasitic c=20f
-XW3 y VSS cparasitic c=20f
-XW4 d1 VSS cparasitic c=20f
-XW5 vl VSS cparasitic c=20f
 .ends buffer

@@ -135,20 +135,93 @@ Replica gated from the bias line.
    Gating the replica from nb, or adding a diode to its stack, made the slow
    corners far weaker than the fast ones. Both were dropped.
 
+Buffer under mismatch
+---------------------
+
+The notes below come from ``signoff sim`` runs with 16 fixed-seed samples
+at the corner named, on the slew, psrr and stability benches or on buffer
+design decks (step overshoot, loop gain at M2's source, drive with OUT held)
+that were not kept.
+
+Rise set by Ib1 inside the loop.
+   At ff_cold the rise-to-fall ratio spread from 0.664 to 0.973, and the rise
+   alone by 2.7 V/us sigma against 0.44 V/us for the fall. With mismatch
+   switched off everywhere but the buffer's mirrors, or everywhere but the
+   bias block, the rise still spread by 1.5 and 1.7 V/us: Ib1 set it. On a
+   rising step x fell only by Ib1 times Rc (0.1 V), so M1 stayed on and the
+   rise was the difference of M4's and M1's currents. M1's share moved by
+   3 to 4% for each % of Ib1. The fixes tried are in the next notes.
+
+First attempt: a larger Miller resistor.
+   With 10 and 14 kOhm x falls further and the rise holds within 10% over
+   the samples, but the 10 mV step overshoots by 40 to 58%, because gm2 Rc
+   passes 1 and the loop gain stays above unity up to the output pole.
+   Dropped.
+
+Second attempt: a scaled input branch.
+   Ib1 at 10 uA with 0.75 pF and 10.8 kOhm keeps gm2/Cc and Ib1 Rc, and the
+   rejection at ss_cold full scale rose 7 dB, but the ratio spread from 0.51
+   to 1.13 and the rise fell to 9.9 V/us at ss_cold. Dropped.
+
+Third attempt: long mirror fingers and a trimmed limiter.
+   The buffer's mirrors went to L = 2 um with twice the fingers (four times
+   the area), the limiter to 58 units and Rc to 8.1 kOhm. The ratio held
+   (0.73 to 1.37) but psrr_10k read 33.99 dB at ss_cold sample 13 and the
+   overshoot 21.3%. The long mirrors were kept.
+
+Rise boost (kept).
+   MSB pulls x down on a rising step, driven through CBT from IN, so the rise
+   is set by M4 at full drive and the fall by the limiter, which is its
+   replica. Its gate rests below nb so that it is off in the dark. With the
+   gate resting on x through a resistor instead, MSB was a diode load on x
+   and the buffer's own rejection fell by 15 to 20 dB. With the gate 0.12 to
+   0.15 V below nb, MSB idled at 1.4 to 6 uA and its feedforward raised the
+   overshoot to 25 to 46%, so MSR got a third finger (0.15 to 0.21 V, under
+   1 uA). With the boost in place Rc went to 3.9 kOhm, Ib1 to 13 uA (room for
+   M4 at ss_cold full scale), M1 to 8 fingers and M3 to 54 (x low enough at
+   ff_hot), and M4 from 4.6 to 3.2 um, which also cut the idle current from
+   175 to 140 uA at tt.
+
+Weak boost at ss_cold.
+   With 8 boost fingers the rise fell to 10.6 V/us at ss_cold sample 13; at
+   cold the gate's rest below nb is widest against nUt. Twelve fingers give
+   11.2 V/us there and leave the overshoot at 12.2% at ff_hot.
+
+Fall too fast once drawn.
+   The first extracted buffer gave a ratio of 0.62 at ss_cold (9 of 80
+   samples under 0.7), against 0.81 on the schematic. The limiter's 150
+   gates and straps put 134 fF from vl to VSS, which holds vl while d1 falls
+   and speeds the fall by 15 to 20%, and 52 fF on g weakened the boost. A
+   schematic with those wiring loads added reproduced the shift. The limiter
+   went to 120 units, CBT to 0.8 pF and M4 to 3.4 um, which gives 0.81 to
+   1.20 on the extracted buffer (``make check``).
+
+Slow extracted runs.
+   The extracted buffer is simulated finger by finger (300 devices), and a
+   slew run took 85 s. The slew records were cut to 2.5 us and both slew and
+   stability transients take a 4 ns step limit away from the edges, which
+   gives the same figures to 0.4% in a third of the time.
+
+Drawn fingers against wide ones.
+   MS1 drawn as 0.8 um fingers gave 15.4 uA where the schematic's single
+   12 um finger gave 18.2 uA, and the rise fell from 18.8 to 14.4 V/us at
+   tt. The kit's narrow-width effect differs between finger widths, so the
+   schematic now lists every mirror with the drawn finger count.
+
 Budgets not yet held
 --------------------
 
 These plan budgets are missed while every row of the specification holds
-(``signoff run`` at the five corners, schematic). They are kept here because
-each one narrows a margin.
+(``make check``, five corners, buffer extracted, unless a design run is
+named). They are kept here because each one narrows a margin.
 
-- The OTA's own rejection, seen at SENSE, is 43.5 dB at ss_hot against a
-  50 dB budget.
-- The OTA's second pole is 2.6 times GBW at ff_cold and ff_hot at full scale
-  on the 10 kOhm range, against 3 times (OTA block runs made before VBNC
-  moved to the IREF pin). The loop still has
-  55.5 deg there.
-- OUT - X at dark is 0.142 V at ff_hot against 0.15 V.
-- VDD - OUT at full scale is 0.081 V at ss_cold against 0.1 V, and the
-  channel's own SENSE reaches 0.574 V there with wcs resistors, which leaves
-  M4 about 60 mV. Rejection there is 37.1 dB.
+- The OTA's effective second pole is 2.75 to 2.93 times its gain-bandwidth
+  at ff_cold and ff_hot on the 10 kOhm range at full scale, against 3 times
+  (``make blocks``, schematic). The loop keeps 54.7 deg there.
+- The OTA's DC gain falls to 64.4 dB at ff 85 C 1.08 V on the 10 kOhm range
+  at full scale, where its output-side cascode has 0.10 V against 0.16 V
+  (``make crossings``, schematic). The gain ratio there is 10.007.
+- VDD - OUT at full scale is 0.097 to 0.103 V at ss_cold against 0.1 V. The
+  rejection there is 41.0 dB at least.
+- The rise-to-fall ratio reaches 1.30 at ss 85 C 1.32 V and ff with wcs
+  passives, against the 1.25 aimed at (``make crossings``, schematic).

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by readers who had only the
 specification and the plan. They worked concrete cases by hand, and each fault
 they could show is listed below with its fix. A second reading of the plan added
-cases 12 to 14. The last two columns name the run that covers each fix and its
-result, from ``signoff run signoff/risefalltia.toml`` at the five corners
-(schematic) unless another command is named.
+cases 12 to 14, and a review of the first channel with 16 fixed-seed mismatch
+samples at every corner added cases 15 to 19. The last two columns name the run
+that covers each fix and its result, from ``make check`` (``signoff run`` on
+``signoff/buffer.toml`` and ``signoff/risefalltia.toml``, five corners, the
+buffer extracted from its layout) unless another command is named.
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +26,14 @@ result, from ``signoff run signoff/risefalltia.toml`` at the five corners
      - high
      - Two stages, so the loop's output resistance is a few ohms.
      - ``ac`` gain_ratio, 16 mismatch samples a corner; ``function``
-     - 9.940 to 10.045 in 80 samples; gain error 1.28% at tt
+     - 9.940 to 10.045 in 80 samples; gain error 0.86% at tt
    * - 2
      - A PMOS output device with Miller compensation passes supply ripple at
        (f/GBW)/beta, which leaves 33.8 dB with the buffer's share at ss_hot.
      - high
      - NMOS output device with a VDD-referenced PMOS current-source load.
      - ``psrr``, rejection at SENSE printed beside OUT
-     - 37.1 dB or more; 43.5 dB or more at SENSE
+     - 41.0 dB or more in 80 samples; 40.7 dB or more at SENSE
    * - 3
      - Two stacked PMOS diodes need 1.14 V at ss_cold before the NMOS mirror
        saturates.
@@ -46,21 +48,21 @@ result, from ``signoff run signoff/risefalltia.toml`` at the five corners
      - M2 in moderate inversion, M1 near weak inversion, Y from the M1:M3
        current-density ratio.
      - ``slew`` window figures at every corner; ``thd``
-     - OUT - X 0.142 V at ff_hot, under the 0.15 V budget; THD -55.1 dBc or better
+     - OUT - X 0.197 V or more; THD -58.1 dBc or better
    * - 5
      - M4 is in triode at the 80% point of a rising step at 1.08 V, so the
        rise is 6 to 9 V/us.
      - high
      - M4 sized on its triode current at the slow corners.
      - ``slew`` at ss_cold and ss_hot; ``power``
-     - rise 12.4 V/us or more; 386 uW
+     - rise 12.5 V/us or more in 80 samples; 353 uW
    * - 6
      - A 250 mV falling step drives X towards OUT and M1 sinks several
        hundred uA, so the rise-to-fall ratio is 0.06 to 0.5.
      - high
      - Pull-down current limit set by a PMOS replica of M4.
      - ``slew`` in both step orders; ``stability`` buffer overshoot
-     - ratio 0.775 to 1.17; overshoot 17.8% or less
+     - ratio 0.811 to 1.195 in 80 samples; overshoot 17.3% or less
    * - 7
      - The 10 kOhm loop crosses over near its -3 dB point, so bandwidth and
        model agreement depend on the OTA's second pole and the buffer's pole.
@@ -68,7 +70,7 @@ result, from ``signoff run signoff/risefalltia.toml`` at the five corners
      - OTA GBW of 15 MHz or more at ss_hot with its second pole at 3 x GBW;
        the model carries both poles.
      - ``ac``, ``stability``; the model rows are not built yet
-     - 10 kOhm range 8.37 MHz or more, 55.5 deg or more
+     - 10 kOhm range 8.47 MHz or more, 54.7 deg or more
    * - 8
      - One supply-sensitivity number cannot model a supply gain that rises
        20 dB per decade.
@@ -81,8 +83,8 @@ result, from ``signoff run signoff/risefalltia.toml`` at the five corners
        catch it.
      - medium
      - The layout fault is an open via on an M1 drain finger.
-     - not built yet (listed in ``signoff/pending``)
-     - none
+     - ``[[fault]]`` m1_drain_via_open in ``signoff/buffer.toml``
+     - LVS fails on the open (12 layout devices against 11)
    * - 10
      - Halving the OTA's Miller capacitor moves a figure the model follows,
        so no row fails.
@@ -95,7 +97,7 @@ result, from ``signoff run signoff/risefalltia.toml`` at the five corners
      - low
      - Budget corrected.
      - ``noise`` at every corner
-     - 0.794 nA at ff_hot, the worst
+     - 0.770 nA at ff_hot, the worst
    * - 12
      - Supply rejection judged at mid-scale only: at full scale M4 is deep in
        triode and M1 keeps little gm, so the buffer loses about 12 dB there.
@@ -103,7 +105,7 @@ result, from ``signoff run signoff/risefalltia.toml`` at the five corners
      - ``psrr`` runs dark, mid-scale and full scale on both ranges and
        reports the lowest.
      - ``psrr`` (levels printed in the run log)
-     - 37.1 dB at ss_cold, full scale (5.7 dB before the buffer was reworked)
+     - 41.0 dB at ss_cold (5.7 dB at full scale before the first buffer rework)
    * - 13
      - Loop stability with no stated photocurrent: at full scale on the
        10 kOhm range the OTA's output device loses up to 2.5 times its gm.
@@ -112,7 +114,7 @@ result, from ``signoff run signoff/risefalltia.toml`` at the five corners
        ranges and the buffer's 10 mV steps at the same levels, and reports
        the worst.
      - ``stability`` (levels printed in the run log)
-     - 55.5 deg at ff_hot, 10 kOhm range at full scale; overshoot 17.8% or less
+     - 54.7 deg at ff_hot; overshoot 17.3% or less
    * - 14
      - The slew rows are held on the schematic in a configuration of kind
        models, and the drawn parts omit the limiter and its replica.
@@ -120,5 +122,50 @@ result, from ``signoff run signoff/risefalltia.toml`` at the five corners
      - A configuration of kind analog for the drawn buffer, limiter and
        replica included, holding the three slew rows on the extracted
        netlist.
-     - not built yet (listed in ``signoff/pending``)
-     - none
+     - ``signoff/buffer.toml``, 16 samples a corner
+     - DRC clean, LVS match, slew rows met (see case 15)
+   * - 15
+     - Rise-to-fall ratio with 16 samples: 0.664 at ff_cold (2 of 80
+       outside 0.7 to 1.4) and 1.36 at ss_cold. The rise was set by Ib1
+       inside the loop, and moved 3 to 4% for each % of Ib1's mismatch.
+     - high
+     - A rise boost (MSB) pulls x down on a rising step, so M4 at full drive
+       sets the rise and its replica's limiter the fall. Long mirror
+       fingers, Rc 3.9 kOhm, limiter 120 units.
+     - ``slew`` in both configurations, 16 samples a corner
+     - 0.811 to 1.195 over 80 samples on the extracted buffer (0.97 to 1.02 at tt); rise 12.5 V/us and fall 15.0 V/us at least
+   * - 16
+     - Supply rejection with 16 samples at ss_cold, full scale: 31.8 dB
+       (1 of 80 under 34 dB on each range), M4 with 81 mV across it.
+     - high
+     - Ib1 from 18 to 13 uA, which lowers VSG2 and what M4 must source at
+       full scale; the boost keeps the rise.
+     - ``psrr``, 16 samples a corner
+     - 41.0 dB at least (ss_cold sample 16); 42.1 dB on the 100 kOhm range
+   * - 17
+     - Buffer overshoot with 16 samples: 21.9% at ss_cold sample 12, 4 of 80
+       over 20%; ff_wcs 21.9% nominal.
+     - medium
+     - Rc from 7.2 to 3.9 kOhm, which the boost allows, since the rise no
+       longer needs x to drop by Ib1 times Rc.
+     - ``stability``, 16 samples a corner; ``make crossings``
+     - 17.3% at most (ff_hot sample 9, extracted); 16.7% at ss_bcs and 5.3% at ff_wcs (schematic)
+   * - 18
+     - Buffer idle 185 uA at tt, half the channel's power, with peak drive
+       only 1.2 to 1.7 times the idle current.
+     - medium
+     - M4 from 4.6 to 3.4 um, with the edges set by M4 at full drive and the
+       limiter instead of by idle current.
+     - ``power`` at tt; ``make blocks`` (buffer drive with OUT held)
+     - 353 uW at tt, buffer idle 146 to 152 uA there; with OUT held it sources 1.34 to 1.52 times and sinks 2.27 to 3.68 times its idle current (schematic)
+   * - 19
+     - Runs not made: ac, thd, noise and function at the crossings, and the
+       OTA's own bench.
+     - medium
+     - Block benches for the OTA, the feedback network and the buffer;
+       every block and channel bench at the four crossings.
+     - ``make blocks``, ``make crossings``, ``make bias`` (schematic)
+     - every channel figure met at the crossings (ratio 1.12 to 1.30,
+       overshoot 16.7% at most, rejection 43.4 dB at least); OTA gain
+       64.4 dB at ff_hot_low on the 10 kOhm range at full scale, where its
+       output cascode leaves saturation; bias within 1.9%

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Prints the README's results table from a signoff run's spec/table.md and signoff/pending."""
+"""Prints a README results table from a signoff run's spec/table.md and signoff/pending."""
 
 import sys
 import tomllib
@@ -19,13 +19,19 @@ def worst_text(worst, unit):
     return f"{float(worst):.3g} {unit}".strip()
 
 
-def main(table_path):
-    limits = tomllib.loads((ROOT / "signoff/risefalltia.limits.toml").read_text())
+def netlist_text(spec, config):
+    if spec["figure"].startswith("model."):
+        return "model"
+    return "extracted" if config == "buffer" else "buffer extracted"
+
+
+def main(table_path, config):
+    limits = tomllib.loads((ROOT / f"signoff/{config}.limits.toml").read_text())
     rows = {spec["about"]: spec for spec in limits["spec"]}
     pending = (ROOT / "signoff/pending").read_text()
 
-    print("| Row | Limit | Worst | Corner | Status |")
-    print("|---|---|---|---|---|")
+    print("| Row | Limit | Worst | Where | Netlist | Status |")
+    print("|---|---|---|---|---|---|")
     lines = Path(table_path).read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
         sys.exit(f"{table_path}: not a signoff spec table")
@@ -35,14 +41,17 @@ def main(table_path):
         )
         spec = rows[about]
         status = status.replace(" on the schematic", "")
-        if f"risefalltia:spec:{spec['name']} " in pending:
+        if f"{config}:spec:{spec['name']} " in pending:
             status = "pending"
         if spec.get("stretch") and "stretch" not in status:
             status += " (stretch)"
-        print(f"| {spec['name']} | {limit_text(limit, unit)} | {worst_text(worst, unit)} | {where} | {status} |")
+        print(
+            f"| {spec['name']} | {limit_text(limit, unit)} | {worst_text(worst, unit)} | {where} "
+            f"| {netlist_text(spec, config)} | {status} |"
+        )
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: results_table.py build/signoff/risefalltia/spec/table.md")
-    main(sys.argv[1])
+    if len(sys.argv) != 3:
+        sys.exit("usage: results_table.py build/signoff/NAME/spec/table.md NAME")
+    main(sys.argv[1], sys.argv[2])

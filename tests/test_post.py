@@ -67,12 +67,12 @@ def test_settle_fails_when_any_file_fails(cases, tmp_path):
 # slew with the worse ratio below one
 
 def slew_record(path, first, second, rise_first):
-    """Edges at 1 us and 3 us between 0.45 V and 0.70 V, at the given rates in V/us."""
+    """Edges at 0.5 us and 1.5 us between 0.45 V and 0.70 V, at the given rates in V/us."""
     low, high = 0.45, 0.70
     start, middle = (low, high) if rise_first else (high, low)
-    corners_time = [0.0, 1e-6, 1e-6 + 0.25 / first * 1e-6, 3e-6, 3e-6 + 0.25 / second * 1e-6, 5e-6]
+    corners_time = [0.0, 0.5e-6, 0.5e-6 + 0.25 / first * 1e-6, 1.5e-6, 1.5e-6 + 0.25 / second * 1e-6, 2.5e-6]
     corners_value = [start, start, middle, middle, start, start]
-    time = np.linspace(0.0, 5e-6, 2001)
+    time = np.linspace(0.0, 2.5e-6, 2001)
     write_raw(path, {"time": time, "v(out)": np.interp(time, corners_time, corners_value)})
 
 

@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure import slew_rate
 from measure.post import Report, run_plot
 
-FIRST_EDGE = 1e-6
-SECOND_EDGE = 3e-6
-RECORD_END = 5e-6
+FIRST_EDGE = 0.5e-6
+SECOND_EDGE = 1.5e-6
+RECORD_END = 2.5e-6
 
 ORDERS = {
     "rise_first": (("rise", FIRST_EDGE, SECOND_EDGE), ("fall", SECOND_EDGE, RECORD_END)),

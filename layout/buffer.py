@@ -1,0 +1,419 @@
+# Draws the buffer cell from the SG13_dev PCells into build/gds/buffer.gds.
+import math
+import os
+
+import klayout.db as db
+
+# Device sizes: finger width and length in um, finger count
+DEVICES = {
+    "M2": ("pmos", 10.0, 0.5, 8),
+    "M1": ("nmos", 3.0, 0.3, 8),
+    "M3": ("nmos", 3.0, 0.3, 54),
+    "ML": ("nmos", 0.5, 3.0, 120),
+    "MD": ("nmos", 0.5, 3.0, 1),
+    "MR": ("pmos", 0.3, 0.3, 6),
+    "M4": ("pmos", 3.4, 0.3, 1),
+    "MB": ("nmos", 0.8, 2.0, 20),
+    "MS1": ("nmos", 0.8, 2.0, 26),
+    "MS2": ("nmos", 0.8, 2.0, 12),
+    "MSR": ("nmos", 0.8, 2.0, 3),
+    "MBC": ("nmos", 2.0, 0.5, 4),
+    "MS1C": ("nmos", 2.0, 0.5, 6),
+    "MSB": ("nmos", 3.0, 0.3, 12),
+}
+LIMITER_PER_ROW = 40
+
+# rppd width and segment length in um, straight segments in series
+RESISTORS = {
+    "RB": (0.5, 9.625, 4),
+    "RC": (2.0, 15.0, 2),
+    "RBT": (0.5, 36.0, 8),
+}
+
+# cap_cmim side in um
+CAPACITORS = {"CC": 27.0, "CBT": 23.0}
+
+# Drain, gate and source nets. MR is a series stack from VDD to vl with its gates on VSS.
+NETS = {
+    "M2": ("x", "IN", "OUT"),
+    "M1": ("d1", "x", "VSS"),
+    "M3": ("VDD", "x", "y"),
+    "ML": ("OUT", "vl", "d1"),
+    "MD": ("vl", "vl", "VSS"),
+    "M4": ("OUT", "y", "VDD"),
+    "MB": ("n0", "nb", "VSS"),
+    "MS1": ("n1", "nb", "VSS"),
+    "MS2": ("y", "nb", "VSS"),
+    "MBC": ("nb", "IBIAS", "n0"),
+    "MS1C": ("x", "IBIAS", "n1"),
+    "MSB": ("x", "g", "VSS"),
+    "MSR": ("g", "nb", "VSS"),
+}
+RESISTOR_ENDS = {"RB": ("IBIAS", "nb"), "RC": ("x", "c"), "RBT": ("nb", "g")}
+# top plate first
+CAPACITOR_ENDS = {"CC": ("c", "OUT"), "CBT": ("IN", "g")}
+PORTS = ["VDD", "VSS", "IN", "OUT", "IBIAS"]
+TRUNK_ORDER = ["VSS", "VDD", "IBIAS", "IN", "g", "nb", "n0", "n1", "y", "d1", "vl", "x", "c", "OUT"]
+
+# Drawing pitches in um
+CONTACT_TO_GATE = 0.38
+SEGMENT_GAP = 1.0
+RESISTOR_GAP = 1.0
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.38
+TRUNK_PITCH = 1.0
+TRUNK_WIDTH = 0.6
+ROW_GAP = 0.8
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "Metal3.label": (30, 25),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("buffer")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, half):
+    rect(name, x - half, y - half, x + half, y + half)
+
+
+def pcell(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"no PCell {name} in SG13_dev")
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+# The PCells draw a finger under 0.3 um without contacts unless it is a multiple of 10 nm, and
+# an rppd segment off the 5 nm grid, so such sizes are refused here.
+for name, (_, width, length, _) in DEVICES.items():
+    if width < 0.3 and round(width * 100, 6) % 1:
+        raise ValueError(f"{name}: a finger under 0.3 um must be a multiple of 10 nm")
+for name, (_, length, _) in RESISTORS.items():
+    if round(length * 200, 6) % 1:
+        raise ValueError(f"{name}: segments of {length} um are off the 5 nm grid")
+
+
+def split(count, parts):
+    sizes = sorted((count // parts + (index < count % parts) for index in range(parts)), reverse=True)
+    return [size for size in sizes[0::2] + sizes[1::2][::-1] if size]
+
+
+# Row descriptions
+
+def segment(name, count=None):
+    kind, width, length, total = DEVICES[name]
+    drain, gate, source = NETS[name]
+    count = total if count is None else count
+    columns = [(source, drain)[index % 2] for index in range(count + 1)]
+    return {"name": name, "kind": kind, "width": width, "length": length, "columns": columns, "gates": [gate] * count}
+
+
+def dummy(like, count=2):
+    kind, width, length, _ = DEVICES[like]
+    return {"kind": kind, "width": width, "length": length, "columns": ["VSS"] * (count + 1), "gates": ["VSS"] * count}
+
+
+def stack(name, top_net, bottom_net, gate):
+    kind, width, length, count = DEVICES[name]
+    inner = [f"{name.lower()}{index}" for index in range(1, count)]
+    return {"kind": kind, "width": width, "length": length, "columns": [top_net, *inner, bottom_net], "gates": [gate] * count}
+
+
+def resistor(name):
+    width, length, count = RESISTORS[name]
+    return {"kind": "rppd", "width": width, "length": length, "count": count, "ends": RESISTOR_ENDS[name]}
+
+
+def interleave(counts):
+    total, placed, order = sum(counts.values()), dict.fromkeys(counts, 0), []
+    for step in range(total):
+        name = max(counts, key=lambda key: (counts[key] * (step + 1) / total - placed[key], counts[key]))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def mirror_row(names):
+    # Every finger shares the VSS source and the gate. Drain columns serve two fingers each, so a
+    # device with an odd count takes a row end, where its column serves one. The trunk end goes
+    # first, which keeps that device's track short.
+    sizes = {DEVICES[name][1:3] for name in names}
+    gates = {NETS[name][1:] for name in names}
+    if len(sizes) != 1 or len(gates) != 1:
+        raise ValueError(f"mirror fingers differ in size or nets: {names}")
+    odd = [name for name in names if DEVICES[name][3] % 2]
+    if len(odd) > 2:
+        raise ValueError(f"more than two mirror devices with odd finger counts: {odd}")
+    pairs = interleave({name: DEVICES[name][3] // 2 for name in names if DEVICES[name][3] >= 2})
+    columns = [NETS[name][0] for name in odd[1:]] + ["VSS"]
+    for name in pairs:
+        columns += [NETS[name][0], "VSS"]
+    columns += [NETS[name][0] for name in odd[:1]]
+    kind, width, length, _ = DEVICES[names[0]]
+    main = {"kind": kind, "width": width, "length": length, "columns": columns, "gates": [NETS[names[0]][1]] * (len(columns) - 1)}
+    return [dummy(names[0]), main, dummy(names[0])]
+
+
+def centroid_row(small, large):
+    # Three groups of the small device between four of the large one, symmetric about the middle
+    groups = [segment(large, count) for count in split(DEVICES[large][3], 4)]
+    for place, count in zip((1, 3, 5), split(DEVICES[small][3], 3)):
+        groups.insert(place, segment(small, count))
+    return [dummy(small), *groups, dummy(small)]
+
+
+def limiter_rows():
+    counts = split(DEVICES["ML"][3], math.ceil(DEVICES["ML"][3] / LIMITER_PER_ROW))
+    rows = [[segment("ML", count)] for count in counts]
+    middle, half = rows[len(rows) // 2], counts[len(rows) // 2] // 2
+    middle[:] = [segment("ML", half), segment("MD"), segment("ML", counts[len(rows) // 2] - half)]
+    return rows
+
+
+ROWS = [
+    {"tap": "VSS"},
+    {"segments": mirror_row(["MB", "MS1", "MS2", "MSR"])},
+    {"segments": [segment("MBC"), segment("MS1C"), segment("MSB")]},
+    {"tap": "VSS"},
+    {"segments": centroid_row("M1", "M3")},
+    {"tap": "VSS"},
+    *({"segments": row} for row in limiter_rows()),
+    {"tap": "VSS"},
+    {"segments": [resistor("RB"), resistor("RC"), resistor("RBT")]},
+    {"segments": [stack("MR", "VDD", "vl", "VSS"), segment("M4")], "well": "VDD", "gap": 1.2},
+    {"segments": [segment("M2")], "well": "OUT", "gap": 2.4},
+]
+
+
+# Terminals and extents
+
+def seg_width(seg):
+    if seg["kind"] == "rppd":
+        return seg["count"] * seg["width"] + (seg["count"] - 1) * RESISTOR_GAP
+    return len(seg["gates"]) * (seg["length"] + CONTACT_TO_GATE) + 0.3
+
+
+def seg_terminals(seg):
+    """(net, x, y, side) in segment coordinates: where a stub leaves for a track above or below."""
+    if seg["kind"] == "rppd":
+        first, last = seg["ends"]
+        step, count, width = seg["width"] + RESISTOR_GAP, seg["count"], seg["width"]
+        far = (last, (count - 1) * step + width / 2, seg["length"] + 0.43, "up") if count % 2 else \
+            (last, (count - 1) * step + width / 2, -0.43, "down")
+        return [(first, width / 2, -0.43, "down"), far]
+    pitch = seg["length"] + CONTACT_TO_GATE
+    terminals = [(net, 0.15 + index * pitch, seg["width"], "up") for index, net in enumerate(seg["columns"])]
+    terminals += [(net, 0.34 + index * pitch + seg["length"] / 2, -0.35, "down") for index, net in enumerate(seg["gates"])]
+    return terminals
+
+
+for row in ROWS:
+    x = 0.0
+    for seg in row.get("segments", []):
+        seg["x"] = x
+        x += seg_width(seg) + SEGMENT_GAP
+    row["width"] = x - SEGMENT_GAP
+
+uses = {}
+for row in ROWS:
+    for seg in row.get("segments", []):
+        for net, *_ in seg_terminals(seg):
+            uses[net] = uses.get(net, 0) + 1
+routed = {net for net, count in uses.items() if count > 1} | set(PORTS)
+routed |= {net for ends in CAPACITOR_ENDS.values() for net in ends}
+
+# Rows end at the trunks, so a short row gets short tracks.
+cell_width = max(row["width"] for row in ROWS)
+for row in ROWS:
+    row["left"] = cell_width - row["width"] if "segments" in row else 0.0
+    for seg in row.get("segments", []):
+        seg["x"] += row["left"]
+trunk_x = {net: cell_width + 1.5 + TRUNK_PITCH * index for index, net in enumerate(TRUNK_ORDER)}
+missing = routed - set(trunk_x)
+if missing:
+    raise ValueError(f"nets without a trunk: {sorted(missing)}")
+tracks = []
+
+
+def via(name, x, y):
+    square(name, x, y, 0.095)
+
+
+def stub(x, y_from, y_to):
+    rect("Metal1", x - 0.08, y_from, x + 0.08, y_to)
+    rect("Metal1", x - 0.13, y_to - 0.145, x + 0.13, y_to + 0.145)
+    via("Via1", x, y_to)
+
+
+def plan(row):
+    """Track heights from the row's active edge, keyed by side and net, and the row's extent."""
+    segments = row.get("segments", [])
+    counts = {}
+    for seg in segments:
+        for net, _, _, side in seg_terminals(seg):
+            if net in routed:
+                counts[side, net] = counts.get((side, net), 0) + 1
+    well = row.get("well")
+    below = sorted((key for key in counts if key[0] == "down"), key=lambda key: -counts[key])
+    above = sorted(key for key in counts if key[0] == "up" and key[1] != well)
+    has_gates = any(seg["kind"] != "rppd" for seg in segments)
+    device_top = max(seg["width"] + 0.18 if seg["kind"] != "rppd" else seg["length"] + 0.43 for seg in segments)
+    heights = {key: (-0.35 if has_gates else -0.98) - TRACK_PITCH * index for index, key in enumerate(below)}
+    heights |= {key: device_top + 0.55 + TRACK_PITCH * index for index, key in enumerate(above)}
+    if well:
+        heights["up", well] = device_top + 0.55 + TRACK_PITCH * (len(above) - 1) + 1.2
+    low = min([-0.5] + [height - TRACK_WIDTH / 2 for height in heights.values()])
+    high = max([device_top] + [height + (0.74 if key == ("up", well) else TRACK_WIDTH / 2) for key, height in heights.items()])
+    return heights, (min(low, -0.31) if well else low), high
+
+
+def draw_mos(seg, x, y):
+    ng = len(seg["gates"])
+    pitch, length = seg["length"] + CONTACT_TO_GATE, seg["length"]
+    pcell(seg["kind"], x, y, w=um(seg["width"] * ng), l=um(length), ng=str(ng))
+
+    # gate straps, one for each run of gates on the same net
+    start = 0
+    for index in range(1, ng + 1):
+        if index < ng and seg["gates"][index] == seg["gates"][start]:
+            continue
+        left, right = x + 0.34 + start * pitch, x + 0.34 + (index - 1) * pitch + length
+        rect("GatPoly", left, y - 0.5, right, y - 0.18)
+        rect("Metal1", left, y - 0.48, right, y - 0.22)
+        for gate in range(start, index):
+            square("Cont", x + 0.34 + gate * pitch + length / 2, y - 0.35, 0.08)
+        start = index
+
+
+def draw_resistor(seg, x, y):
+    step, length = seg["width"] + RESISTOR_GAP, seg["length"]
+    for index in range(seg["count"]):
+        pcell("rppd", x + index * step, y, w=um(seg["width"]), l=um(length), b="0")
+        if index:
+            pad = (length + 0.13, length + 0.43) if index % 2 else (-0.43, -0.13)
+            rect("Metal1", x + (index - 1) * step + 0.02, y + pad[0], x + index * step + seg["width"] - 0.02, y + pad[1])
+
+
+def draw_tap(kind, net, left, y, width):
+    pcell(kind, left, y, w=um(width), l="1u")
+    middle = y + 0.5
+    x = left + 1.0
+    while x < left + width - 0.8:
+        via("Via1", x, middle)
+        x += 2.0
+    tracks.append((net, middle, left + 0.2))
+
+
+# Rows, bottom up
+
+y_top, row_boxes = 0.0, []
+for row in ROWS:
+    if "tap" in row:
+        y = y_top + ROW_GAP
+        draw_tap("ptap1", row["tap"], 0.0, y, cell_width)
+        y_top = y + 1.03
+        row_boxes.append(db.DBox(0.0, y, cell_width, y_top))
+        continue
+    heights, low, high = plan(row)
+    well = row.get("well")
+    y = y_top + row.get("gap", ROW_GAP) - low
+    lefts = {}
+    for seg in row["segments"]:
+        (draw_resistor if seg["kind"] == "rppd" else draw_mos)(seg, seg["x"], y)
+        for net, tx, ty, side in seg_terminals(seg):
+            x = seg["x"] + tx
+            if (side, net) not in heights and side == "up":
+                # An unwired inner column of a stack is lengthened to the minimum Metal1 area.
+                rect("Metal1", x - 0.08, y, x + 0.08, y + max(seg["width"], 0.6))
+            elif (side, net) == ("up", well):
+                rect("Metal1", x - 0.08, y + ty, x + 0.08, y + heights[side, net])
+            else:
+                stub(x, y + ty, y + heights[side, net])
+                lefts[side, net] = min(lefts.get((side, net), x), x)
+    for key, left in lefts.items():
+        tracks.append((key[1], y + heights[key], left - 0.3))
+    if well:
+        width = max(row["width"], 4.0)
+        left = cell_width - width
+        draw_tap("ntap1", well, left, y + heights["up", well] - 0.5, width)
+        rect("NWell", left - 0.31, y - 0.31, cell_width + 0.31, y + heights["up", well] + 0.74)
+    y_top = y + high
+    row_boxes.append(db.DBox(row["left"] - 1.0, y + low, cell_width, y_top))
+
+# Capacitors stacked down the free corner, against the short rows, each tapped on Metal4 to the
+# right: the bottom plate through Metal5 and the top plate through TopMetal1 beyond the cap's edge.
+
+def draw_mim(x, y, side, top_net, bottom_net):
+    pcell("cmim", x, y, w=um(side), l=um(side))
+    edge = x + side
+
+    bottom = (y + 3.0, y + 5.0)
+    rect("Metal5", edge + 0.6, bottom[0], edge + 3.0, bottom[1])
+    rect("Metal4", edge + 1.0, bottom[0], trunk_x[bottom_net] + TRUNK_WIDTH / 2, bottom[1])
+    for line in range(4):
+        via("Via3", trunk_x[bottom_net], bottom[0] + 0.3 + 0.45 * line)
+        for column in range(3):
+            via("Via4", edge + 1.3 + 0.45 * column, bottom[0] + 0.3 + 0.45 * line)
+    tracks.extend([(bottom_net, bottom[0] + 0.3, None), (bottom_net, bottom[1] - 0.3, None)])
+
+    plate = (y + side - 6.0, y + side - 3.0)
+    rect("TopMetal1", edge - 0.5, plate[0], edge + 5.2, plate[1])
+    rect("Metal5", edge + 2.2, plate[0], edge + 5.2, plate[1])
+    rect("Metal4", edge + 2.2, plate[0] + 0.5, trunk_x[top_net] + TRUNK_WIDTH / 2, plate[1] - 0.5)
+    square("TopVia1", edge + 4.4, sum(plate) / 2, 0.21)
+    for line in range(4):
+        via("Via4", edge + 2.7, plate[0] + 0.8 + 0.45 * line)
+        via("Via3", trunk_x[top_net], plate[0] + 0.8 + 0.45 * line)
+    tracks.extend([(top_net, plate[0] + 0.8, None), (top_net, plate[1] - 0.8, None)])
+
+
+mim_top = y_top - 1.1
+for name, side in CAPACITORS.items():
+    mim_y = mim_top - side
+    band = db.DBox(0.0, mim_y - 0.6, cell_width, mim_top + 0.6)
+    mim_x = min(box.left for box in row_boxes if box.overlaps(band)) - side - 6.0
+    if mim_x < 0.6:
+        raise ValueError(f"{name} overlaps a row: make the rows shorter or move it")
+    draw_mim(mim_x, mim_y, side, *CAPACITOR_ENDS[name])
+    mim_top = mim_y - 2.0
+
+# Tracks on Metal2 and trunks on Metal3
+
+spans = {}
+for net, height, left in tracks:
+    spans.setdefault(net, []).append(height)
+    if left is None:
+        continue
+    rect("Metal2", left, height - TRACK_WIDTH / 2, trunk_x[net] + TRUNK_WIDTH / 2, height + TRACK_WIDTH / 2)
+    via("Via2", trunk_x[net], height)
+for net, heights in spans.items():
+    x = trunk_x[net]
+    rect("Metal3", x - TRUNK_WIDTH / 2, min(heights) - 0.3, x + TRUNK_WIDTH / 2, max(heights) + 0.3)
+for net in PORTS:
+    if net not in spans:
+        raise ValueError(f"port {net} has no wiring")
+    middle = (min(spans[net]) + max(spans[net])) / 2
+    top.shapes(layer["Metal3.label"]).insert(db.DText(net, db.DTrans(trunk_x[net], middle)))
+
+folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+os.makedirs(folder, exist_ok=True)
+options = db.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(os.path.join(folder, "buffer.gds"), options)
+box = top.dbbox()
+print(f"buffer: {box.width():.2f} x {box.height():.2f} um")

@@ -25,75 +25,111 @@ to the buffer, so the gates' resistance stays outside the gain. The buffer shift
 the level up by one PMOS source-gate voltage. Its input follower M2 drives the
 pull-down M1 and, through the source follower M3, the pull-up M4, so both edges
 see nearly the same loop gain. A series NMOS whose gate comes from a replica of
-M4 limits the pull-down current, which keeps the falling edge from running away
-from the rising one.
+M4 at full drive limits the pull-down current and sets the falling edge. On a
+rising step a boost device, coupled from the input through 0.8 pF and biased off
+in the dark, pulls the follower's drain node down at once, so M4 at full drive
+sets the rising edge. Both edges are then set by M4 and its replica, and they
+track each other over corners and mismatch. The buffer is drawn by
+`layout/buffer.py` and simulated from its extracted netlist in every bench that
+holds it.
+
+![buffer layout](doc/buffer_layout.png)
 
 ## Results
 
-Every figure below is from the schematic (with junction areas and estimated
-wire loads), made by `signoff run signoff/risefalltia.toml` on 2026-12-25 at
-the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 85 C,
-wcs passives), ff_cold and ff_hot (1.32 V, -20 and 85 C, bcs passives). The
-gain ratio also ran 16 fixed-seed mismatch samples at each corner. Worst is
-the worst figure over the corners, and Corner says where it fell. The table is
-printed by `doc/results_table.py` from that run's `spec/table.md`.
+Every figure below is from `make check` (the test command that CI runs) on
+2026-12-25: `signoff run signoff/buffer.toml` and `signoff run
+signoff/risefalltia.toml` at the five corners, tt (1.2 V, 27 C), ss_cold and
+ss_hot (1.08 V, -20 and 85 C, wcs passives), ff_cold and ff_hot (1.32 V, -20 and
+85 C, bcs passives). The buffer is simulated from its extracted layout
+(capacitance only) and the bias, OTA and feedback blocks from their schematics,
+with junction areas and estimated wire loads. The rows marked with samples ran
+16 fixed-seed mismatch samples at each corner. Worst is the worst figure over
+the corners and samples, and Where says where it fell. The tables are printed by
+`doc/results_table.py` from each run's `spec/table.md`.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| bandwidth_100k | >= 1 MHz | 1.48 MHz | ss_cold | met |
-| bandwidth_10k | >= 5 MHz | 8.37 MHz | ss_cold | met |
-| gain_ratio | >= 9.7 and <= 10.3 | 9.94 | ff_cold sample 7 | met |
-| slew_rise | >= 10 V/us | 12.4 V/us | ss_hot | met |
-| slew_fall | >= 10 V/us | 11.9 V/us | ss_cold | met |
-| slew_ratio | >= 0.7 and <= 1.4 | 0.775 | ff_cold | met |
-| thd_100k | <= -40 dBc | -55.1 dBc | ff_hot | met |
-| thd_10k | <= -40 dBc | -55.2 dBc | ff_hot | met |
-| psrr_100k | >= 34 dB | 37.7 dB | ff_hot | met |
-| psrr_10k | >= 34 dB | 37.1 dB | ss_cold | met |
-| noise_100k | <= 1.5 nA rms | 0.794 nA rms | ff_hot | met |
-| power | <= 400 uW | 386 uW | tt | met |
-| function_typical | <= 5 % | 1.28 % | tt | met |
-| function_corners | <= 15 % | 11.9 % | ff_cold | met |
-| stability_100k | >= 45 deg | 75.3 deg | ss_hot | met |
-| stability_10k | >= 45 deg | 55.5 deg | ff_hot | met |
-| stability_buffer | <= 20 % | 17.8 % | ff_cold | met |
-| model_bandwidth_100k | <= 10 % | not built |  | pending |
-| model_bandwidth_10k | <= 10 % | not built |  | pending |
-| supply_step_settling | <= 1 us | 0.0215 us | ff_hot | met (stretch) |
-| range_switch_settling | <= 2 us | 0.509 us | ss_cold | met (stretch) |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| bandwidth_100k | >= 1 MHz | 1.49 MHz | ss_cold | buffer extracted | met |
+| bandwidth_10k | >= 5 MHz | 8.47 MHz | ss_cold | buffer extracted | met |
+| gain_ratio | >= 9.7 and <= 10.3 | 9.94 | ff_cold sample 7 | buffer extracted | met |
+| slew_rise | >= 10 V/us | 12.5 V/us | ss_cold sample 3 | buffer extracted | met |
+| slew_fall | >= 10 V/us | 15 V/us | ss_hot sample 14 | buffer extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.811 | ss_cold sample 7 | buffer extracted | met |
+| thd_100k | <= -40 dBc | -59.1 dBc | ss_cold | buffer extracted | met |
+| thd_10k | <= -40 dBc | -58.1 dBc | ss_cold | buffer extracted | met |
+| psrr_100k | >= 34 dB | 42.1 dB | ss_cold sample 16 | buffer extracted | met |
+| psrr_10k | >= 34 dB | 41 dB | ss_cold sample 16 | buffer extracted | met |
+| noise_100k | <= 1.5 nA rms | 0.77 nA rms | ff_hot | buffer extracted | met |
+| power | <= 400 uW | 353 uW | tt | buffer extracted | met |
+| function_typical | <= 5 % | 0.863 % | tt | buffer extracted | met |
+| function_corners | <= 15 % | 11.3 % | ff_cold | buffer extracted | met |
+| stability_100k | >= 45 deg | 74 deg | ff_hot | buffer extracted | met |
+| stability_10k | >= 45 deg | 54.7 deg | ff_hot | buffer extracted | met |
+| stability_buffer | <= 20 % | 17.3 % | ff_hot sample 9 | buffer extracted | met |
+| model_bandwidth_100k | <= 10 % | not built |  | model | pending |
+| model_bandwidth_10k | <= 10 % | not built |  | model | pending |
+| supply_step_settling | <= 1 us | 0.0146 us | ss_hot | buffer extracted | met (stretch) |
+| range_switch_settling | <= 2 us | 0.513 us | ss_cold | buffer extracted | met (stretch) |
 
-The run's last line is SIGNOFF OPEN: the two model rows stand in
-`signoff/pending` because the model is not built yet.
+The drawn buffer's own configuration, `signoff/buffer.toml` (DRC clean, LVS
+match with 35 devices, 16 samples a corner):
 
-Per corner, from the same run (schematic):
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| slew_rise | >= 10 V/us | 12.5 V/us | ss_cold sample 3 | extracted | met |
+| slew_fall | >= 10 V/us | 15 V/us | ss_hot sample 14 | extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.811 | ss_cold sample 7 | extracted | met |
+
+`signoff/buffer.toml` ends SIGNOFF PASS, and its planted via fault is caught
+by LVS. `signoff/risefalltia.toml`
+ends SIGNOFF OPEN: the two model rows stand in `signoff/pending` because the
+model is not built yet, and its planted n-well fault is caught by psrr. The
+project's own rule check (`make rules`) finds the farthest N+ area 7.9 um from a
+substrate tie and no wide-metal space under its rule. The whole `make check`
+took 29 minutes on 8 cores; most of it is the extracted buffer, whose fingers
+are simulated one by one.
+
+Per corner, from the same run (extracted buffer; ranges are over the 16
+samples where the row has samples):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bw, 100 kOhm (MHz) | 1.82 | 1.48 | 1.51 | 2.28 | 2.33 |
-| bw, 10 kOhm (MHz) | 10.4 | 8.37 | 8.56 | 13.1 | 13.2 |
-| rise / fall (V/us) | 18.7 / 21.0 | 13.9 / 11.9 | 12.4 / 12.1 | 23.0 / 29.6 | 19.1 / 22.8 |
-| psrr, 100k / 10k (dB) | 45.3 / 45.2 | 37.8 / 37.1 | 46.1 / 44.2 | 43.4 / 43.3 | 37.7 / 37.6 |
-| phase margin, 100k / 10k (deg) | 80.9 / 64.9 | 76.7 / 69.6 | 75.3 / 63.5 | 82.4 / 62.8 | 75.4 / 55.5 |
-| buffer overshoot (%) | 12.9 | 17.2 | 7.2 | 17.8 | 10.0 |
-| gain error (%) | 1.28 | 7.89 | 9.89 | 11.9 | 10.7 |
-| OUT - X at dark (V) | 0.197 | 0.237 | 0.233 | 0.153 | 0.142 |
-| VDD - OUT at IN = 0.55 V (V) | 0.275 | 0.081 | 0.152 | 0.414 | 0.486 |
-| M4 idle (uA) | 165 | 96 | 87 | 291 | 237 |
-| Y at dark (V) | 0.268 | 0.204 | 0.245 | 0.293 | 0.339 |
+| bw, 100 kOhm (MHz) | 1.87 | 1.49 | 1.54 | 2.34 | 2.54 |
+| bw, 10 kOhm (MHz) | 10.5 | 8.47 | 8.74 | 13.2 | 14.0 |
+| rise (V/us) | 25.5-26.8 | 12.5-14.3 | 13.8-14.2 | 42.1-44.9 | 37.3-38.5 |
+| fall (V/us) | 25.8-26.8 | 15.2-16.0 | 15.0-15.6 | 39.0-40.5 | 31.4-32.4 |
+| rise / fall | 0.97-1.02 | 0.81-0.93 | 0.89-0.93 | 1.06-1.13 | 1.16-1.20 |
+| psrr, 100k (dB) | 48.8-53.5 | 42.1-50.0 | 44.4-52.1 | 50.0-53.4 | 44.7-46.1 |
+| psrr, 10k (dB) | 48.8-54.0 | 41.0-45.2 | 43.0-49.9 | 50.0-53.7 | 44.6-45.9 |
+| phase margin, 100k / 10k (deg) | 79.7 / 64.0 | 76.3 / 68.9 | 74.2 / 62.6 | 81.3 / 61.9 | 74.0 / 54.7 |
+| buffer overshoot (%) | 6.4-8.9 | 6.9-10.2 | 6.4-7.7 | 9.0-12.5 | 15.9-17.3 |
+| gain error (%) | 0.86 | 8.27 | 10.2 | 11.3 | 9.92 |
+| buffer idle at its VDD pin (uA) | 146-152 | 87-91 | 79-83 | 254-264 | 210-218 |
+| OUT - X at dark (V) | 0.227-0.235 | 0.251-0.259 | 0.251-0.259 | 0.199-0.208 | 0.197-0.204 |
+| VDD - OUT at IN = 0.55 V (V) | 0.292-0.298 | 0.097-0.103 | 0.170-0.176 | 0.429-0.435 | 0.499-0.505 |
+| Y at dark (V) | 0.225-0.231 | 0.174-0.180 | 0.213-0.219 | 0.236-0.242 | 0.281-0.287 |
 
 Supply rejection and phase margin are the lowest of dark, mid-scale and full
-scale on each range. The worst rejection falls at full scale at ss_cold
-(M4 in triode with about 60 mV across it) and in the dark at ff_hot; the worst
-phase margin at full scale on the 10 kOhm range. The gain error at the slow
-and fast corners is mostly the rppd sheet resistance (wcs +10%, bcs -10%).
-The power counts IREF's 10 uA, which the bench draws from the same supply.
+scale on each range. The gain error at the slow and fast corners is mostly the
+rppd sheet resistance (wcs +10%, bcs -10%). The power counts IREF's 10 uA,
+which the bench draws from the same supply.
 
-Design runs outside CI (schematic): `make bias` holds every bias current within
-1.9% of IREF and every mirror 0.157 V or more above its source rail from 1.0 to
-1.32 V at ss_cold and ss_hot. `make crossings` runs slew, stability and psrr at
-ss 85 C 1.32 V, ff 85 C 1.08 V, ff with wcs passives and ss with bcs passives.
-Every figure holds there except the buffer overshoot at ff with wcs passives
-(21.9%), which stands in `signoff/pending`.
+Design runs outside CI (schematic, `bench/design.toml`): `make bias` holds
+every bias current within 1.9% of IREF and every mirror 0.157 V or more above
+its source rail from 1.0 to 1.32 V at ss_cold and ss_hot. `make blocks` runs
+the OTA, feedback and buffer benches at the five corners, and `make crossings`
+runs them with ac, thd, noise, function, slew, stability and psrr at ss 85 C
+1.32 V, ff 85 C 1.08 V, ff with wcs passives and ss with bcs passives. Every
+channel figure holds at the crossings: bandwidth 1.47 and 8.38 MHz or more,
+THD -64 dBc or better, rejection 43.4 dB or more, phase margin 49.9 deg or
+more, overshoot 16.7% at most and rise over fall 1.12 to 1.30. Two OTA budgets
+are missed there, with no row missed: its DC gain falls to 64.4 dB at ff 85 C
+1.08 V on the 10 kOhm range at full scale, where its output-side cascode leaves
+saturation, and its effective second pole is 2.75 to 2.93 times its
+gain-bandwidth at ff_hot and ff_cold on that range at full scale, against 3.
+With OUT held at mid-scale and the input 150 mV off balance, the buffer
+sources 1.34 to 1.52 times its idle current and sinks 2.27 to 3.68 times it.
 
 ## Ports
 
@@ -110,20 +146,37 @@ and VREF is 0.3 V.
 
 ## Using it
 
-The project needs `signoff`, its sign-off tool, with ngspice and the IHP SG13G2
-PDK under `$PDK_ROOT`. Its verdict is the last line of `signoff run`, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed
-stands in `signoff/pending`, with its reason.
+The project needs `signoff`, its sign-off tool, with ngspice, KLayout and the
+IHP SG13G2 PDK under `$PDK_ROOT`. Its verdict is the last line of `signoff run`,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that
+failed stands in `signoff/pending`, with its reason. On a new machine
+`bash .ci/run` installs what the tests use and passes the tests, and
+`make channel` then runs the channel.
 
 | Command | What it does |
 |---|---|
-| `make channel` | runs every bench of the channel at tt and prints its figures (`CORNER=ss_cold` for another corner) |
-| `make check` | the tests: pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make channel` | draws the buffer, then runs every bench of the channel at tt and prints its figures (`CORNER=ss_cold` for another corner) |
+| `make check` | the tests: pytest on the measurement and rule code, the rule check on the drawn buffer, then `signoff run` on each configuration in `signoff/` |
 | `make sim BENCH=slew CORNER=ff_hot` | one bench at one corner |
+| `make layout` | draws the buffer into `build/gds/buffer.gds` with `layout/buffer.py` |
+| `make rules` | the project's own LU.b and wide-metal spacing check on the drawn buffer |
+| `make plot` | redraws `doc/buffer_layout.png` |
 | `make bias` | bias currents and headroom from 1.0 to 1.32 V at ss_cold and ss_hot |
-| `make crossings` | the block benches at the corner crossings |
+| `make blocks` | the OTA, feedback and buffer benches at the five corners |
+| `make crossings` | the block and channel benches at the corner crossings |
 
-`.ci/run` installs what the tests use and runs `make check`.
+The whole `make check` simulates the extracted buffer finger by finger and
+takes about 30 minutes on 8 cores; on 2 cores it takes about four times as long.
+
+## Planted faults
+
+Each is a patch in `tests/faults/` that signoff applies to a copy of the
+project, and each must fail a check that passes without it.
+
+| Fault | Configuration | Must fail | Seen |
+|---|---|---|---|
+| M2's n-well on VDD instead of OUT, in the schematic and the layout script | `signoff/risefalltia.toml` | psrr_100k | 15.8 to 17.6 dB in all 80 samples (extracted, `make check`) |
+| one M1 drain finger left without its via to the d1 strap | `signoff/buffer.toml` | lvs | 12 layout devices against 11 |
 
 ## Not built yet
 
@@ -132,16 +185,7 @@ Each of these parts stands in `signoff/pending` until it is built.
 - The Verilog-A model (OpenVAF), fitted from block runs at each corner, with
   the bench that compares its -3 dB bandwidth with the transistors', its
   supply-ripple sweep from 10 kHz to 10 MHz and its long range-switch records.
-- The buffer core's layout, drawn by a klayout.db script. It must hold every
-  device that sets an edge: M1 to M4, the Ib1 and Ib2 mirrors, the X
-  compensation, the series limiter and its PMOS replica, with M1 and M3 as
-  unit fingers in a common-centroid row. A configuration of kind analog for
-  the drawn buffer will hold the three slew rows on its extracted netlist at
-  all five corners, with DRC and LVS.
-- The project's own checks of two kit rules on that layout (LU.b and
-  wide-metal spacing).
-- The planted faults: M2's n-well on VDD, the OTA output stage's bias halved,
-  and a via left out on an M1 drain finger.
+- The model-visible planted fault, the OTA output stage's bias halved.
 - The datasheet.
 
 ## Files
@@ -149,8 +193,9 @@ Each of these parts stands in `signoff/pending` until it is built.
 | Path | Contents |
 |---|---|
 | `circuit/` | the four blocks and the top, hand-written SPICE |
-| `bench/` | ngspice benches, one for each row; `bench/post/` reads their raw files |
+| `layout/` | the buffer's drawing script, its picture script and the LU.b and wide-metal check |
+| `bench/` | ngspice benches, one for each row and one for each block; `bench/post/` reads their raw files |
 | `measure/` | raw-file reader, bandwidth, THD, slew and settling |
-| `tests/` | pytest tests of `measure/`; their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `tests/` | pytest tests of `measure/` and `layout/rules.py`; their inputs and generators in `tests/cases/`, the planted faults in `tests/faults/` |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, the results table script and the layout picture |
