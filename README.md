@@ -46,7 +46,8 @@ ss_hot (1.08 V, -20 and 85 C, wcs passives), ff_cold and ff_hot (1.32 V, -20 and
 with junction areas and estimated wire loads. The rows marked with samples ran
 16 fixed-seed mismatch samples at each corner. Worst is the worst figure over
 the corners and samples, and Where says where it fell. The tables are printed by
-`doc/results_table.py` from each run's `spec/table.md`.
+`doc/results_table.py` from each run's `spec/table.md`. `bash .ci/run` on a clean clone
+(empty HOME) printed the same tables and ended with exit code 0.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -87,7 +88,7 @@ ends SIGNOFF OPEN: the two model rows stand in `signoff/pending` because the
 model is not built yet, and its planted n-well fault is caught by psrr. The
 project's own rule check (`make rules`) finds the farthest N+ area 7.9 um from a
 substrate tie and no wide-metal space under its rule. The whole `make check`
-took 29 minutes on 8 cores; most of it is the extracted buffer, whose fingers
+took 29 minutes on 8 cores (32 minutes under `.ci/run`); most of it is the extracted buffer, whose fingers
 are simulated one by one.
 
 Per corner, from the same run (extracted buffer; ranges are over the 16
