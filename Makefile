@@ -10,7 +10,7 @@ CROSSINGS := ss_hot_high ff_hot_low ff_wcs ss_bcs
 BLOCK_BENCHES := block_ota block_feedback block_buffer
 CHANNEL_BENCHES := ac thd noise function slew stability psrr
 
-.PHONY: channel sim test layout rules plot signoff check bias blocks crossings
+.PHONY: channel sim test layout model rules plot signoff check bias blocks crossings curves
 
 # every bench of the channel at one corner
 channel: layout
@@ -31,6 +31,13 @@ build/gds/buffer.gds: layout/buffer.py
 	klayout -zz -r layout/buffer.py
 	@test -s $@
 
+# the Verilog-A model, compiled from source; the model bench compiles its own copy in each run
+model: build/model/risefalltia.osdi
+
+build/model/risefalltia.osdi: model/risefalltia.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # the project's own LU.b and wide-metal check
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/buffer.gds --cell buffer
@@ -39,11 +46,11 @@ rules: layout
 plot: layout
 	klayout -zz -r layout/plot.py
 
-signoff: layout
+signoff: layout model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # the test command CI runs
-check: test rules signoff
+check: test model rules signoff
 
 # signoff sim exits 0 when a run fails and names the log on a line ending "; see LOG", so that line fails the target
 DESIGN_SIM = out=$$(signoff sim bench/design.toml $$bench --corner $$corner -j 2 --out build/signoff/blocks/$$bench.$$corner) || status=1; \
@@ -68,3 +75,14 @@ crossings:
 	  for bench in $(BLOCK_BENCHES) $(CHANNEL_BENCHES); do $(DESIGN_SIM); done; \
 	done; \
 	exit $$status
+
+# datasheet curves in doc/, from nominal runs with the buffer extracted
+CURVE_SIM = out=$$(signoff sim $(CONFIG) $$bench --corner $$corners --samples 0 -j 2 --out build/curves/$$bench) || status=1; \
+	echo "$$out"; case "$$out" in *"; see "*) status=1;; esac
+
+curves: layout
+	@status=0; \
+	bench=ac; corners=tt,ss_cold,ss_hot,ff_cold,ff_hot; $(CURVE_SIM); \
+	bench=noise; $(CURVE_SIM); \
+	bench=slew; corners=tt,ss_cold,ff_cold; $(CURVE_SIM); \
+	test $$status -eq 0 && $(PYTHON) doc/plots.py

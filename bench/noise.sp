@@ -21,5 +21,7 @@ let noise_na = inoise_total * 1e9
 let out_uv = onoise_total * 1e6
 echo "output noise $&out_uv uV rms"
 echo "noise_100k_na_rms = $&noise_na"
+setplot previous
+write noise_density.raw inoise_spectrum
 .endc
 .end

@@ -1,0 +1,175 @@
+// RiseFallTIA behavioural model; bench/fit_model.py fits its parameters at one corner
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
+    inout VDD, VSS, IN, VREF, IREF, RANGE, OUT;
+    electrical VDD, VSS, IN, VREF, IREF, RANGE, OUT;
+    electrical first, second, second_slope, OTA_OUT, F100, F10, SENSE, buffer_core, buffer_slope;
+    electrical ota_ripple, ota_ripple_slope, ota_supply, buffer_ripple, buffer_ripple_slope, buffer_supply;
+
+    // bias
+    parameter real iref_nominal = 10e-6 from (0:inf);
+    parameter real viref = 0.5 from (0:inf);
+    parameter real iquiescent = 250e-6 from [0:inf);
+
+    // OTA
+    parameter real a0 = 6000 from (0:inf);
+    parameter real fp1 = 4e3 from (0:inf);
+    parameter real fp2 = 70e6 from (0:inf);
+    parameter real q2 = 0.7 from (0:inf);
+    parameter real fz = 1e12 from (0:inf);
+    parameter real cin = 0.1e-12 from [0:inf);
+    parameter real rota = 100 from (0:inf);
+    parameter real isource = 66e-6 from (0:inf);
+    parameter real isink = 1e-3 from (0:inf);
+    parameter real ota_low = 0.05 from [0:inf);
+    parameter real ota_high = 0.15 from [0:inf);
+    parameter real vsat = 0.05 from (0:inf);
+
+    // OTA supply path, input-referred, about the corner's supply
+    parameter real vnominal = 1.2 from (0:inf);
+    parameter real sh0 = 0;
+    parameter real sh1 = 0;
+    parameter real sh2 = 0;
+    parameter real sd1 = 0 from [0:inf);
+    parameter real sd2 = 0 from [0:inf);
+
+    // feedback network
+    parameter real r100 = 100e3 from (0:inf);
+    parameter real c100 = 1.0e-12 from [0:inf);
+    parameter real rg100 = 5e3 from (0:inf);
+    parameter real rs100 = 5e3 from (0:inf);
+    parameter real r10 = 10e3 from (0:inf);
+    parameter real c10 = 1.5e-12 from [0:inf);
+    parameter real rg10 = 1e3 from (0:inf);
+    parameter real rs10 = 5e3 from (0:inf);
+    parameter real range_width = 0.01 from (0:inf);
+
+    // buffer
+    parameter real gbuf = 0.99 from (0:inf);
+    parameter real vshift = 0.2;
+    parameter real fbuf = 80e6 from (0:inf);
+    parameter real qbuf = 0.6 from (0:inf);
+    parameter real cbuf = 50e-15 from [0:inf);
+    parameter real rout = 5 from (0:inf);
+    parameter real irise = 200e-6 from (0:inf);
+    parameter real ifall = 200e-6 from (0:inf);
+    parameter real bh0 = 0;
+    parameter real bh1 = 0;
+    parameter real bh2 = 0;
+    parameter real bd1 = 0 from [0:inf);
+    parameter real bd2 = 0 from [0:inf);
+
+    // junctions at the pins, 1 mS past a rail
+    parameter real gclamp = 1e-3 from (0:inf);
+    parameter real vclamp = 0.025 from (0:inf);
+
+    // state nodes: unit conductance, and the time scale of derivative nodes
+    parameter real gunit = 1e-3 from (0:inf);
+    parameter real tunit = 1e-9 from (0:inf);
+
+    analog function real beyond;
+        input excess, width;
+        real excess, width;
+        if (excess > 0)
+            beyond = excess + width * ln(1 + exp(-excess / width));
+        else
+            beyond = width * ln(1 + exp(excess / width));
+    endfunction
+
+    real vdd, ripple, scale, select, differential, target, top, knee, drive, output_drive;
+
+    analog begin
+        vdd = V(VDD, VSS);
+        ripple = vdd - vnominal;
+
+        // bias: IREF sees a diode, and every bias current follows it
+        I(IREF, VSS) <+ V(IREF, VSS) * iref_nominal / viref;
+        scale = V(IREF, VSS) / viref;
+        I(VDD, VSS) <+ iquiescent * scale;
+
+        // pin junctions
+        I(VSS, IN) <+ gclamp * beyond(V(VSS, IN), vclamp);
+        I(OTA_OUT, VDD) <+ gclamp * beyond(V(OTA_OUT, VDD), vclamp);
+        I(VSS, OTA_OUT) <+ gclamp * beyond(V(VSS, OTA_OUT), vclamp);
+        I(OUT, VDD) <+ gclamp * beyond(V(OUT, VDD), vclamp);
+        I(VSS, OUT) <+ gclamp * beyond(V(VSS, OUT), vclamp);
+
+        // range select: RANGE high selects 10 kOhm
+        select = 0.5 * (1 + tanh((V(RANGE, VSS) - 0.5 * vdd) / range_width));
+
+        // OTA supply path, input-referred: (sh0 + sh1 s + sh2 s^2) / (1 + sd1 s + sd2 s^2)
+        I(ota_ripple_slope, VSS) <+ gunit * V(ota_ripple_slope, VSS) - ddt(gunit * tunit * V(ota_ripple, VSS));
+        I(ota_ripple, VSS) <+ gunit * (V(ota_ripple, VSS) + sd1 / tunit * V(ota_ripple_slope, VSS) - ripple);
+        I(ota_ripple, VSS) <+ ddt(gunit * sd2 / tunit * V(ota_ripple_slope, VSS));
+        I(ota_supply, VSS) <+ gunit * (V(ota_supply, VSS) - sh0 * V(ota_ripple, VSS) - sh1 / tunit * V(ota_ripple_slope, VSS));
+        I(ota_supply, VSS) <+ ddt(-gunit * sh2 / tunit * V(ota_ripple_slope, VSS));
+
+        // OTA: A(s) = a0 / (1 + s/wp1) * (1 + s/wz) / (1 + s/(wp2 q2) + s^2/wp2^2), VREF on the + input
+        differential = V(VREF, VSS) - V(IN, VSS) + V(ota_supply, VSS);
+        I(first, VSS) <+ gunit * (V(first, VSS) - a0 * differential);
+        I(first, VSS) <+ ddt(gunit * V(first, VSS) / (`M_TWO_PI * fp1));
+        I(second_slope, VSS) <+ gunit * V(second_slope, VSS) - ddt(gunit * tunit * V(second, VSS));
+        I(second, VSS) <+ gunit * (V(second, VSS) + V(second_slope, VSS) / (`M_TWO_PI * fp2 * q2 * tunit) - V(first, VSS));
+        I(second, VSS) <+ ddt(gunit * V(second_slope, VSS) / (`M_TWO_PI * `M_TWO_PI * fp2 * fp2 * tunit));
+        I(IN, VSS) <+ ddt(cin * V(IN, VSS));
+
+        // OTA output swing, soft within 50 mV of its limits
+        target = V(second, VSS) + V(second_slope, VSS) / (`M_TWO_PI * fz * tunit);
+        top = vdd - ota_high;
+        knee = 0.05;
+        if (target > top - knee)
+            target = top - knee * exp(-(target - top + knee) / knee);
+        else if (target < ota_low + knee)
+            target = ota_low + knee * exp((target - ota_low - knee) / knee);
+
+        // OTA output stage: sources at most its bias current, and neither side passes its rail.
+        // rota only makes the output follow its target; the fitted gain already holds the
+        // OTA's own output resistance, because the block run loads it as the channel does.
+        // Its 100 Ohm costs under 2% of loop gain at 10 MHz; 10 Ohm stalled the operating point.
+        drive = (target - V(OTA_OUT, VSS)) / rota;
+        if (drive > 0)
+            output_drive = isource * scale * tanh(drive / (isource * scale)) * tanh(V(VDD, OTA_OUT) / vsat);
+        else
+            output_drive = isink * tanh(drive / isink) * tanh(V(OTA_OUT, VSS) / vsat);
+        I(VDD, OTA_OUT) <+ max(output_drive, 0);
+        I(OTA_OUT, VSS) <+ max(-output_drive, 0);
+
+        // force gates
+        I(OTA_OUT, F100) <+ V(OTA_OUT, F100) * ((1 - select) / rg100 + 1e-12);
+        I(OTA_OUT, F10) <+ V(OTA_OUT, F10) * (select / rg10 + 1e-12);
+
+        // feedback resistors and capacitors
+        I(F100, IN) <+ V(F100, IN) / r100 + ddt(c100 * V(F100, IN));
+        I(F10, IN) <+ V(F10, IN) / r10 + ddt(c10 * V(F10, IN));
+
+        // sense gates into the buffer's input
+        I(F100, SENSE) <+ V(F100, SENSE) * ((1 - select) / rs100 + 1e-12);
+        I(F10, SENSE) <+ V(F10, SENSE) * (select / rs10 + 1e-12);
+        I(SENSE, VSS) <+ ddt(cbuf * V(SENSE, VSS));
+
+        // buffer: gbuf / (1 + s/(wb qbuf) + s^2/wb^2), then the level shift
+        I(buffer_slope, VSS) <+ gunit * V(buffer_slope, VSS);
+        I(buffer_slope, VSS) <+ ddt(-gunit * V(buffer_core, VSS) / (`M_TWO_PI * fbuf));
+        I(buffer_core, VSS) <+ gunit * (V(buffer_core, VSS) + V(buffer_slope, VSS) / qbuf - gbuf * V(SENSE, VSS));
+        I(buffer_core, VSS) <+ ddt(gunit * V(buffer_slope, VSS) / (`M_TWO_PI * fbuf));
+
+        // buffer supply path: (bh0 + bh1 s + bh2 s^2) / (1 + bd1 s + bd2 s^2)
+        I(buffer_ripple_slope, VSS) <+ gunit * V(buffer_ripple_slope, VSS) - ddt(gunit * tunit * V(buffer_ripple, VSS));
+        I(buffer_ripple, VSS) <+ gunit * (V(buffer_ripple, VSS) + bd1 / tunit * V(buffer_ripple_slope, VSS) - ripple);
+        I(buffer_ripple, VSS) <+ ddt(gunit * bd2 / tunit * V(buffer_ripple_slope, VSS));
+        I(buffer_supply, VSS) <+ gunit * (V(buffer_supply, VSS) - bh0 * V(buffer_ripple, VSS) - bh1 / tunit * V(buffer_ripple_slope, VSS));
+        I(buffer_supply, VSS) <+ ddt(-gunit * bh2 / tunit * V(buffer_ripple_slope, VSS));
+
+        // buffer output: rout, rising and falling currents limited, rails as the OTA's
+        drive = (V(buffer_core, VSS) + vshift + V(buffer_supply, VSS) - V(OUT, VSS)) / rout;
+        if (drive > 0)
+            output_drive = irise * scale * tanh(drive / (irise * scale)) * tanh(V(VDD, OUT) / vsat);
+        else
+            output_drive = ifall * scale * tanh(drive / (ifall * scale)) * tanh(V(OUT, VSS) / vsat);
+        I(VDD, OUT) <+ max(output_drive, 0);
+        I(OUT, VSS) <+ max(-output_drive, 0);
+    end
+endmodule
