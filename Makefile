@@ -10,7 +10,7 @@ CROSSINGS := ss_hot_high ff_hot_low ff_wcs ss_bcs
 BLOCK_BENCHES := block_ota block_feedback block_buffer
 CHANNEL_BENCHES := ac thd noise function slew stability psrr
 
-.PHONY: channel sim test layout model rules plot signoff check bias blocks crossings curves
+.PHONY: channel sim test layout model rules plot signoff check bias blocks crossings curves ripple range-records
 
 # every bench of the channel at one corner
 channel: layout
@@ -86,3 +86,23 @@ curves: layout
 	bench=noise; $(CURVE_SIM); \
 	bench=slew; corners=tt,ss_cold,ff_cold; $(CURVE_SIM); \
 	test $$status -eq 0 && $(PYTHON) doc/plots.py
+
+# the model fitted at the five corners, and the transistors' own rejection beside it
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+RECORD_SIM = out=$$(signoff sim $(CONFIG) $$bench --corner $(RECORD_CORNERS) $$options -j 2 --out build/records/$$bench) || status=1; \
+	echo "$$out"; case "$$out" in *"; see "*) status=1;; esac
+
+# model supply rejection from 10 kHz to 10 MHz, beside the transistors' 100 kHz points
+ripple: layout
+	@status=0; \
+	bench=model; options=; $(RECORD_SIM); \
+	bench=psrr; options="--samples 0"; $(RECORD_SIM); \
+	$(PYTHON) model/ripple.py || status=1; \
+	exit $$status
+
+# long range-switch records and an overload case on the model
+range-records: layout
+	@status=0; \
+	bench=model; options=; $(RECORD_SIM); \
+	$(PYTHON) model/range_records.py || status=1; \
+	exit $$status

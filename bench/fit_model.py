@@ -29,6 +29,12 @@ RATIO_FREQUENCY = 1e3
 IREF = 10e-6
 LOAD_CAPACITANCE = 5e-12 + 30e-15
 
+# SENSE levels of the buffer's supply runs: VREF, and mid-scale as bench/model/buffer.sp sets
+# them; full scale follows the corner's resistors
+VREF = 0.3
+MID_SCALE = 0.425
+FULL_SCALE_CURRENT = {"100k": 2.5e-6, "10k": 25e-6}
+
 # fit bands
 OTA_FIT_HIGH = 50e6
 SUPPLY_FIT_LOW = 1e3
@@ -153,10 +159,16 @@ def fit_buffer(folder):
     parameters["buffer_supply_current"] = point["i(vbufsupply)"]
     parameters["cbuf"] = capacitance(frequency, -gain_plot.complex("i(vbase)") / sense, NODE_FREQUENCY, "buffer input")
 
-    supply_plot = load_plot(folder / "buffer_supply.raw", "AC Analysis")
-    parameters.update(
-        supply_path(supply_plot.scale, supply_plot.complex("v(out)") / supply_plot.complex("v(vdd)"), "b", "buffer supply gain")
-    )
+    # supply gain at three SENSE levels, a biquad each
+    parameters["berror"] = 0.0
+    for level in ("dark", "mid", "full"):
+        plot = load_plot(folder / f"buffer_supply_{level}.raw", "AC Analysis")
+        fitted = biquad_parameters(
+            plot.scale, plot.complex("v(out)") / plot.complex("v(vdd)"), SUPPLY_FIT_LOW, SUPPLY_FIT_HIGH,
+            f"buffer supply gain, {level}",
+        )
+        parameters.update({f"b{name}_{level}": fitted[name] for name in ("h0", "h1", "h2", "d1", "d2")})
+        parameters["berror"] = max(parameters["berror"], fitted["error"])
 
     # output resistance, with the 10 kOhm load taken out
     loaded = load_plot(folder / "buffer_output.raw", "AC Analysis").complex("v(out)")[0].real
@@ -173,7 +185,9 @@ def fit_buffer(folder):
 MODEL_PARAMETERS = (
     "iref_nominal viref iquiescent a0 fp1 fp2 q2 fz cin isource isink vnominal sh0 sh1 sh2 sd1 sd2 "
     "r100 c100 rg100 rs100 r10 c10 rg10 rs10 gbuf vshift fbuf qbuf cbuf rout irise ifall "
-    "bh0 bh1 bh2 bd1 bd2"
+    "sense_dark sense_mid sense_full" + "".join(
+        f" bh0_{level} bh1_{level} bh2_{level} bd1_{level} bd2_{level}" for level in ("dark", "mid", "full")
+    )
 ).split()
 
 
@@ -224,16 +238,22 @@ def main():
     expected = {
         "ota": ["ota_op.raw", "ota_gain.raw", "ota_supply.raw", "ota_input.raw"],
         "feedback": [f"feedback_{kind}_{name}.raw" for kind in ("force", "in") for name in RANGES],
-        "buffer": ["buffer_op.raw", "buffer_gain.raw", "buffer_supply.raw", "buffer_output.raw", "buffer_step.raw"],
+        "buffer": ["buffer_op.raw", "buffer_gain.raw", "buffer_output.raw", "buffer_step.raw"]
+        + [f"buffer_supply_{level}.raw" for level in ("dark", "mid", "full")],
     }
+    parameters = {"iref_nominal": IREF, "vnominal": vdd}
     for name in BLOCK_DECKS:
         deck = blocks / f"{name}.sp"
         deck.write_text((ROOT / f"bench/model/{name}.sp").read_text())
         simulate(deck, blocks, expected[name])
+        if name == "feedback":
+            parameters.update(fit_feedback(blocks))
 
-    parameters = {"iref_nominal": IREF, "vnominal": vdd}
+            # the buffer's supply runs reach the highest full-scale SENSE level of the two ranges
+            full = VREF + max(FULL_SCALE_CURRENT[key] * parameters[f"r{key[:-1]}"] for key in RANGES)
+            parameters.update({"sense_dark": VREF, "sense_mid": MID_SCALE, "sense_full": full})
+            (blocks / "levels.inc").write_text(f".csparam full_level={full:.6g}\n")
     parameters.update(fit_ota(blocks))
-    parameters.update(fit_feedback(blocks))
     parameters.update(fit_buffer(blocks))
     point = operating_point(blocks, "ota_op.raw")
     parameters["iquiescent"] = point["i(vbias_supply)"] + point["i(vota_supply)"] + parameters["buffer_supply_current"]
@@ -302,7 +322,9 @@ REPORTED = (
     ("buffer_rout_ohm", "rout", 1.0),
     ("buffer_rise_limit_ua", "irise", 1e6),
     ("buffer_fall_limit_ua", "ifall", 1e6),
-    ("buffer_supply_dc_mv_per_v", "bh0", 1e3),
+    ("buffer_supply_dark_mv_per_v", "bh0_dark", 1e3),
+    ("buffer_supply_mid_mv_per_v", "bh0_mid", 1e3),
+    ("buffer_supply_full_mv_per_v", "bh0_full", 1e3),
     ("buffer_supply_fit_error_pct", "berror", 100.0),
     ("quiescent_ua", "iquiescent", 1e6),
 )

@@ -208,6 +208,50 @@ Drawn fingers against wide ones.
    tt. The kit's narrow-width effect differs between finger widths, so the
    schematic now lists every mirror with the drawn finger count.
 
+Model
+-----
+
+The notes below come from the ``model`` bench (``signoff sim
+signoff/risefalltia.toml model``, five corners). It fits the Verilog-A model
+from block runs on the corner's netlist, buffer extracted, and compares its
+-3 dB bandwidth with the transistor channel's on the same AC bench.
+
+OTA fitted in the dark.
+   With the OTA's open-loop run on the 100 kOhm range in the dark, the model
+   read the 10 kOhm bandwidth 4.5 to 12% low (ff_hot the worst). At the
+   10 kOhm range's mid-scale, where the transistors' bandwidth is read, the
+   output device carries 12.5 uA less and the OTA's phase near crossover is 4
+   to 9 deg later (-82 against -78 deg at 10 MHz, tt). The OTA run now sits
+   at that state, which brought the 10 kOhm error to 0.4 to 4.7%.
+
+One real second pole.
+   A DC gain, two real poles and the compensation zero, fitted up to 30 MHz,
+   missed by 5.5% at tt and gave a right-half-plane pole at ff_hot, where the
+   zero and the second pole nearly cancel and a pole pair near 60 MHz
+   follows. The upper poles are now a pair that may be complex (fp2 and q2),
+   fitted with the zero up to 50 MHz, which misses by 2.6 to 3.9% and puts
+   both rows within 7.1%.
+
+First-order supply paths.
+   One zero and one pole missed the OTA's input-referred supply gain by 37%
+   up to 10 MHz, because it has a complex pole pair near 15 MHz. Both supply
+   paths are now biquads fitted from 1 kHz to 10 MHz (0.3 to 7.1% worst
+   error).
+
+Operating point lost at a saturated OTA.
+   The model's output stages only limited their currents, so with the OTA
+   saturated nothing held OTA_OUT or IN, and the 10 kOhm operating point
+   settled near 1e16 V at ss_cold. The output stages now fade out within
+   50 mV of their rails, and IN, OTA_OUT and OUT have 1 mS junctions past
+   the rails. A 10 Ohm OTA output resistance stalled the operating point at
+   tt; 100 Ohm does not, and costs under 2% of loop gain at 10 MHz.
+
+Remaining error on the 100 kOhm range at ff_hot.
+   The model reads 7.0% low there (2.36 against 2.54 MHz). The OTA is fitted
+   loaded by the 10 kOhm network at its mid-scale, and with the 100 kOhm
+   network and 1.25 uA its phase at 10 MHz is 4 deg earlier (-85 against
+   -89 deg), which the transistors' peaking shows and the model does not.
+
 Budgets not yet held
 --------------------
 

@@ -4,11 +4,12 @@ Design review
 The plan was reviewed before design work by readers who had only the
 specification and the plan. They worked concrete cases by hand, and each fault
 they could show is listed below with its fix. A second reading of the plan added
-cases 12 to 14, and a review of the first channel with 16 fixed-seed mismatch
-samples at every corner added cases 15 to 19. The last two columns name the run
-that covers each fix and its result, from ``make check`` (``signoff run`` on
-``signoff/buffer.toml`` and ``signoff/risefalltia.toml``, five corners, the
-buffer extracted from its layout) unless another command is named.
+cases 12 to 14, a review of the first channel with 16 fixed-seed mismatch
+samples at every corner added cases 15 to 19, and the model's first runs added
+case 20. The last two columns name the run that covers each fix and its
+result, from ``make check`` (``signoff run`` on ``signoff/buffer.toml`` and
+``signoff/risefalltia.toml``, five corners, the buffer extracted from its
+layout) unless another command is named.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +70,9 @@ buffer extracted from its layout) unless another command is named.
      - high
      - OTA GBW of 15 MHz or more at ss_hot with its second pole at 3 x GBW;
        the model carries both poles.
-     - ``ac``, ``stability``; the model rows are not built yet
-     - 10 kOhm range 8.47 MHz or more, 54.7 deg or more
+     - ``ac``, ``stability``, ``model``
+     - 10 kOhm range 8.47 MHz or more, 54.7 deg or more; model within 5.3%
+       on the 10 kOhm range and 7.0% on the 100 kOhm range (ff_hot)
    * - 8
      - One supply-sensitivity number cannot model a supply gain that rises
        20 dB per decade.
@@ -89,9 +91,10 @@ buffer extracted from its layout) unless another command is named.
      - Halving the OTA's Miller capacitor moves a figure the model follows,
        so no row fails.
      - medium
-     - The model-visible fault halves the OTA output stage's bias.
-     - not built yet (listed in ``signoff/pending``)
-     - none
+     - The model-visible fault halves the OTA output stage's bias (see case
+       20, which replaced it).
+     - ``[[fault]]`` ota_output_bias_halved and sense_gate_minimum
+     - see case 20
    * - 11
      - The worst noise corner is ff_hot, not ss_hot.
      - low
@@ -169,3 +172,26 @@ buffer extracted from its layout) unless another command is named.
        overshoot 16.7% at most, rejection 43.4 dB at least); OTA gain
        64.4 dB at ff_hot_low on the 10 kOhm range at full scale, where its
        output cascode leaves saturation; bias within 1.9%
+   * - 20
+     - The halved OTA output bias does not fail model_bandwidth_10k. The
+       model's OTA is fitted at the 10 kOhm range's mid-scale, where the
+       bandwidth is compared, with a pole pair and the compensation zero, so
+       it follows the moved poles: at tt the zero goes from 27 to 105 MHz,
+       the pole pair from 65 to 85 MHz, the source limit from 71 to 36 uA,
+       and the transistors' 10 kOhm bandwidth from 10.5 to 12.1 MHz while the
+       model reads 12.0 MHz. The error stays at 4.4% or less at four corners,
+       and the fit stops at ff_hot.
+     - medium
+     - The halved bias stays a planted fault, caught by stability_10k. The
+       model-visible fault is the 10 kOhm sense gate drawn at minimum width,
+       whose pole with the buffer's input capacitance the model places too
+       high, because it holds that capacitance at its 10 MHz value (0.17 pF
+       against 0.66 pF at 1 MHz).
+     - ``[[fault]]`` ota_output_bias_halved (stability_10k) and
+       sense_gate_minimum (model_bandwidth_10k); ``signoff sim`` with each
+       patch applied, model bench at five corners
+     - halved bias: phase margin 33.5 to 38.2 deg at the five corners against
+       45 (``stability``, buffer extracted). Minimum sense gate: its fitted
+       resistance goes from 2.9 to 38.4 kOhm at tt and the model error from
+       0.4 to 17.7% (80% at ss_cold, 244% at ss_hot, 6.4 and 6.8% at ff_cold
+       and ff_hot)

@@ -5,6 +5,7 @@ from .raw import Plot, read_raw, load_plot
 from .frequency import bandwidth, gain_at
 from .spectrum import thd_dbc
 from .edges import slew_rate, settling_time
+from .events import Excursion, event_settling, excursion, overshoot, worst_event
 
 __all__ = [
     "MeasureError",
@@ -17,4 +18,9 @@ __all__ = [
     "thd_dbc",
     "slew_rate",
     "settling_time",
+    "Excursion",
+    "event_settling",
+    "excursion",
+    "overshoot",
+    "worst_event",
 ]

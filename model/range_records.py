@@ -35,8 +35,8 @@ MINIMUM_SWITCHES = 40
 DWELL = 5e-6
 EDGE = 1e-9
 # The range pin takes the 10 ns edge of bench/range_switch.sp, and the record a 1 ns step limit,
-# because with 1 to 5 ns pin edges or a 2 to 10 ns limit the model's transient stops (timestep
-# too small) at some corners. --range-edge-ns reproduces that.
+# because with 1 ns or 5 ns pin edges, or a 2 to 10 ns limit, the model's transient stops
+# (timestep too small) at some corners. --range-edge-ns reproduces that.
 RANGE_EDGE = 10e-9
 RECORD_STEP = 1e-9
 
@@ -213,6 +213,7 @@ def overload_record(corner, range_edge):
     rows = measure_events(corner, "overload", events, stop, time, out, dark, dark + FULL_SCALE)
     into, back = events[1].time, events[2].time
     held = (time >= into) & (time <= back)
+    after = time >= back
     figures = {
         "vdd": model.vdd,
         "dark": dark,
@@ -220,6 +221,7 @@ def overload_record(corner, range_edge):
         "peak": float(out[held].max()),
         "held": value_at(time, out, back),
         "in_low": float(summing[held].min()),
+        "low_after": float(out[after].min()),
     }
     return {"rows": rows, "overload": figures}
 
@@ -256,6 +258,11 @@ def switch_lines(result):
     return lines
 
 
+def level(above_dark):
+    side = "below" if above_dark < 0.0 else "above"
+    return f"{abs(above_dark) * 1e3:.0f} mV {side} dark"
+
+
 def describe(row):
     return f"event {row['event']} at {row['time_us']:.0f} us ({row['label']})"
 
@@ -270,8 +277,8 @@ def overload_lines(result):
     ]
     if not back["note"]:
         lines.append(
-            f"  overload: back within {TOLERANCE * 1e3:.1f} mV {back['settle_us']:.3f} us after the switch back "
-            f"({back['excursion_mv']:.1f} mV {back['excursion_side']} the band on the way)"
+            f"  overload: back within {TOLERANCE * 1e3:.1f} mV {back['settle_us']:.3f} us after the switch back, "
+            f"falling on the way to {level(figures['low_after'] - figures['dark'])}"
         )
     return lines
 

@@ -6,8 +6,9 @@
 module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
     inout VDD, VSS, IN, VREF, IREF, RANGE, OUT;
     electrical VDD, VSS, IN, VREF, IREF, RANGE, OUT;
-    electrical first, second, second_slope, OTA_OUT, F100, F10, SENSE, buffer_core, buffer_slope;
-    electrical ota_ripple, ota_ripple_slope, ota_supply, buffer_ripple, buffer_ripple_slope, buffer_supply;
+    electrical range_state, first, second, second_slope, OTA_OUT, F100, F10, SENSE, buffer_core, buffer_slope;
+    electrical ota_ripple, ota_ripple_slope, ota_supply, buffer_supply;
+    electrical dark_ripple, dark_ripple_slope, mid_ripple, mid_ripple_slope, full_ripple, full_ripple_slope;
 
     // bias
     parameter real iref_nominal = 10e-6 from (0:inf);
@@ -27,6 +28,11 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
     parameter real ota_low = 0.05 from [0:inf);
     parameter real ota_high = 0.15 from [0:inf);
     parameter real vsat = 0.05 from (0:inf);
+    // input pair's linear range, so the first stage slews at 2 pi a0 fp1 vlinear, and the
+    // first stage's swing past the rails
+    parameter real vlinear = 0.1 from (0:inf);
+    parameter real swing = 0.5 from (0:inf);
+    parameter real knee = 0.05 from (0:inf);
 
     // OTA supply path, input-referred, about the corner's supply
     parameter real vnominal = 1.2 from (0:inf);
@@ -45,7 +51,8 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
     parameter real c10 = 1.5e-12 from [0:inf);
     parameter real rg10 = 1e3 from (0:inf);
     parameter real rs10 = 5e3 from (0:inf);
-    parameter real range_width = 0.01 from (0:inf);
+    parameter real range_width = 0.05 from (0:inf);
+    parameter real range_delay = 2e-9 from (0:inf);
 
     // buffer
     parameter real gbuf = 0.99 from (0:inf);
@@ -56,11 +63,26 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
     parameter real rout = 5 from (0:inf);
     parameter real irise = 200e-6 from (0:inf);
     parameter real ifall = 200e-6 from (0:inf);
-    parameter real bh0 = 0;
-    parameter real bh1 = 0;
-    parameter real bh2 = 0;
-    parameter real bd1 = 0 from [0:inf);
-    parameter real bd2 = 0 from [0:inf);
+
+    // buffer supply path: one biquad fitted at each of three SENSE levels
+    parameter real sense_dark = 0.3;
+    parameter real sense_mid = 0.425;
+    parameter real sense_full = 0.55;
+    parameter real bh0_dark = 0;
+    parameter real bh1_dark = 0;
+    parameter real bh2_dark = 0;
+    parameter real bd1_dark = 0 from [0:inf);
+    parameter real bd2_dark = 0 from [0:inf);
+    parameter real bh0_mid = 0;
+    parameter real bh1_mid = 0;
+    parameter real bh2_mid = 0;
+    parameter real bd1_mid = 0 from [0:inf);
+    parameter real bd2_mid = 0 from [0:inf);
+    parameter real bh0_full = 0;
+    parameter real bh1_full = 0;
+    parameter real bh2_full = 0;
+    parameter real bd1_full = 0 from [0:inf);
+    parameter real bd2_full = 0 from [0:inf);
 
     // junctions at the pins, 1 mS past a rail
     parameter real gclamp = 1e-3 from (0:inf);
@@ -79,7 +101,18 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
             beyond = width * ln(1 + exp(excess / width));
     endfunction
 
-    real vdd, ripple, scale, select, differential, target, top, knee, drive, output_drive;
+    analog function real soft_limit;
+        input value, low, high, knee;
+        real value, low, high, knee;
+        if (value > high - knee)
+            soft_limit = high - knee * exp(-(value - high + knee) / knee);
+        else if (value < low + knee)
+            soft_limit = low + knee * exp((value - low - knee) / knee);
+        else
+            soft_limit = value;
+    endfunction
+
+    real vdd, ripple, scale, select, differential, target, drive, output_drive, level, weight_dark, weight_mid, weight_full;
 
     analog begin
         vdd = V(VDD, VSS);
@@ -97,8 +130,10 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
         I(OUT, VDD) <+ gclamp * beyond(V(OUT, VDD), vclamp);
         I(VSS, OUT) <+ gclamp * beyond(V(VSS, OUT), vclamp);
 
-        // range select: RANGE high selects 10 kOhm
-        select = 0.5 * (1 + tanh((V(RANGE, VSS) - 0.5 * vdd) / range_width));
+        // range select: RANGE high selects 10 kOhm, after the decode's delay
+        I(range_state, VSS) <+ gunit * (V(range_state, VSS) - V(RANGE, VSS));
+        I(range_state, VSS) <+ ddt(gunit * range_delay * V(range_state, VSS));
+        select = 0.5 * (1 + tanh((V(range_state, VSS) - 0.5 * vdd) / range_width));
 
         // OTA supply path, input-referred: (sh0 + sh1 s + sh2 s^2) / (1 + sd1 s + sd2 s^2)
         I(ota_ripple_slope, VSS) <+ gunit * V(ota_ripple_slope, VSS) - ddt(gunit * tunit * V(ota_ripple, VSS));
@@ -109,21 +144,17 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
 
         // OTA: A(s) = a0 / (1 + s/wp1) * (1 + s/wz) / (1 + s/(wp2 q2) + s^2/wp2^2), VREF on the + input
         differential = V(VREF, VSS) - V(IN, VSS) + V(ota_supply, VSS);
-        I(first, VSS) <+ gunit * (V(first, VSS) - a0 * differential);
+        I(first, VSS) <+ gunit * (V(first, VSS) - a0 * vlinear * tanh(differential / vlinear));
         I(first, VSS) <+ ddt(gunit * V(first, VSS) / (`M_TWO_PI * fp1));
+        I(first, VSS) <+ gunit * a0 * (beyond(V(first, VSS) - vdd - swing, vclamp) - beyond(-swing - V(first, VSS), vclamp));
         I(second_slope, VSS) <+ gunit * V(second_slope, VSS) - ddt(gunit * tunit * V(second, VSS));
         I(second, VSS) <+ gunit * (V(second, VSS) + V(second_slope, VSS) / (`M_TWO_PI * fp2 * q2 * tunit) - V(first, VSS));
         I(second, VSS) <+ ddt(gunit * V(second_slope, VSS) / (`M_TWO_PI * `M_TWO_PI * fp2 * fp2 * tunit));
         I(IN, VSS) <+ ddt(cin * V(IN, VSS));
 
-        // OTA output swing, soft within 50 mV of its limits
+        // OTA output swing, soft within a knee of its limits
         target = V(second, VSS) + V(second_slope, VSS) / (`M_TWO_PI * fz * tunit);
-        top = vdd - ota_high;
-        knee = 0.05;
-        if (target > top - knee)
-            target = top - knee * exp(-(target - top + knee) / knee);
-        else if (target < ota_low + knee)
-            target = ota_low + knee * exp((target - ota_low - knee) / knee);
+        target = soft_limit(target, ota_low, vdd - ota_high, knee);
 
         // OTA output stage: sources at most its bias current, and neither side passes its rail.
         // rota only makes the output follow its target; the fitted gain already holds the
@@ -156,12 +187,29 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
         I(buffer_core, VSS) <+ gunit * (V(buffer_core, VSS) + V(buffer_slope, VSS) / qbuf - gbuf * V(SENSE, VSS));
         I(buffer_core, VSS) <+ ddt(gunit * V(buffer_slope, VSS) / (`M_TWO_PI * fbuf));
 
-        // buffer supply path: (bh0 + bh1 s + bh2 s^2) / (1 + bd1 s + bd2 s^2)
-        I(buffer_ripple_slope, VSS) <+ gunit * V(buffer_ripple_slope, VSS) - ddt(gunit * tunit * V(buffer_ripple, VSS));
-        I(buffer_ripple, VSS) <+ gunit * (V(buffer_ripple, VSS) + bd1 / tunit * V(buffer_ripple_slope, VSS) - ripple);
-        I(buffer_ripple, VSS) <+ ddt(gunit * bd2 / tunit * V(buffer_ripple_slope, VSS));
-        I(buffer_supply, VSS) <+ gunit * (V(buffer_supply, VSS) - bh0 * V(buffer_ripple, VSS) - bh1 / tunit * V(buffer_ripple_slope, VSS));
-        I(buffer_supply, VSS) <+ ddt(-gunit * bh2 / tunit * V(buffer_ripple_slope, VSS));
+        // buffer supply path at each fitted level: (bh0 + bh1 s + bh2 s^2) / (1 + bd1 s + bd2 s^2)
+        I(dark_ripple_slope, VSS) <+ gunit * V(dark_ripple_slope, VSS) - ddt(gunit * tunit * V(dark_ripple, VSS));
+        I(dark_ripple, VSS) <+ gunit * (V(dark_ripple, VSS) + bd1_dark / tunit * V(dark_ripple_slope, VSS) - ripple);
+        I(dark_ripple, VSS) <+ ddt(gunit * bd2_dark / tunit * V(dark_ripple_slope, VSS));
+        I(mid_ripple_slope, VSS) <+ gunit * V(mid_ripple_slope, VSS) - ddt(gunit * tunit * V(mid_ripple, VSS));
+        I(mid_ripple, VSS) <+ gunit * (V(mid_ripple, VSS) + bd1_mid / tunit * V(mid_ripple_slope, VSS) - ripple);
+        I(mid_ripple, VSS) <+ ddt(gunit * bd2_mid / tunit * V(mid_ripple_slope, VSS));
+        I(full_ripple_slope, VSS) <+ gunit * V(full_ripple_slope, VSS) - ddt(gunit * tunit * V(full_ripple, VSS));
+        I(full_ripple, VSS) <+ gunit * (V(full_ripple, VSS) + bd1_full / tunit * V(full_ripple_slope, VSS) - ripple);
+        I(full_ripple, VSS) <+ ddt(gunit * bd2_full / tunit * V(full_ripple_slope, VSS));
+
+        // blended quadratically in the SENSE level through the three
+        level = min(max(V(SENSE, VSS), sense_dark), sense_full);
+        weight_dark = (level - sense_mid) * (level - sense_full) / ((sense_dark - sense_mid) * (sense_dark - sense_full));
+        weight_mid = (level - sense_dark) * (level - sense_full) / ((sense_mid - sense_dark) * (sense_mid - sense_full));
+        weight_full = (level - sense_dark) * (level - sense_mid) / ((sense_full - sense_dark) * (sense_full - sense_mid));
+        I(buffer_supply, VSS) <+ gunit * V(buffer_supply, VSS);
+        I(buffer_supply, VSS) <+ -gunit * weight_dark * (bh0_dark * V(dark_ripple, VSS) + bh1_dark / tunit * V(dark_ripple_slope, VSS));
+        I(buffer_supply, VSS) <+ -gunit * weight_dark * bh2_dark / tunit * ddt(V(dark_ripple_slope, VSS));
+        I(buffer_supply, VSS) <+ -gunit * weight_mid * (bh0_mid * V(mid_ripple, VSS) + bh1_mid / tunit * V(mid_ripple_slope, VSS));
+        I(buffer_supply, VSS) <+ -gunit * weight_mid * bh2_mid / tunit * ddt(V(mid_ripple_slope, VSS));
+        I(buffer_supply, VSS) <+ -gunit * weight_full * (bh0_full * V(full_ripple, VSS) + bh1_full / tunit * V(full_ripple_slope, VSS));
+        I(buffer_supply, VSS) <+ -gunit * weight_full * bh2_full / tunit * ddt(V(full_ripple_slope, VSS));
 
         // buffer output: rout, rising and falling currents limited, rails as the OTA's
         drive = (V(buffer_core, VSS) + vshift + V(buffer_supply, VSS) - V(OUT, VSS)) / rout;

@@ -1,5 +1,8 @@
-model_buffer: buffer gain, response, supply gain, output resistance and slew currents for the model fit
+model_buffer: buffer gain, response, supply gain at three levels, output resistance and slew currents for the model fit
 .include setup.inc
+
+* full_level: SENSE at full scale with this corner's feedback resistors, from the feedback run
+.include levels.inc
 Vdd vdd 0 dc {vdd} ac 0
 I1 vdd iref 10u
 R1 vdd iref 10meg
@@ -35,10 +38,19 @@ ac dec 20 1k 1g
 write buffer_gain.raw v(sense) v(out) i(vbase)
 alter @vbase[acmag] = 0
 
-* supply to output
+* supply to output at mid-scale, full scale and dark
 alter @vdd[acmag] = 1
 ac dec 20 100 1g
-write buffer_supply.raw v(out) v(vdd)
+write buffer_supply_mid.raw v(out) v(vdd)
+let level = full_level
+set level_text = "$&level"
+alter vbase dc = $level_text
+ac dec 20 100 1g
+write buffer_supply_full.raw v(out) v(vdd)
+alter vbase dc = 0.3
+ac dec 20 100 1g
+write buffer_supply_dark.raw v(out) v(vdd)
+alter vbase dc = 0.425
 alter @vdd[acmag] = 0
 
 * output impedance with the load

@@ -15,6 +15,7 @@ DECKS = [
     ("thd/thd.sp", []),
     ("slew/slew.sp", []),
     ("settle/settle.sp", []),
+    ("records/ripple_rc.sp", []),
 ]
 
 

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Prints the datasheet's characteristics table from a signoff run's spec/values.csv."""
+
+import csv
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = "tt"
+
+
+def netlist_text(spec):
+    return "model against transistors" if spec["figure"].startswith("model.") else "transistors, buffer extracted"
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    return " and ".join(parts)
+
+
+def rows_of(values_path):
+    rows = {}
+    with open(values_path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            sys.exit(f"{values_path}: not a signoff values table")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError:
+                sys.exit(f"{values_path}: row {record['row']} at {record['where']} has no number")
+            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    return rows
+
+
+def typical(entries):
+    """The nominal tt figure, or the mean of the tt samples where the row ran samples."""
+    nominal = [value for where, value, _ in entries if where == TYPICAL]
+    if nominal:
+        return nominal[0]
+    samples = [value for where, value, _ in entries if where.startswith(TYPICAL + " sample")]
+    if not samples:
+        sys.exit(f"no {TYPICAL} figure among {[where for where, _, _ in entries]}")
+    return statistics.fmean(samples)
+
+
+def main(values_path, config):
+    limits = tomllib.loads((ROOT / f"signoff/{config}.limits.toml").read_text())
+    rows = rows_of(values_path)
+
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for index, heading in enumerate(("Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Runs", "Netlist")):
+        print(f"   {'* -' if index == 0 else '  -'} {heading}")
+    for spec in limits["spec"]:
+        entries = rows.get(spec["name"])
+        if not entries:
+            sys.exit(f"{values_path}: row {spec['name']} has no figure")
+        values = [value for _, value, _ in entries]
+        samples = sum(1 for where, _, _ in entries if " sample " in where)
+        runs = f"{len(entries)} ({samples} samples)" if samples else str(len(entries))
+        cells = (
+            spec.get("about", spec["name"]),
+            f"{min(values):.3g}",
+            f"{typical(entries):.3g}",
+            f"{max(values):.3g}",
+            entries[0][2],
+            limit_text(spec) + (" (stretch)" if spec.get("stretch") else ""),
+            runs,
+            netlist_text(spec),
+        )
+        for index, cell in enumerate(cells):
+            print(f"   {'* -' if index == 0 else '  -'} {cell}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: datasheet_table.py build/signoff/NAME/spec/values.csv NAME")
+    main(sys.argv[1], sys.argv[2])
