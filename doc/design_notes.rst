@@ -246,6 +246,30 @@ Operating point lost at a saturated OTA.
    the rails. A 10 Ohm OTA output resistance stalled the operating point at
    tt; 100 Ohm does not, and costs under 2% of loop gain at 10 MHz.
 
+Supply rejection fitted at one level.
+   ``make ripple`` put the model's rejection at 100 kHz 10.5 to 13.3 dB above
+   the transistors' at ss_cold and ss_hot, because the buffer was fitted at
+   mid-scale only and loses most of its rejection at full scale, where M4 is
+   in triode. The buffer's supply gain is now fitted at dark, mid-scale and
+   full scale, and the model blends the three quadratically in the SENSE
+   level. A shared denominator with a numerator for each level missed by 63%
+   at ss_cold, so each level has its own biquad. The full-scale run sits at
+   the corner's own full-scale SENSE level (0.577 V at ss_cold with its
+   111 kOhm), not at 0.55 V. The worst state at 100 kHz now agrees within
+   1.7 dB at every corner.
+
+First stage without a slew limit.
+   A soft limit on a0 times the input kept the first stage's state near the
+   rails in overload, but it also capped how fast the state could move, so
+   the output crept at 27 mV/us after every range switch. The input is now
+   limited at the pair's linear range (0.1 V, tanh), which leaves the small
+   signal alone and bounds the slew, and the state has junctions 0.5 V past
+   the rails. Recovery from the 20 uA overload on the 100 kOhm range fell
+   from 6 to 11 us to 0.19 to 0.27 us. With this change and a 2 ns delay in
+   the model's range decode, the records also run with 1 ns edges on the
+   range pin, which had stopped with a too-small time step. Which of the two
+   cured that was not run apart.
+
 Remaining error on the 100 kOhm range at ff_hot.
    The model reads 7.0% low there (2.36 against 2.54 MHz). The OTA is fitted
    loaded by the 10 kOhm network at its mid-scale, and with the 100 kOhm

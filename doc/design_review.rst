@@ -77,9 +77,12 @@ layout) unless another command is named.
      - One supply-sensitivity number cannot model a supply gain that rises
        20 dB per decade.
      - medium
-     - The model's supply path is fitted from an OTA AC run from VDD.
-     - not built yet (listed in ``signoff/pending``)
-     - none
+     - The model's supply paths are fitted from AC runs from VDD: the OTA's,
+       referred to its input, and the buffer's at dark, mid-scale and full
+       scale.
+     - ``make ripple`` against ``psrr`` at 100 kHz (transistors, nominal)
+     - the worst state agrees within 1.7 dB at every corner; the model's
+       rejection falls under 34 dB from 0.56 to 5.6 MHz up (model)
    * - 9
      - A swapped M1/M3 finger leaves the same parallel devices, so LVS cannot
        catch it.

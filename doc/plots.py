@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Draws the datasheet curves in doc/ from the ac, slew and noise runs under build/curves."""
+"""Draws the datasheet curves in doc/ from the ac, slew and noise runs under build/curves and the ripple records."""
 
 import argparse
+import csv
+import re
 import sys
 from pathlib import Path
 
@@ -178,10 +180,67 @@ def noise(root):
     return figure
 
 
+def ripple(records):
+    """Model sweep, worst of dark, mid and full at each frequency, with the transistors' 100 kHz figure."""
+    table = records / "ripple.csv"
+    sweeps = {}
+    try:
+        lines = table.read_text().splitlines()
+    except OSError as error:
+        raise CurveError(f"{table}: {error.strerror}; run make ripple") from error
+    for record in csv.DictReader(line for line in lines if not line.startswith("#")):
+        try:
+            key = (record["range"], record["corner"])
+            frequency, level = float(record["frequency_hz"]), float(record["psrr_db"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise CurveError(f"{table}: unreadable row {record}") from error
+        worst = sweeps.setdefault(key, {})
+        worst[frequency] = min(level, worst.get(frequency, np.inf))
+
+    points = {}
+    for corner in CORNERS:
+        log = records / "psrr" / "spec" / "psrr" / corner / "run.log"
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise CurveError(f"{log}: {error.strerror}; run make ripple") from error
+        for range_name in ("100k", "10k"):
+            found = re.search(rf"^psrr_{range_name}_db = ([-0-9.e+]+)$", text, re.MULTILINE)
+            if not found:
+                raise CurveError(f"{log} has no psrr_{range_name}_db line")
+            points[range_name, corner] = float(found.group(1))
+
+    figure, grid = plt.subplots(1, 2, figsize=(9, 4.4), sharey=True)
+    for axes, range_name in zip(grid, ("100k", "10k")):
+        for corner in CORNERS:
+            if (range_name, corner) not in sweeps:
+                raise CurveError(f"{table} has no {range_name} sweep at {corner}")
+            frequency = np.array(sorted(sweeps[range_name, corner]))
+            level = np.array([sweeps[range_name, corner][value] for value in frequency])
+            axes.semilogx(frequency, level, color=COLOURS[corner], linewidth=1.2, label=f"{corner}, model")
+            axes.plot(1e5, points[range_name, corner], "o", color=COLOURS[corner], markersize=5)
+        axes.axhline(34, color="gray", linewidth=0.8, linestyle=":")
+        axes.set_xlim(1e4, 1e7)
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_title(f"{range_name[:-1]} kOhm range", fontsize=10)
+        axes.grid(True, which="both", linewidth=0.3)
+    grid[0].set_ylabel("supply rejection, -20 log |OUT / VDD| (dB)")
+    grid[0].legend(fontsize=7, loc="lower left")
+    figure.suptitle("Supply rejection, worst of dark, mid-scale and full scale; dots: transistors at 100 kHz", fontsize=10)
+    caption(
+        figure,
+        "doc/plots.py from make ripple: lines from the fitted model (model/ripple.py), dots from signoff sim "
+        f"{CONFIG} psrr --samples 0, extracted buffer; dotted line 34 dB",
+    )
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
+
+
 FIGURES = {
-    "transimpedance.png": transimpedance,
-    "slew.png": slew,
-    "noise.png": noise,
+    "transimpedance.png": lambda arguments: transimpedance(arguments.root),
+    "slew.png": lambda arguments: slew(arguments.root),
+    "noise.png": lambda arguments: noise(arguments.root),
+    "ripple.png": lambda arguments: ripple(arguments.records),
 }
 
 
@@ -194,11 +253,17 @@ def main():
         type=Path,
         help="folder holding the runs ac, slew and noise (default build/curves)",
     )
+    parser.add_argument(
+        "--records",
+        default=ROOT / "build/records",
+        type=Path,
+        help="folder holding make ripple's ripple.csv and psrr runs (default build/records)",
+    )
     arguments = parser.parse_args()
 
     # every figure is built before any file is written
     try:
-        figures = {name: draw(arguments.root) for name, draw in FIGURES.items()}
+        figures = {name: draw(arguments) for name, draw in FIGURES.items()}
     except (CurveError, MeasureError) as error:
         sys.exit(f"plots.py: {error}")
 
