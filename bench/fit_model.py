@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, bandwidth, gain_at, load_plot, slew_rate
 from measure.post import run_folder
+from model.records import CIRCUIT_MARK, RecordError, model_circuit, simulate, with_channel
 from model.fit import (
     biquad_parameters,
     capacitance,
@@ -43,29 +44,6 @@ BUFFER_FIT_HIGH = 50e6
 NODE_FREQUENCY = 10e6
 INPUT_FREQUENCY = 1e6
 SENSE_LOAD = 1e-12
-
-
-class BenchError(RuntimeError):
-    """A simulation of the model bench failed."""
-
-
-def simulate(deck, folder, expected):
-    """Run one deck with ngspice in its folder; every expected raw file must be written."""
-    for name in expected:
-        (folder / name).unlink(missing_ok=True)
-    log = folder / (deck.stem + ".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT
-        )
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit code {result.returncode}"
-        raise BenchError(f"{deck.name} failed ({detail}); see {log}")
-    missing = [name for name in expected if not (folder / name).is_file()]
-    if missing:
-        raise BenchError(f"{deck.name} wrote no {', '.join(missing)}; see {log}")
 
 
 def operating_point(folder, name):
@@ -202,16 +180,6 @@ def model_card(parameters):
     return "\n".join(lines) + "\n"
 
 
-def channel_deck(circuit_lines):
-    """bench/ac.sp with bench/channel.inc inlined, and circuit_lines in place of the channel's netlist."""
-    surroundings = (ROOT / "bench/channel.inc").read_text()
-    deck = (ROOT / "bench/ac.sp").read_text()
-    for text, line in ((surroundings, ".include circuit/risefalltia.spice"), (deck, ".include bench/channel.inc")):
-        if line not in text:
-            raise BenchError(f"the channel's AC bench no longer holds '{line}'")
-    return deck.replace(".include bench/channel.inc", surroundings.replace(".include circuit/risefalltia.spice", circuit_lines))
-
-
 def bandwidths(folder):
     figures = {}
     for name in RANGES:
@@ -243,9 +211,7 @@ def main():
     }
     parameters = {"iref_nominal": IREF, "vnominal": vdd}
     for name in BLOCK_DECKS:
-        deck = blocks / f"{name}.sp"
-        deck.write_text((ROOT / f"bench/model/{name}.sp").read_text())
-        simulate(deck, blocks, expected[name])
+        simulate((ROOT / f"bench/model/{name}.sp").read_text(), blocks, name, expected[name])
         if name == "feedback":
             parameters.update(fit_feedback(blocks))
 
@@ -261,25 +227,23 @@ def main():
 
     # the model, compiled from source, on the channel's own AC bench
     model = folder / "model"
-    model.mkdir(exist_ok=True)
+    model.mkdir(parents=True, exist_ok=True)
     compiled = model / "risefalltia.osdi"
     compiled.unlink(missing_ok=True)
     result = subprocess.run(
         ["openvaf", str(ROOT / "model/risefalltia.va"), "-o", str(compiled)], capture_output=True, text=True
     )
     if result.returncode != 0 or not compiled.is_file():
-        raise BenchError(f"openvaf failed: {result.stdout}{result.stderr}")
-    (model / "model.inc").write_text(model_card(parameters))
-    deck = channel_deck(f".param vdd={vdd}\n.temp {temperature}\n.include model.inc")
-    deck = deck.replace(".control\n", f".control\npre_osdi {compiled}\n", 1)
-    (model / "ac.sp").write_text(deck)
-    simulate(model / "ac.sp", model, [f"ac_{name}.raw" for name in RANGES])
+        raise RecordError(f"openvaf failed: {result.stdout}{result.stderr}")
+    card = model / "model.inc"
+    card.write_text(model_card(parameters))
+    deck = model_circuit(vdd, temperature, card, compiled, with_channel("bench/ac.sp", CIRCUIT_MARK))
+    simulate(deck, model, "ac", [f"ac_{name}.raw" for name in RANGES])
 
     # the transistors at the same corner
     transistors = folder / "transistors"
-    transistors.mkdir(exist_ok=True)
-    (transistors / "ac.sp").write_text(channel_deck(f".include {blocks / 'setup.inc'}"))
-    simulate(transistors / "ac.sp", transistors, [f"ac_{name}.raw" for name in RANGES])
+    deck = with_channel("bench/ac.sp", f".include {blocks / 'setup.inc'}")
+    simulate(deck, transistors, "ac", [f"ac_{name}.raw" for name in RANGES])
 
     model_figures = bandwidths(model)
     transistor_figures = bandwidths(transistors)
@@ -333,7 +297,7 @@ REPORTED = (
 def run():
     try:
         return main()
-    except (BenchError, MeasureError, KeyError, OSError) as error:
+    except (RecordError, MeasureError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 

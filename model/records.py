@@ -18,6 +18,7 @@ PARALLEL_RUNS = 2
 
 CIRCUIT_INCLUDE = ".include circuit/risefalltia.spice"
 CHANNEL_INCLUDE = ".include bench/channel.inc"
+CIRCUIT_MARK = "* channel netlist"
 
 
 class RecordError(RuntimeError):
@@ -75,18 +76,27 @@ def corner_model(corner):
     return CornerModel(corner, vdd, temperature, card, compiled)
 
 
-def model_deck(template, model):
-    """A deck from bench/records/ with the bench surroundings inlined around the fitted model."""
-    path = ROOT / template
-    deck = path.read_text()
+def with_channel(template, circuit):
+    """A deck that includes bench/channel.inc, with it inlined and `circuit` in place of the channel."""
+    deck = (ROOT / template).read_text()
     surroundings = (ROOT / "bench/channel.inc").read_text()
     if surroundings.count(CIRCUIT_INCLUDE) != 1:
         raise RecordError(f"bench/channel.inc no longer holds '{CIRCUIT_INCLUDE}' once")
     if deck.count(CHANNEL_INCLUDE) != 1 or deck.count(".control\n") != 1:
         raise RecordError(f"{template} must hold '{CHANNEL_INCLUDE}' and '.control' once each")
-    circuit = f".param vdd={model.vdd}\n.temp {model.temperature}\n.include {model.card}"
-    deck = deck.replace(CHANNEL_INCLUDE, surroundings.replace(CIRCUIT_INCLUDE, circuit))
-    return deck.replace(".control\n", f".control\npre_osdi {model.compiled}\n")
+    return deck.replace(CHANNEL_INCLUDE, surroundings.replace(CIRCUIT_INCLUDE, circuit))
+
+
+def model_circuit(vdd, temperature, card, compiled, deck):
+    """`deck` with the fitted model's card and supply, and its compiled model loaded first."""
+    deck = deck.replace(CIRCUIT_MARK, f".param vdd={vdd}\n.temp {temperature}\n.include {card}")
+    return deck.replace(".control\n", f".control\npre_osdi {compiled}\n")
+
+
+def model_deck(template, model):
+    """A deck from bench/records/ with the bench surroundings inlined around the fitted model."""
+    deck = with_channel(template, CIRCUIT_MARK)
+    return model_circuit(model.vdd, model.temperature, model.card, model.compiled, deck)
 
 
 def faults(log):

@@ -5,6 +5,7 @@ import pytest
 from conftest import ROOT, write_raw
 
 from measure import MeasureError
+from model.records import RecordError, simulate
 from model.fit import (
     biquad_parameters,
     capacitance,
@@ -216,14 +217,19 @@ def test_bench_source_limit_sign_checked(tmp_path):
 
 
 def test_simulation_error_fails(tmp_path):
-    deck = tmp_path / "broken.sp"
-    deck.write_text("broken\nR1 a 0 1k\nX1 a 0 missing_subcircuit\n.control\nop\nwrite broken.raw v(a)\n.endc\n.end\n")
-    with pytest.raises(fit_model.BenchError):
-        fit_model.simulate(deck, tmp_path, ["broken.raw"])
+    deck = "broken\nR1 a 0 1k\nX1 a 0 missing_subcircuit\n.control\nop\nwrite broken.raw v(a)\n.endc\n.end\n"
+    with pytest.raises(RecordError):
+        simulate(deck, tmp_path, "broken", ["broken.raw"])
 
 
 def test_simulation_without_its_raw_fails(tmp_path):
-    deck = tmp_path / "quiet.sp"
-    deck.write_text("quiet\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(fit_model.BenchError, match="wrote no"):
-        fit_model.simulate(deck, tmp_path, ["quiet.raw"])
+    deck = "quiet\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(RecordError, match="wrote no"):
+        simulate(deck, tmp_path, "quiet", ["quiet.raw"])
+
+
+def test_stale_raw_is_not_taken(tmp_path):
+    (tmp_path / "quiet.raw").write_text("from an earlier run")
+    deck = "quiet\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(RecordError, match="wrote no"):
+        simulate(deck, tmp_path, "quiet", ["quiet.raw"])
