@@ -293,3 +293,14 @@ named). They are kept here because each one narrows a margin.
   rejection there is 41.0 dB at least.
 - The rise-to-fall ratio reaches 1.30 at ss 85 C 1.32 V and ff with wcs
   passives, against the 1.25 aimed at (``make crossings``, schematic).
+
+Behaviour no row covers
+-----------------------
+
+Full-scale photocurrent steps with 1 ns edges overshoot at OUT by 7.3 to 55%
+on the 10 kOhm range (ff_hot the worst) and undershoot by 5.1 to 16% on the
+way back, while SENSE overshoots by 3.7 to 18%. The buffer adds the rest. Its
+rise boost, which a steep edge at its input turns on, is the likely cause, but
+the two were not run apart. The 100 kOhm range does not overshoot. The model
+does not show this (``signoff sim signoff/risefalltia.toml step``, five
+corners, buffer extracted).
