@@ -68,9 +68,9 @@ def main(values_path, config):
         runs = f"{len(entries)} ({samples} samples)" if samples else str(len(entries))
         cells = (
             spec.get("about", spec["name"]),
-            f"{min(values):.3g}",
-            f"{typical(entries):.3g}",
-            f"{max(values):.3g}",
+            f"{min(values):.4g}",
+            f"{typical(entries):.4g}",
+            f"{max(values):.4g}",
             entries[0][2],
             limit_text(spec) + (" (stretch)" if spec.get("stretch") else ""),
             runs,

@@ -1,0 +1,615 @@
+RiseFallTIA datasheet
+=====================
+
+RiseFallTIA turns a photodiode current into a voltage on one of two ranges,
+100 kOhm or 10 kOhm, selected by a static pin. A class-AB flipped-voltage-follower
+buffer drives the sampling stage after it, with rising and falling edges of
+nearly equal speed. It runs from one 1.08 to 1.32 V supply, which clocked logic
+may share, from -20 to 85 C, and needs no trim. It is built in IHP SG13G2 with
+the kit's low-voltage devices, rppd resistors and MIM capacitors.
+
+Every figure below names the run that made it and says whether it comes from
+the transistors (the bias, OTA and feedback blocks as schematics with junction
+areas and estimated wire loads, the buffer from its extracted layout), from the
+schematic alone, or from the Verilog-A model.
+
+Block diagram
+-------------
+
+::
+
+    IREF 10 uA --> bias --(VBN VBNC VBP VBPC)--> ota
+                     +------------ IBUF -----------------------------> buffer
+                   +------------- feedback (RANGE) ---------------+
+                   |  R100 || C100, R10 || C10, force and sense    |
+                   +-----^---------------------^-----------+-------+
+                         | IN                  | OTA_OUT   | SENSE
+    photodiode ----------+--> ota (-) ---------+           v
+    VREF 0.3 V --------------> ota (+)                   buffer --> OUT
+
+The OTA holds the summing node IN at VREF, so the photocurrent flows through
+the selected resistor. Each range has a force gate from the OTA output to its
+resistor and a sense gate, which carries no current, from the same resistor
+node to the buffer. The gates' resistance therefore stays out of the gain. The
+buffer shifts the level up by one PMOS source-gate voltage, so OUT sits near
+0.66 V in the dark at tt and rises by the photocurrent times the range.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V; about 284 uA at tt in the dark (``power`` row, less the bench's 10 uA IREF)
+   * - IN
+     - input
+     - photodiode; held at VREF while the photocurrent is within full scale
+   * - VREF
+     - input
+     - 0.3 V, the photodiode's reverse bias; drives one OTA gate only
+   * - IREF
+     - input
+     - 10 uA sunk into the bias block; the pin sits near 0.63 V at tt
+   * - RANGE
+     - input
+     - static CMOS level: low selects 100 kOhm, high selects 10 kOhm
+   * - OUT
+     - output
+     - dark level plus photocurrent times the range, into 10 kOhm || 5 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - IREF
+     -
+     - 10
+     -
+     - uA
+   * - VREF (1 kOhm source in the benches)
+     -
+     - 0.3
+     -
+     - V
+   * - Photodiode capacitance at IN (with 1 nA leakage)
+     -
+     - 2.5
+     -
+     - pF
+   * - Full-scale photocurrent, 100 kOhm / 10 kOhm range
+     - 0
+     -
+     - 2.5 / 25
+     - uA
+   * - Load at OUT, returned to the output's mid-scale level
+     -
+     - 10 kOhm || 5 pF
+     -
+     -
+
+The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 85 C,
+rppd and MIM at their wcs corner) and ff_cold and ff_hot (1.32 V, -20 and 85 C,
+bcs passives).
+
+Electrical characteristics
+--------------------------
+
+From ``bash .ci/run`` on a clean clone, which runs ``make check``:
+``signoff run signoff/risefalltia.toml`` at the five corners, transistors with
+the buffer extracted from its layout, and 16 fixed-seed mismatch samples a
+corner on the rows that name samples. Min and max are over the corners and
+samples, and typ is tt (the mean of its 16 samples where the row ran samples).
+``doc/datasheet_table.py`` prints the table from that run's
+``spec/values.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Runs
+     - Netlist
+   * - -3 dB bandwidth, 100 kOhm range
+     - 1.486
+     - 1.871
+     - 2.54
+     - MHz
+     - >= 1
+     - 5
+     - transistors, buffer extracted
+   * - -3 dB bandwidth, 10 kOhm range
+     - 8.466
+     - 10.53
+     - 14
+     - MHz
+     - >= 5
+     - 5
+     - transistors, buffer extracted
+   * - transimpedance of the 100 kOhm range over the 10 kOhm range, with mismatch
+     - 9.94
+     - 10
+     - 10.04
+     - 
+     - >= 9.7 and <= 10.3
+     - 80 (80 samples)
+     - transistors, buffer extracted
+   * - buffer rising slew into the load
+     - 12.45
+     - 26.14
+     - 44.93
+     - V/us
+     - >= 10
+     - 80 (80 samples)
+     - transistors, buffer extracted
+   * - buffer falling slew into the load
+     - 15
+     - 26.33
+     - 40.46
+     - V/us
+     - >= 10
+     - 80 (80 samples)
+     - transistors, buffer extracted
+   * - buffer rising slew over falling slew
+     - 0.8111
+     - 0.9928
+     - 1.195
+     - 
+     - >= 0.7 and <= 1.4
+     - 80 (80 samples)
+     - transistors, buffer extracted
+   * - THD, 100 kOhm range
+     - -66.69
+     - -66.69
+     - -59.08
+     - dBc
+     - <= -40
+     - 5
+     - transistors, buffer extracted
+   * - THD, 10 kOhm range
+     - -66.27
+     - -66.27
+     - -58.13
+     - dBc
+     - <= -40
+     - 5
+     - transistors, buffer extracted
+   * - supply rejection to the output at 100 kHz, 100 kOhm range
+     - 42.15
+     - 50.86
+     - 53.54
+     - dB
+     - >= 34
+     - 80 (80 samples)
+     - transistors, buffer extracted
+   * - supply rejection to the output at 100 kHz, 10 kOhm range
+     - 41.01
+     - 50.98
+     - 53.99
+     - dB
+     - >= 34
+     - 80 (80 samples)
+     - transistors, buffer extracted
+   * - input-referred noise from 1 kHz to 1 MHz, 100 kOhm range (.noise)
+     - 0.6452
+     - 0.7086
+     - 0.7703
+     - nA rms
+     - <= 1.5
+     - 5
+     - transistors, buffer extracted
+   * - supply power, dark, from a transient
+     - 353.5
+     - 353.5
+     - 353.5
+     - uW
+     - <= 400
+     - 1
+     - transistors, buffer extracted
+   * - worst settled transimpedance error against 100 kOhm and 10 kOhm, typical
+     - 0.8634
+     - 0.8634
+     - 0.8634
+     - %
+     - <= 5
+     - 1
+     - transistors, buffer extracted
+   * - worst settled transimpedance error against 100 kOhm and 10 kOhm, every corner
+     - 0.8634
+     - 0.8634
+     - 11.3
+     - %
+     - <= 15
+     - 5
+     - transistors, buffer extracted
+   * - phase margin of the transimpedance loop, 100 kOhm range
+     - 74
+     - 79.69
+     - 81.3
+     - deg
+     - >= 45
+     - 5
+     - transistors, buffer extracted
+   * - phase margin of the transimpedance loop, 10 kOhm range
+     - 54.74
+     - 63.99
+     - 68.88
+     - deg
+     - >= 45
+     - 5
+     - transistors, buffer extracted
+   * - buffer overshoot on a 10 mV input step into the load
+     - 6.368
+     - 8
+     - 17.28
+     - %
+     - <= 20
+     - 80 (80 samples)
+     - transistors, buffer extracted
+   * - Verilog-A model against the transistors, -3 dB bandwidth, 100 kOhm range
+     - 0.3721
+     - 1.307
+     - 7.038
+     - %
+     - <= 10
+     - 5
+     - model against transistors
+   * - Verilog-A model against the transistors, -3 dB bandwidth, 10 kOhm range
+     - 0.4241
+     - 0.4241
+     - 5.254
+     - %
+     - <= 10
+     - 5
+     - model against transistors
+   * - output within 5 mV after a 50 mV supply step with a 1 ns edge
+     - 0.006754
+     - 0.00929
+     - 0.01456
+     - us
+     - <= 1 (stretch)
+     - 5
+     - transistors, buffer extracted
+   * - output within 1% after a range change
+     - 0.2419
+     - 0.3827
+     - 0.5128
+     - us
+     - <= 2 (stretch)
+     - 5
+     - transistors, buffer extracted
+
+The model rows compare the Verilog-A model's -3 dB bandwidth with the
+transistors' at each corner. Both come from the ``model`` bench of the same
+run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 kOhm, transistors (MHz)
+     - model (MHz)
+     - error (%)
+     - 10 kOhm, transistors (MHz)
+     - model (MHz)
+     - error (%)
+   * - tt
+     - 1.87
+     - 1.85
+     - -1.3
+     - 10.5
+     - 10.6
+     - +0.4
+   * - ss_cold
+     - 1.49
+     - 1.5
+     - +1.0
+     - 8.47
+     - 8.86
+     - +4.7
+   * - ss_hot
+     - 1.54
+     - 1.53
+     - -0.4
+     - 8.73
+     - 8.89
+     - +1.8
+   * - ff_cold
+     - 2.34
+     - 2.3
+     - -1.6
+     - 13.2
+     - 13.1
+     - -0.4
+   * - ff_hot
+     - 2.54
+     - 2.36
+     - -7.0
+     - 14
+     - 13.3
+     - -5.3
+
+Figures without a limit, from the same netlists (``signoff sim
+signoff/risefalltia.toml step`` and ``overload``, nominal, five corners,
+transistors with the buffer extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Max
+     - Worst at
+   * - Overshoot at OUT, full-scale photocurrent step with a 1 ns edge, 100 kOhm range
+     - 0
+     - 0
+     - 
+   * - The same, 10 kOhm range (SENSE: 3.7 to 18%)
+     - 7.3%
+     - 55%
+     - ff_hot
+   * - Undershoot at OUT on the step back to dark, 10 kOhm range
+     - 5.1%
+     - 16%
+     - ff_hot
+   * - VDD - OUT while 20 uA overloads the 100 kOhm range
+     - 29 mV
+     - 71 mV
+     - 
+   * - IN while 20 uA overloads the 100 kOhm range
+     - -0.37 V
+     - -0.16 V
+     - ss_cold (lowest)
+   * - Recovery to within 2.5 mV after switching back to 10 kOhm
+     - 0.20 us
+     - 0.29 us
+     - ss_hot
+
+Curves
+------
+
+.. figure:: transimpedance.png
+
+   Transimpedance of both ranges at the five corners, with the -3 dB points
+   marked (``make curves``: ``signoff sim signoff/risefalltia.toml ac
+   --samples 0``, transistors with the buffer extracted).
+
+.. figure:: ripple.png
+
+   Supply rejection from 10 kHz to 10 MHz, the worst of dark, mid-scale and
+   full scale at each frequency (``make ripple``). The lines are the fitted
+   model at each corner; the dots are the transistors' own figure at
+   100 kHz (``psrr`` bench, nominal, buffer extracted). The model's rejection
+   falls under 34 dB from 0.56 MHz up at ss_cold and from 5.6 MHz up at
+   ff_cold, and reaches 9 to 26 dB at 10 MHz.
+
+.. figure:: slew.png
+
+   The buffer's output for 250 mV input steps with 1 ns edges into
+   10 kOhm || 5 pF at tt, ss_cold and ff_cold (``make curves``: ``slew``
+   bench, nominal, buffer extracted). The rise boost, which a steep input
+   edge turns on, overshoots by up to 40% on these steps.
+
+.. figure:: noise.png
+
+   Input-referred noise current density on the 100 kOhm range in the dark
+   (``make curves``: ``noise`` bench, transistors with the buffer extracted).
+   The integrated noise from 1 kHz to 1 MHz is 0.65 to 0.77 nA rms.
+
+.. figure:: buffer_layout.png
+
+   The drawn buffer core with its bias mirrors, 172.55 x 110.23 um
+   (``layout/buffer.py``, ``make plot``).
+
+Long records on the model
+-------------------------
+
+``make ripple`` fits the model at the five corners and runs its supply
+rejection on both ranges at dark, mid-scale and full scale. At 100 kHz the
+worst state agrees with the transistors within 1.7 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Model at 100 kHz, worst state (dB)
+     - Transistors at 100 kHz (dB)
+     - Difference (dB)
+     - Model's lowest, at 10 MHz (dB)
+   * - tt
+     - 100 kOhm
+     - 51.2 (dark)
+     - 51.0
+     - +0.1
+     - 18.7
+   * - tt
+     - 10 kOhm
+     - 51.0 (dark)
+     - 51.1
+     - -0.1
+     - 20.2
+   * - ss_cold
+     - 100 kOhm
+     - 44.1 (full)
+     - 45.8
+     - -1.7
+     - 9.1
+   * - ss_cold
+     - 10 kOhm
+     - 43.7 (full)
+     - 43.4
+     - +0.3
+     - 9.5
+   * - ss_hot
+     - 100 kOhm
+     - 48.7 (full)
+     - 50.0
+     - -1.3
+     - 10.2
+   * - ss_hot
+     - 10 kOhm
+     - 47.5 (full)
+     - 46.4
+     - +1.1
+     - 11.0
+   * - ff_cold
+     - 100 kOhm
+     - 51.8 (dark)
+     - 51.6
+     - +0.2
+     - 23.4
+   * - ff_cold
+     - 10 kOhm
+     - 51.7 (dark)
+     - 51.7
+     - +0.0
+     - 26.1
+   * - ff_hot
+     - 100 kOhm
+     - 45.3 (dark)
+     - 45.3
+     - -0.0
+     - 19.5
+   * - ff_hot
+     - 10 kOhm
+     - 45.2 (dark)
+     - 45.2
+     - +0.1
+     - 22.1
+
+Where the rejection is high (dark and mid-scale at the slow corners, 54 to
+63 dB), the OTA's and the buffer's paths partly cancel, and the model differs
+from the transistors by up to 6.2 dB there (61.7 against 55.5 dB at ss_cold,
+100 kOhm, dark).
+
+``make range-records`` runs 48 range switches (24 each way) and 48
+photocurrent steps between dark, mid-scale and full scale of the 100 kOhm
+range, 5 us apart, on the model at each corner. Photocurrent edges are 1 ns
+and the range pin's edges 10 ns through its 1 kOhm. Settling is to within
+2.5 mV (1% of full scale) of the next level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slowest switch (us)
+     - Slowest photocurrent step (us)
+     - Largest pass of the new level (mV)
+     - Below dark on a switch
+     - Overload recovery (us)
+   * - tt
+     - 0.407
+     - 0.398
+     - 29.57
+     - 4.62 mV below dark
+     - 0.226
+   * - ss_cold
+     - 0.516
+     - 0.507
+     - 26.27
+     - none (static level 21.18 mV above the band)
+     - 0.230
+   * - ss_hot
+     - 0.509
+     - 0.500
+     - 35.08
+     - none (static level 27.32 mV above the band)
+     - 0.266
+   * - ff_cold
+     - 0.317
+     - 0.309
+     - 27.29
+     - 4.96 mV below dark
+     - 0.193
+   * - ff_hot
+     - 0.307
+     - 0.297
+     - 37.42
+     - 14.44 mV below dark
+     - 0.214
+
+Every large excursion comes from switching from 100 kOhm to 10 kOhm at full
+scale, where OUT drops by 225 mV and passes its new level. Switches to
+100 kOhm do not overshoot. At ss_cold and ss_hot the full-scale level itself
+sits 271 to 277 mV above dark, because R100 is 11% high there. The model does
+not show the large-step overshoot that the buffer's boost adds (see the
+figures without a limit), so these records understate the ringing of fast
+photocurrent steps on the 10 kOhm range.
+
+Using the channel
+-----------------
+
+VREF
+   Set VREF to 0.3 V. It reverse-biases the photodiode and drives only one
+   OTA gate, so a high-impedance reference (1 kOhm in the benches) is enough.
+   The dark output level follows VREF one for one.
+
+IREF
+   Sink 10 uA into IREF from a reference outside the IP; the pin sits near
+   0.63 V at tt. Every bias current in the channel follows it, so its
+   tolerance goes straight into the power and the buffer's slew.
+
+RANGE
+   RANGE is a static CMOS input: low selects 100 kOhm, high selects
+   10 kOhm. A switch with photocurrent flowing settles within 0.52 us
+   (``range_switch`` row, transistors) and 0.31 to 0.52 us over many switches
+   on the model. Switching to 10 kOhm at full scale passes the new level by
+   up to 37 mV (model).
+
+Load
+   The channel is specified into 10 kOhm || 5 pF returned to the output's
+   mid-scale level. The buffer sources and sinks its slew currents (about
+   70 to 220 uA, ``model`` bench fits) into that load. A heavier capacitive
+   load slows the edges in proportion; a load returned far from mid-scale
+   takes headroom from M4 at full scale.
+
+Supply
+   The rejection is 41 dB or more at 100 kHz with mismatch (``psrr`` row),
+   but it falls with frequency: the model puts it under 34 dB from 0.56 to
+   5.6 MHz up, depending on the corner. Decouple VDD locally, or keep the
+   logic's clock and its harmonics off this supply above a few MHz.
+
+Overload
+   Photocurrent beyond full scale drives OUT to within 29 to 71 mV of VDD,
+   and IN leaves VREF and falls to between -0.16 and -0.37 V with the
+   benches' ideal photocurrent. A real photodiode, its anode on VSS, is
+   forward-biased there and carries the excess. The channel comes back
+   within 2.5 mV of its level 0.20 to 0.29 us after the overload ends (here,
+   after switching back to 10 kOhm with 20 uA flowing).
+
+Model
+-----
+
+``model/risefalltia.va`` compiles with ``openvaf`` (``make model``). Its
+parameters are fitted at one corner by the ``model`` bench, which writes the
+fitted card as ``model/model.inc`` in its run folder. The model does not hold
+the buffer's input capacitance as it varies with frequency (0.84 pF at
+100 kHz, 0.17 pF at 10 MHz), the large-step overshoot of the buffer's boost,
+or the OTA's change with its output current beyond the 10 kOhm range's
+mid-scale, where it is fitted.

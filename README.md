@@ -35,19 +35,25 @@ holds it.
 
 ![buffer layout](doc/buffer_layout.png)
 
+`doc/datasheet.rst` is written for a designer who places the channel: pins,
+conditions, characteristics over the corners, curves, the model's long records
+and usage notes.
+
 ## Results
 
-Every figure below is from `make check` (the test command that CI runs) on
-2026-12-25: `signoff run signoff/buffer.toml` and `signoff run
-signoff/risefalltia.toml` at the five corners, tt (1.2 V, 27 C), ss_cold and
-ss_hot (1.08 V, -20 and 85 C, wcs passives), ff_cold and ff_hot (1.32 V, -20 and
-85 C, bcs passives). The buffer is simulated from its extracted layout
-(capacitance only) and the bias, OTA and feedback blocks from their schematics,
-with junction areas and estimated wire loads. The rows marked with samples ran
-16 fixed-seed mismatch samples at each corner. Worst is the worst figure over
-the corners and samples, and Where says where it fell. The tables are printed by
-`doc/results_table.py` from each run's `spec/table.md`. `bash .ci/run` on a clean clone
-(empty HOME) printed the same tables and ended with exit code 0.
+Every figure below is from `bash .ci/run` on a clean clone, with `../shared`
+beside it and an empty HOME, on 2026-12-25. It runs `make check`: the pytest
+tests, the model's compilation, the rule check, and `signoff run` on
+`signoff/buffer.toml` and `signoff/risefalltia.toml` at the five corners, tt
+(1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 85 C, wcs passives), ff_cold
+and ff_hot (1.32 V, -20 and 85 C, bcs passives). The buffer is simulated from
+its extracted layout (capacitance only) and the bias, OTA and feedback blocks
+from their schematics, with junction areas and estimated wire loads. The rows
+marked with samples ran 16 fixed-seed mismatch samples at each corner. Worst is
+the worst figure over the corners and samples, and Where says where it fell.
+The model rows compare the fitted Verilog-A model's bandwidth with the
+transistors'. The tables are printed by `doc/results_table.py` from each run's
+`spec/table.md`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -68,8 +74,8 @@ the corners and samples, and Where says where it fell. The tables are printed by
 | stability_100k | >= 45 deg | 74 deg | ff_hot | buffer extracted | met |
 | stability_10k | >= 45 deg | 54.7 deg | ff_hot | buffer extracted | met |
 | stability_buffer | <= 20 % | 17.3 % | ff_hot sample 9 | buffer extracted | met |
-| model_bandwidth_100k | <= 10 % | not built |  | model | pending |
-| model_bandwidth_10k | <= 10 % | not built |  | model | pending |
+| model_bandwidth_100k | <= 10 % | 7.04 % | ff_hot | model | met |
+| model_bandwidth_10k | <= 10 % | 5.25 % | ff_hot | model | met |
 | supply_step_settling | <= 1 us | 0.0146 us | ss_hot | buffer extracted | met (stretch) |
 | range_switch_settling | <= 2 us | 0.513 us | ss_cold | buffer extracted | met (stretch) |
 
@@ -82,14 +88,14 @@ match with 35 devices, 16 samples a corner):
 | slew_fall | >= 10 V/us | 15 V/us | ss_hot sample 14 | extracted | met |
 | slew_ratio | >= 0.7 and <= 1.4 | 0.811 | ss_cold sample 7 | extracted | met |
 
-`signoff/buffer.toml` ends SIGNOFF PASS, and its planted via fault is caught
-by LVS. `signoff/risefalltia.toml`
-ends SIGNOFF OPEN: the two model rows stand in `signoff/pending` because the
-model is not built yet, and its planted n-well fault is caught by psrr. The
-project's own rule check (`make rules`) finds the farthest N+ area 7.9 um from a
-substrate tie and no wide-metal space under its rule. The whole `make check`
-took 29 minutes on 8 cores (32 minutes under `.ci/run`); most of it is the extracted buffer, whose fingers
-are simulated one by one.
+Both configurations end SIGNOFF PASS, and each planted fault is caught (see
+below). `signoff/pending` holds one row, a tool row for the kit's LU.b and
+wide-metal deck code, for which the project's own rule check (`make rules`)
+stands in: it finds the farthest N+ area 7.9 um from a substrate tie and no
+wide-metal space under its rule. `.ci/run` took 36 minutes on 8 cores; most of
+it is the extracted buffer, whose fingers are simulated one by one. The
+transistor figures are the same, to the last digit, as in the run before the
+model was added.
 
 Per corner, from the same run (extracted buffer; ranges are over the 16
 samples where the row has samples):
@@ -104,6 +110,7 @@ samples where the row has samples):
 | psrr, 100k (dB) | 48.8-53.5 | 42.1-50.0 | 44.4-52.1 | 50.0-53.4 | 44.7-46.1 |
 | psrr, 10k (dB) | 48.8-54.0 | 41.0-45.2 | 43.0-49.9 | 50.0-53.7 | 44.6-45.9 |
 | phase margin, 100k / 10k (deg) | 79.7 / 64.0 | 76.3 / 68.9 | 74.2 / 62.6 | 81.3 / 61.9 | 74.0 / 54.7 |
+| model bandwidth error, 100k / 10k (%) | -1.3 / +0.4 | +1.0 / +4.7 | -0.4 / +1.8 | -1.6 / -0.4 | -7.0 / -5.3 |
 | buffer overshoot (%) | 6.4-8.9 | 6.9-10.2 | 6.4-7.7 | 9.0-12.5 | 15.9-17.3 |
 | gain error (%) | 0.86 | 8.27 | 10.2 | 11.3 | 9.92 |
 | buffer idle at its VDD pin (uA) | 146-152 | 87-91 | 79-83 | 254-264 | 210-218 |
@@ -165,6 +172,10 @@ failed stands in `signoff/pending`, with its reason. On a new machine
 | `make bias` | bias currents and headroom from 1.0 to 1.32 V at ss_cold and ss_hot |
 | `make blocks` | the OTA, feedback and buffer benches at the five corners |
 | `make crossings` | the block and channel benches at the corner crossings |
+| `make model` | compiles `model/risefalltia.va` with `openvaf` into `build/model/` |
+| `make ripple` | the model's supply rejection from 10 kHz to 10 MHz at the five corners, beside the transistors' 100 kHz figure |
+| `make range-records` | long range-switch records and an overload case on the model at the five corners |
+| `make curves` | the datasheet's curves in `doc/` (needs `python3 -m pip install matplotlib`; run `make ripple` first) |
 
 The whole `make check` simulates the extracted buffer finger by finger and
 takes about 30 minutes on 8 cores; on 2 cores it takes about four times as long.
@@ -172,22 +183,45 @@ takes about 30 minutes on 8 cores; on 2 cores it takes about four times as long.
 ## Planted faults
 
 Each is a patch in `tests/faults/` that signoff applies to a copy of the
-project, and each must fail a check that passes without it.
+project, and each must fail a check that passes without it. The figures are
+from the same `.ci/run`.
 
 | Fault | Configuration | Must fail | Seen |
 |---|---|---|---|
-| M2's n-well on VDD instead of OUT, in the schematic and the layout script | `signoff/risefalltia.toml` | psrr_100k | 15.8 to 17.6 dB in all 80 samples (extracted, `make check`) |
+| M2's n-well on VDD instead of OUT, in the schematic and the layout script | `signoff/risefalltia.toml` | psrr_100k | 15.8 to 17.6 dB in all 80 samples |
+| the OTA's output-stage current source drawn with three units instead of six | `signoff/risefalltia.toml` | stability_10k | phase margin 33.5 to 38.2 deg at the five corners |
+| the 10 kOhm sense gate drawn at minimum width | `signoff/risefalltia.toml` | model_bandwidth_10k | model error 6.4 to 244%, over 10% at tt, ss_cold and ss_hot |
 | one M1 drain finger left without its via to the d1 strap | `signoff/buffer.toml` | lvs | 12 layout devices against 11 |
 
-## Not built yet
+The halved OTA bias was planned as the fault that the model cannot follow, but
+the model follows it: at tt the transistors' 10 kOhm bandwidth moves from 10.5
+to 12.1 MHz and the model's to 12.0 MHz (`signoff sim` of the `model` bench
+with the patch applied, five corners). The sense gate at minimum width is the
+fault that the model misses, because the model holds the buffer's input
+capacitance at its 10 MHz value (case 20 of `doc/design_review.rst`).
 
-Each of these parts stands in `signoff/pending` until it is built.
+## Model
 
-- The Verilog-A model (OpenVAF), fitted from block runs at each corner, with
-  the bench that compares its -3 dB bandwidth with the transistors', its
-  supply-ripple sweep from 10 kHz to 10 MHz and its long range-switch records.
-- The model-visible planted fault, the OTA output stage's bias halved.
-- The datasheet.
+`model/risefalltia.va` is a continuous-time Verilog-A model of the whole
+channel, with the same pins as the transistor top cell. It holds the OTA as a
+DC gain, a dominant pole, a pole pair and the compensation zero, with an output
+stage that sources at most its bias current and an input-referred supply path;
+both ranges' resistors, capacitors, force and sense gates; and the buffer as its
+level shift, a second-order response, its output resistance and its rising and
+falling current limits, with a supply path at dark, mid-scale and full scale.
+The `model` bench (`bench/fit_model.py`) simulates the OTA, feedback and buffer
+blocks on the corner's own netlist, buffer extracted, fits the model's
+parameters to them (`model/fit.py`), compiles the model with `openvaf`, and
+compares its -3 dB bandwidth on both ranges with the transistor channel's on
+the same AC bench. It prints the fitted parameters beside the two errors.
+
+`make ripple` and `make range-records` use the fitted model for the records
+too long for CI, and `doc/datasheet.rst` gives their results. Both ran on
+2026-12-25 at the five corners and exited 0. At 100 kHz the model's worst
+rejection agrees with the transistors' within 1.7 dB, and at the slow corners
+it falls under 34 dB from 0.56 to 1.2 MHz up (model). Over 48 range switches and
+48 photocurrent steps a corner, every event settles to 2.5 mV within 0.52 us
+(model).
 
 ## Files
 
@@ -195,8 +229,8 @@ Each of these parts stands in `signoff/pending` until it is built.
 |---|---|
 | `circuit/` | the four blocks and the top, hand-written SPICE |
 | `layout/` | the buffer's drawing script, its picture script and the LU.b and wide-metal check |
-| `bench/` | ngspice benches, one for each row and one for each block; `bench/post/` reads their raw files |
-| `measure/` | raw-file reader, bandwidth, THD, slew and settling |
-| `tests/` | pytest tests of `measure/` and `layout/rules.py`; their inputs and generators in `tests/cases/`, the planted faults in `tests/faults/` |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes, the results table script and the layout picture |
+| `model/` | the Verilog-A model, its fitting code and the record scripts |
+| `bench/` | ngspice benches, one for each row and one for each block; `bench/post/` reads their raw files; `bench/model/` holds the model bench's block decks and `bench/records/` the records' decks |
+| `measure/` | raw-file reader, bandwidth, THD, slew, settling and per-event measures |
+| `doc/` | datasheet, design notes, design review, curves and their scripts |
+| `tests/` | pytest tests of `measure/`, `model/` and `layout/rules.py`; their inputs and generators in `tests/cases/`, the planted faults in `tests/faults/` |
