@@ -83,6 +83,7 @@ def fit_ota(folder):
     if not (parameters["isource"] > 0.0 and parameters["isink"] > 0.0):
         raise MeasureError(f"OTA output limits have the wrong sign: {point}")
     parameters["viref"] = point["v(iref)"]
+    parameters["ota_supply_current"] = point["i(vbias_supply)"] + point["i(vota_supply)"]
     return parameters
 
 
@@ -94,9 +95,8 @@ def fit_feedback(folder):
         frequency = plot.scale
         resistor_node = plot.complex(node)
         into_in = plot.complex("i(vin)")
-        low = 0
-        resistance = (resistor_node[low] / into_in[low]).real
-        gate = ((plot.complex("v(ota_out)")[low] - resistor_node[low]) / into_in[low]).real
+        resistance = (resistor_node[0] / into_in[0]).real
+        gate = ((plot.complex("v(ota_out)")[0] - resistor_node[0]) / into_in[0]).real
         capacitor = capacitance(frequency, into_in / resistor_node, NODE_FREQUENCY, f"C{name}")
         if not (resistance > 0.0 and gate > 0.0):
             raise MeasureError(f"R{name} or its force gate is not positive: {resistance:.4g}, {gate:.4g}")
@@ -221,8 +221,7 @@ def main():
             (blocks / "levels.inc").write_text(f".csparam full_level={full:.6g}\n")
     parameters.update(fit_ota(blocks))
     parameters.update(fit_buffer(blocks))
-    point = operating_point(blocks, "ota_op.raw")
-    parameters["iquiescent"] = point["i(vbias_supply)"] + point["i(vota_supply)"] + parameters["buffer_supply_current"]
+    parameters["iquiescent"] = parameters["ota_supply_current"] + parameters["buffer_supply_current"]
     parameters["cin"] = parameters["cin_ota"] + 0.5 * (parameters["cin_feedback_100k"] + parameters["cin_feedback_10k"])
 
     # the model, compiled from source, on the channel's own AC bench
