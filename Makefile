@@ -10,14 +10,14 @@ CROSSINGS := ss_hot_high ff_hot_low ff_wcs ss_bcs
 BLOCK_BENCHES := block_ota block_feedback block_buffer
 CHANNEL_BENCHES := ac thd noise function slew stability psrr
 
-.PHONY: channel sim test layout model rules plot signoff check bias blocks crossings curves ripple range-records
+.PHONY: channel sim test layout merged model rules plot signoff check bias blocks crossings curves ripple range-records
 
 # every bench of the channel at one corner
-channel: layout
+channel: merged
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # one bench at one corner
-sim: layout
+sim: merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -30,6 +30,16 @@ build/gds/buffer.gds: layout/buffer.py
 	@mkdir -p build/gds
 	klayout -zz -r layout/buffer.py
 	@test -s $@
+
+# Magic's extraction of the drawn buffer with its parallel fingers merged, which every bench that
+# holds the buffer simulates. The empty buffer_netlist makes signoff extract write Magic's own
+# netlist, not the merged one that the configuration names.
+merged: build/merged/buffer.spice
+
+build/merged/buffer.spice: build/gds/buffer.gds circuit/buffer.spice layout/merge_fingers.py
+	@rm -f $@
+	signoff extract -D buffer_netlist= --out build/merged/extract signoff/buffer.toml buffer
+	$(PYTHON) layout/merge_fingers.py build/extracted/buffer.spice $@
 
 # the Verilog-A model, compiled from source; the model bench compiles its own copy in each run
 model: build/model/risefalltia.osdi
@@ -46,7 +56,7 @@ rules: layout
 plot: layout
 	klayout -zz -r layout/plot.py
 
-signoff: layout model
+signoff: merged model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # the test command CI runs
@@ -80,11 +90,12 @@ crossings:
 CURVE_SIM = out=$$(signoff sim $(CONFIG) $$bench --corner $$corners --samples 0 -j 2 --out build/curves/$$bench) || status=1; \
 	echo "$$out"; case "$$out" in *"; see "*) status=1;; esac
 
-curves: layout
+curves: merged
 	@status=0; \
 	bench=ac; corners=tt,ss_cold,ss_hot,ff_cold,ff_hot; $(CURVE_SIM); \
 	bench=noise; $(CURVE_SIM); \
 	bench=slew; corners=tt,ss_cold,ff_cold; $(CURVE_SIM); \
+	bench=pulse; corners=tt,ss_cold,ss_hot,ff_cold,ff_hot; $(CURVE_SIM); \
 	test $$status -eq 0 && $(PYTHON) doc/plots.py
 
 # the model fitted at the five corners, and the transistors' own rejection beside it
@@ -93,7 +104,7 @@ RECORD_SIM = out=$$(signoff sim $(CONFIG) $$bench --corner $(RECORD_CORNERS) $$o
 	echo "$$out"; case "$$out" in *"; see "*) status=1;; esac
 
 # model supply rejection from 10 kHz to 10 MHz, beside the transistors' 100 kHz points
-ripple: layout
+ripple: merged
 	@status=0; \
 	bench=model; options=; $(RECORD_SIM); \
 	bench=psrr; options="--samples 0"; $(RECORD_SIM); \
@@ -101,7 +112,7 @@ ripple: layout
 	exit $$status
 
 # long range-switch records and an overload case on the model
-range-records: layout
+range-records: merged
 	@status=0; \
 	bench=model; options=; $(RECORD_SIM); \
 	$(PYTHON) model/range_records.py || status=1; \
