@@ -13,6 +13,12 @@ Vbase drive0 0 dc 0.3
 Vstep drive drive0 dc 0 pulse(0 0.25 0.5u 1n 1n 1u 10u)
 Rin drive sense 1k
 
+* the corner's own full scale: 25 uA through a copy of the 10 kOhm string, from 0.3 V
+Ifull vdd full 25u
+XRF1 full full1 0 rppd w=1u l=19.2u
+XRF2 full1 fullbase 0 rppd w=1u l=19.2u
+Vfullbase fullbase 0 dc 0.3
+
 * load returned to mid-scale
 Rload out ret 10k
 Cload out ret 5p
@@ -20,21 +26,25 @@ Vret ret 0 dc 0.8
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(xbuf.x) v(xbuf.y) i(vbufsupply)
+save v(vdd) v(out) v(xbuf.x) v(xbuf.y) i(vbufsupply) v(full)
 
 * mid-scale level, then the levels with the load returned there
 dc vbase 0.3 0.55 0.005
 meas dc level_mid find v(out) at=0.425
 set mid = $&level_mid
 alter vret dc = $mid
-dc vbase 0.3 0.55 0.005
+op
+let full_v = v(full)
+set full = "$&full_v"
+dc vbase 0.3 0.6 0.005
 let window = v(out) - v(xbuf.x)
 let headroom = {vdd} - v(out)
 meas dc out_dark_v find v(out) at=0.3
 meas dc out_mid_v find v(out) at=0.425
-meas dc out_full_v find v(out) at=0.55
+meas dc out_full_v find v(out) at=$full
 meas dc out_minus_x_dark_v find window at=0.3
-meas dc vdd_minus_out_full_v find headroom at=0.55
+meas dc vdd_minus_out_full_v find headroom at=$full
+echo "sense_full_v = $full"
 meas dc y_dark_v find v(xbuf.y) at=0.3
 set mid = $&out_mid_v
 alter vret dc = $mid

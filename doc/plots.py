@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet curves in doc/ from the ac, slew and noise runs under build/curves and the ripple records."""
+"""Draws the datasheet curves in doc/ from the ac, slew, noise and pulse runs under build/curves and the ripple records."""
 
 import argparse
 import csv
@@ -77,6 +77,23 @@ def save(figure, path):
     plt.close(figure)
 
 
+def label_panel(axes, title):
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+
+
+def finish_grid(figure, grid, x_label, y_label, title, text):
+    for axes in grid[-1]:
+        axes.set_xlabel(x_label)
+    for axes in grid[:, 0]:
+        axes.set_ylabel(y_label)
+    figure.suptitle(title, fontsize=11)
+    caption(figure, text)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
+
+
 def transimpedance(root):
     ranges = {}
     for range_name in ("100k", "10k"):
@@ -134,22 +151,37 @@ def slew(root):
             nanoseconds, millivolts, rate = traces[direction, column, corner]
             label = f"{corner} ({rate:.3g} V/us)"
             axes.plot(nanoseconds, millivolts, color=COLOURS[corner], linewidth=1.2, label=label)
-        axes.set_title(f"{direction} at {event * 1e6:.1f} us, slew_{order}.raw", fontsize=9)
-        axes.grid(True, linewidth=0.3)
-        axes.legend(fontsize=7)
-    for axes in grid[1]:
-        axes.set_xlabel("time from the input edge (ns)")
-    for axes in grid[:, 0]:
-        axes.set_ylabel("OUT change (mV)")
-
-    figure.suptitle("Buffer output, 250 mV input steps into 10 kOhm || 5 pF", fontsize=11)
-    caption(
-        figure,
+        label_panel(axes, f"{direction} at {event * 1e6:.1f} us, slew_{order}.raw")
+    return finish_grid(
+        figure, grid, "time from the input edge (ns)", "OUT change (mV)",
+        "Buffer output, 250 mV input steps into 10 kOhm || 5 pF",
         f"doc/plots.py from signoff sim {CONFIG} slew --samples 0 at tt, ss_cold and ff_cold, "
         "extracted buffer (bias from its schematic); slew from 20 to 80 % of the step",
     )
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return figure
+
+
+def pulse(root):
+    # rows are the ranges, columns the rising and the falling edge of the pulse
+    edges = {"rise": 1e-6, "fall": 3e-6}
+    window = (-50e-9, 750e-9)
+    figure, grid = plt.subplots(2, 2, figsize=(8, 6), sharex=True)
+    for row, range_name in enumerate(("100k", "10k")):
+        for column, (direction, event) in enumerate(edges.items()):
+            axes = grid[row][column]
+            for corner in CORNERS:
+                plot = run_plot(root, "pulse", corner, f"pulse_{range_name}.raw", "Transient Analysis")
+                time, out = plot.scale, plot.real("v(out)")
+                dark = np.interp(edges["rise"], time, out)
+                inside = (time >= event + window[0]) & (time <= event + window[1])
+                axes.plot((time[inside] - event) * 1e9, (out[inside] - dark) * 1e3,
+                          color=COLOURS[corner], linewidth=1.2, label=corner)
+            label_panel(axes, f"{range_name}Ohm range, {direction}")
+    return finish_grid(
+        figure, grid, "time from the photocurrent edge (ns)", "OUT above its dark level (mV)",
+        "Full-scale photocurrent pulse, 1 ns edges (2.5 uA and 25 uA)",
+        f"doc/plots.py from signoff sim {CONFIG} pulse --samples 0 at five corners, "
+        "extracted buffer, other blocks from their schematics",
+    )
 
 
 def noise(root):
@@ -240,6 +272,7 @@ FIGURES = {
     "transimpedance.png": lambda arguments: transimpedance(arguments.root),
     "slew.png": lambda arguments: slew(arguments.root),
     "noise.png": lambda arguments: noise(arguments.root),
+    "pulse.png": lambda arguments: pulse(arguments.root),
     "ripple.png": lambda arguments: ripple(arguments.records),
 }
 

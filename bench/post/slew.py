@@ -7,12 +7,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure import slew_rate
+from measure import overshoot, slew_rate
+from measure.errors import MeasureError
 from measure.post import Report, run_plot
+from measure.waveform import value_at
 
 FIRST_EDGE = 0.5e-6
 SECOND_EDGE = 1.5e-6
 RECORD_END = 2.5e-6
+MIN_STEP_V = 0.1
 
 ORDERS = {
     "rise_first": (("rise", FIRST_EDGE, SECOND_EDGE), ("fall", SECOND_EDGE, RECORD_END)),
@@ -29,6 +32,21 @@ def order_slews(order):
     }
 
 
+def order_overshoot(order):
+    """Largest overshoot of the two edges, as a fraction of each edge's own step."""
+    plot = run_plot(f"slew_{order}.raw", "Transient Analysis")
+    time, out = plot.scale, plot.real("v(out)")
+    fractions = []
+    for direction, event, end in ORDERS[order]:
+        step = value_at(time, out, end) - value_at(time, out, event)
+        if (step > 0.0) != (direction == "rise"):
+            raise MeasureError(f"the edge at {event * 1e6:.3g} us should {direction}")
+        if abs(step) < MIN_STEP_V:
+            raise MeasureError(f"the edge at {event * 1e6:.3g} us moves OUT only {step * 1e3:.3g} mV")
+        fractions.append(overshoot(time, out, event, end) / abs(step))
+    return max(fractions)
+
+
 def ratio_furthest_from_one():
     ratios = [order_slews(order)["rise"] / order_slews(order)["fall"] for order in ORDERS]
     return max(ratios, key=lambda ratio: abs(math.log(ratio)))
@@ -39,6 +57,7 @@ def main():
     report.figure("rise_v_per_us", lambda: min(order_slews(order)["rise"] for order in ORDERS))
     report.figure("fall_v_per_us", lambda: min(order_slews(order)["fall"] for order in ORDERS))
     report.figure("rise_to_fall", ratio_furthest_from_one)
+    report.figure("overshoot_pct", lambda: 100.0 * max(order_overshoot(order) for order in ORDERS))
     return report.finish()
 
 
