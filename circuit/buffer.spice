@@ -35,8 +35,8 @@ XMD vl vl VSS VSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.
 
 * bias mirrors from IBIAS, 0.8 um / 2 um fingers
 XMBC nb IBIAS n0 VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMB n0 nb VSS VSS sg13_lv_nmos w=16u l=2u ng=20 as=3.28p ad=3.04p ps=25.8u pd=23.6u
-* 20 fingers carry IBIAS less the boost bias; long fingers for matching, since Ib1 and
+XMB n0 nb VSS VSS sg13_lv_nmos w=9.6u l=2u ng=12 as=2.064p ad=1.824p ps=16.36u pd=14.16u
+* 12 fingers carry IBIAS less the boost bias; long fingers for matching, since Ib1 and
 * Ib2 set the bias of M2 and M3
 XRB1 IBIAS rb1 VSS rppd w=0.5u l=9.625u
 XRB2 rb1 rb2 VSS rppd w=0.5u l=9.625u
@@ -52,17 +52,11 @@ XMS1 n1 nb VSS VSS sg13_lv_nmos w=20.8u l=2u ng=26 as=4.192p ad=3.952p ps=32.88u
 XMSB x g VSS VSS sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
 * off in the dark (under 1 uA); a rising step on IN turns it on and pulls x down fast,
 * so the rise is set by M4 and not by Ib1 against the Miller capacitor
-XMSR g nb VSS VSS sg13_lv_nmos w=2.4u l=2u ng=3 as=0.576p ad=0.608p ps=5.26u pd=5.12u
-* three mirror fingers through RBT hold g 0.15 to 0.21 V below nb
+XMSR g nb VSS VSS sg13_lv_nmos w=9.6u l=2u ng=12 as=2.064p ad=1.824p ps=16.36u pd=14.16u
+* 12 mirror fingers through RBT hold g 0.15 to 0.21 V below nb
 XRBT1 nb rt1 VSS rppd w=0.5u l=36u
-XRBT2 rt1 rt2 VSS rppd w=0.5u l=36u
-XRBT3 rt2 rt3 VSS rppd w=0.5u l=36u
-XRBT4 rt3 rt4 VSS rppd w=0.5u l=36u
-XRBT5 rt4 rt5 VSS rppd w=0.5u l=36u
-XRBT6 rt5 rt6 VSS rppd w=0.5u l=36u
-XRBT7 rt6 rt7 VSS rppd w=0.5u l=36u
-XRBT8 rt7 g VSS rppd w=0.5u l=36u
-* 150 kOhm; with CBT about 140 ns, longer than an edge
+XRBT2 rt1 g VSS rppd w=0.5u l=36u
+* 37.5 kOhm; with CBT about 35 ns, so the boost has let go of x when OUT arrives
 XCBT IN g cap_cmim w=23u l=23u
 * 0.8 pF couples 0.2 V of a 250 mV step; a 10 mV step moves MSB by under 0.3 uA
 

@@ -35,8 +35,9 @@ XMP12 OUT VBP VDD VDD sg13_lv_pmos w=30u l=1u ng=6 as=5.1p ad=5.1p ps=31.36u pd=
 * six VBP units, 66 uA: 25 uA full scale of the 10 kOhm range and the feedback charge current, with 40 uA left
 
 * Miller compensation
-XRZ X1 CZ VSS rppd w=1u l=36u
-* about 9.4 kOhm, well above 1/gm of MN11 at full scale, so the zero stays in the left half plane
+XRZ X1 CZ VSS rppd w=1u l=40u
+* about 10.4 kOhm, well above 1/gm of MN11 at full scale, so the zero stays in the left half plane
+* the zero, near 23 MHz at ff_hot, lends phase to the 10 kOhm loop at its 13 MHz crossover
 XCC CZ OUT cap_cmim w=26u l=26u
 * 1.0 pF, GBW 25 MHz at tt
 

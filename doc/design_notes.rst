@@ -294,13 +294,84 @@ named). They are kept here because each one narrows a margin.
 - The rise-to-fall ratio reaches 1.30 at ss 85 C 1.32 V and ff with wcs
   passives, against the 1.25 aimed at (``make crossings``, schematic).
 
-Behaviour no row covers
------------------------
+Full-scale pulses
+-----------------
 
-Full-scale photocurrent steps with 1 ns edges overshoot at OUT by 7.3 to 55%
-on the 10 kOhm range (ff_hot the worst) and undershoot by 5.1 to 16% on the
-way back, while SENSE overshoots by 3.7 to 18%. The buffer adds the rest. Its
-rise boost, which a steep edge at its input turns on, is the likely cause, but
-the two were not run apart. The 100 kOhm range does not overshoot. The model
-does not show this (``signoff sim signoff/risefalltia.toml step``, five
-corners, buffer extracted).
+A full-scale photocurrent pulse with 1 ns edges overshot at OUT by 23.8% at
+tt and 57.6% at ff_hot on the 10 kOhm range, and a 250 mV buffer step by 30
+to 60%. The notes below come from ``signoff sim`` runs of the ``pulse`` and
+``slew`` benches, schematic unless said otherwise, with the OTA and feedback
+network as they were before the loop notes further down.
+
+Shares of the loop and the buffer.
+   With the rise boost held off (CBT's input plate on VSS) the 10 kOhm pulse
+   overshoots at OUT by 7.7% at tt and 17.8% at ff_hot, no more than SENSE
+   itself (8.4% and 19.3%). With the boost the same pulse gives 23.8% and
+   57.6% at OUT while SENSE stays at 6.4% and 17.5%, so the boost made two
+   thirds of the overshoot and the loop the rest. The buffer alone on 250 mV
+   steps splits the same way by edge. The rise overshoots by 36.6%, 11.4%
+   and 59.5% at tt, ss_cold and ff_hot with the boost and by none without
+   it, when the rise falls to 6.9 V/us at ss_cold. The fall undershoots by
+   26 to 33% either way.
+
+Boost recovery shortened (kept).
+   The boost's gate rested on 150 kOhm with 0.8 pF, so it still sank tens of
+   uA from x when OUT arrived, and x came back only after OUT had passed its
+   level by that current over M2's transconductance. RBT is now 37.5 kOhm
+   (two segments, about 35 ns with CBT) and MSR has 12 fingers, which keeps
+   the gate's rest 0.2 V below nb, and MB went from 20 to 11 fingers so that
+   nb keeps its current density. The rise overshoot fell to 16.3% at tt and
+   38.1% at ff_hot, the 10 kOhm pulse to 10.4% at tt and 23.3% at ff_hot
+   with SENSE at 7.8% and 18.6% (buffer extracted), and the rise at ss_cold
+   holds at 11.9 V/us or more in 16 samples (extracted).
+
+Boost current capped (dropped).
+   A sink of 6 to 10 wide fingers on nb in series with MSB's source capped
+   the boost at 30 to 100 uA. The rise overshoot at ff_hot fell to 14 to 20%,
+   but the rise at ss_cold fell from 13.7 to 11.9 V/us whatever the cap,
+   because the series device takes MSB's gate drive where it is weakest. The
+   same sink on MSB's drain side did no better (rise overshoot 25% at ff_hot).
+   With the rise row 1.9 V/us from its limit at ss_cold it was dropped.
+
+Clamp on x during the fall (dropped).
+   The fall undershoots because x winds up: the limiter holds M1's current
+   while M2's surge lifts x to within 0.15 V of OUT, and when OUT arrives x
+   must be discharged by Ib1 alone while M1 still pulls. A PMOS from x to VSS
+   with its gate on d1 conducts only when M1 is deep in triode, and with
+   6 um / 0.3 um it cut the undershoot from 32.8% to 7.4% at tt and from 36.1%
+   to 4.9% at ss_cold without touching the idle current. It also opens a
+   path from OUT through M2 and the clamp to VSS that bypasses the limiter,
+   so the fall at ss_cold rose by 35% and the rise-to-fall ratio fell to
+   0.73 there (schematic), too close to 0.7 once extracted. A longer clamp
+   (1 and 2 um) let the undershoot back to 13 to 22% with the same ratio.
+   The buffer's step overshoot row therefore stays open at 46% (the fall at
+   ss_cold, extracted, 16 samples).
+
+Headroom at the corner's own full scale.
+   VDD - OUT at ss_cold, with SENSE at 0.3 V plus 25 uA through that
+   corner's 10 kOhm string (0.573 V), is 0.073 to 0.080 V in 16 samples
+   (extracted) against 0.12 V. OUT is SENSE plus M2's source-gate voltage,
+   and the same voltage sets OUT - X in the dark, which must keep 0.15 V at
+   ff_hot (0.199 to 0.209 V today). M2 at 160 um gave 0.098 V and 0.172 V,
+   M2 at 160 um with Ib1 at 9 uA gave 0.109 V and 0.154 V, and M2 at 240 um
+   with Ib1 at 10 uA gave 0.118 V and 0.141 V, which fails the window, while
+   the rise at ss_cold fell to 9.6 to 10.4 V/us in the last two. A longer M2
+   (1 um) gave no lower threshold. The two figures trade one for one through
+   M2, so a fix must lower x at the hot corners (more M1 fingers, with M3
+   following to hold y) at the cost of idle current, and the row stays open.
+
+Simulation time
+---------------
+
+The extracted buffer was simulated finger by finger, about 300 devices, and
+the channel's rows took 22 of the 36 minutes of a CI run. ``make merged``
+now merges the parallel fingers of Magic's flat extraction into one device
+each with ``layout/merge_fingers.py``. The first merged netlist read up to
+4% fast on the edges and 19% low on the buffer's small-step overshoot at tt,
+because the kit's model divides the outer gate fringe by the finger count, so
+a merged device carried the fringe of one finger only (about 150 fF less in
+all, 32 fF on each side of M3). The script now adds the other fingers' fringe
+as capacitors, and the merged netlist agrees with the flat one within 0.4% on
+rise, fall, ratio and overshoot at tt, ss_cold and ff_hot (``slew``, both
+extracted) while a slew run takes a seventh of the time.
+

@@ -13,21 +13,20 @@ DEVICES = {
     "MD": ("nmos", 0.5, 3.0, 1),
     "MR": ("pmos", 0.3, 0.3, 6),
     "M4": ("pmos", 3.4, 0.3, 1),
-    "MB": ("nmos", 0.8, 2.0, 20),
+    "MB": ("nmos", 0.8, 2.0, 12),
     "MS1": ("nmos", 0.8, 2.0, 26),
     "MS2": ("nmos", 0.8, 2.0, 12),
-    "MSR": ("nmos", 0.8, 2.0, 3),
+    "MSR": ("nmos", 0.8, 2.0, 12),
     "MBC": ("nmos", 2.0, 0.5, 4),
     "MS1C": ("nmos", 2.0, 0.5, 6),
     "MSB": ("nmos", 3.0, 0.3, 12),
 }
-LIMITER_PER_ROW = 40
 
 # rppd width and segment length in um, straight segments in series
 RESISTORS = {
     "RB": (0.5, 9.625, 4),
     "RC": (2.0, 15.0, 2),
-    "RBT": (0.5, 36.0, 8),
+    "RBT": (0.5, 36.0, 2),
 }
 
 # cap_cmim side in um
@@ -53,7 +52,11 @@ RESISTOR_ENDS = {"RB": ("IBIAS", "nb"), "RC": ("x", "c"), "RBT": ("nb", "g")}
 # top plate first
 CAPACITOR_ENDS = {"CC": ("c", "OUT"), "CBT": ("IN", "g")}
 PORTS = ["VDD", "VSS", "IN", "OUT", "IBIAS"]
-TRUNK_ORDER = ["VSS", "VDD", "IBIAS", "IN", "g", "nb", "n0", "n1", "y", "d1", "vl", "x", "c", "OUT"]
+# Nets whose wiring load moves the edges, the highest impedance first. The first two in a row take
+# its outermost and innermost tracks, where a track has one neighbour.
+SENSITIVE = ["x", "g", "d1", "vl", "OUT"]
+# each sensitive trunk between nets that run at other heights
+TRUNK_ORDER = ["d1", "n1", "OUT", "n0", "vl", "c", "g", "IN", "x", "IBIAS", "VDD", "y", "nb", "VSS"]
 
 # Drawing pitches in um
 CONTACT_TO_GATE = 0.38
@@ -64,6 +67,8 @@ TRACK_WIDTH = 0.38
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.6
 ROW_GAP = 0.8
+# the mirror and limiter rows are folded to this width
+ROW_WIDTH = 86.5
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -91,11 +96,11 @@ def square(name, x, y, half):
     rect(name, x - half, y - half, x + half, y + half)
 
 
-def pcell(name, x, y, **params):
+def pcell(name, x, y, flip=False, **params):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
         raise RuntimeError(f"no PCell {name} in SG13_dev")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M45 if flip else db.DTrans.R0, x, y)))
 
 
 # The PCells draw a finger under 0.3 um without contacts unless it is a multiple of 10 nm, and
@@ -111,6 +116,29 @@ for name, (_, length, _) in RESISTORS.items():
 def split(count, parts):
     sizes = sorted((count // parts + (index < count % parts) for index in range(parts)), reverse=True)
     return [size for size in sizes[0::2] + sizes[1::2][::-1] if size]
+
+
+# Resistors lie along the rows, each segment a PCell mirrored onto its side, segments stacked
+# upwards from the first, whose right end is the first terminal. The PCell's implant and
+# EXTBlock reach 0.61 um past each contact head.
+
+RESISTOR_END = 0.61
+
+
+def seg_width(seg):
+    if seg["kind"] == "rppd":
+        return seg["length"] + 2 * RESISTOR_END
+    return len(seg["gates"]) * (seg["length"] + CONTACT_TO_GATE) + 0.3
+
+
+def seg_height(seg):
+    if seg["kind"] == "rppd":
+        return seg["count"] * seg["width"] + (seg["count"] - 1) * RESISTOR_GAP + 0.2
+    return seg["width"] + 0.18
+
+
+def span(segments):
+    return sum(seg_width(seg) for seg in segments) + SEGMENT_GAP * (len(segments) - 1)
 
 
 # Row descriptions
@@ -136,7 +164,7 @@ def stack(name, top_net, bottom_net, gate):
 
 def resistor(name):
     width, length, count = RESISTORS[name]
-    return {"kind": "rppd", "width": width, "length": length, "count": count, "ends": RESISTOR_ENDS[name]}
+    return {"name": name, "kind": "rppd", "width": width, "length": length, "count": count, "ends": RESISTOR_ENDS[name]}
 
 
 def interleave(counts):
@@ -148,18 +176,15 @@ def interleave(counts):
     return order
 
 
-def mirror_row(names):
+def mirror_row(counts):
     # Every finger shares the VSS source and the gate. Drain columns serve two fingers each, so a
     # device with an odd count takes a row end, where its column serves one. The trunk end goes
     # first, which keeps that device's track short.
-    sizes = {DEVICES[name][1:3] for name in names}
-    gates = {NETS[name][1:] for name in names}
-    if len(sizes) != 1 or len(gates) != 1:
-        raise ValueError(f"mirror fingers differ in size or nets: {names}")
-    odd = [name for name in names if DEVICES[name][3] % 2]
+    names = list(counts)
+    odd = [name for name in names if counts[name] % 2]
     if len(odd) > 2:
-        raise ValueError(f"more than two mirror devices with odd finger counts: {odd}")
-    pairs = interleave({name: DEVICES[name][3] // 2 for name in names if DEVICES[name][3] >= 2})
+        raise ValueError(f"more than two mirror devices with odd finger counts in a row: {counts}")
+    pairs = interleave({name: counts[name] // 2 for name in names if counts[name] >= 2})
     columns = [NETS[name][0] for name in odd[1:]] + ["VSS"]
     for name in pairs:
         columns += [NETS[name][0], "VSS"]
@@ -167,6 +192,44 @@ def mirror_row(names):
     kind, width, length, _ = DEVICES[names[0]]
     main = {"kind": kind, "width": width, "length": length, "columns": columns, "gates": [NETS[names[0]][1]] * (len(columns) - 1)}
     return [dummy(names[0]), main, dummy(names[0])]
+
+
+def mirror_rows(names):
+    # Each row holds its share of every device, so each row is interdigitated on its own.
+    sizes = {DEVICES[name][1:3] for name in names}
+    gates = {NETS[name][1:] for name in names}
+    if len(sizes) != 1 or len(gates) != 1:
+        raise ValueError(f"mirror fingers differ in size or nets: {names}")
+    parts = 1
+    while True:
+        # the odd fingers left over go to the rows in turn
+        counts, offset = [{} for _ in range(parts)], 0
+        for name in names:
+            total = DEVICES[name][3]
+            for part in range(parts):
+                counts[part][name] = total // parts + ((part - offset) % parts < total % parts)
+            offset += total % parts
+        # A row has two ends for devices with odd counts; a finger moved between two rows where
+        # a device is odd makes it even in both.
+        for part, row in enumerate(counts):
+            while sum(row[name] % 2 for name in names) > 2:
+                name, other = next((name, other) for name in names for other in range(parts)
+                                   if row[name] % 2 and other != part and counts[other][name] % 2)
+                row[name], counts[other][name] = row[name] - 1, counts[other][name] + 1
+        rows = [mirror_row(row) for row in counts]
+        if max(span(row) for row in rows) <= ROW_WIDTH or parts >= min(DEVICES[name][3] for name in names):
+            return rows
+        parts += 1
+
+
+def cascode_row(names):
+    # The cascodes share only their gate, so each two-finger unit keeps its own diffusion, with the
+    # sources outside; an odd finger goes to the end.
+    if len({DEVICES[name][1:3] for name in names}) != 1:
+        raise ValueError(f"cascode fingers differ in size: {names}")
+    units = [segment(name, 2) for name in interleave({name: DEVICES[name][3] // 2 for name in names})]
+    units += [segment(name, 1) for name in names if DEVICES[name][3] % 2]
+    return [dummy(names[0]), *units, dummy(names[0])]
 
 
 def centroid_row(small, large):
@@ -178,23 +241,27 @@ def centroid_row(small, large):
 
 
 def limiter_rows():
-    counts = split(DEVICES["ML"][3], math.ceil(DEVICES["ML"][3] / LIMITER_PER_ROW))
+    # MD sits in the middle row in the room of a few limiter fingers.
+    pitch = DEVICES["ML"][2] + CONTACT_TO_GATE
+    room = math.ceil((seg_width(segment("MD")) + 2 * SEGMENT_GAP) / pitch)
+    total = DEVICES["ML"][3] + room
+    counts = split(total, math.ceil(total / int((ROW_WIDTH - 0.3) / pitch)))
     rows = [[segment("ML", count)] for count in counts]
-    middle, half = rows[len(rows) // 2], counts[len(rows) // 2] // 2
-    middle[:] = [segment("ML", half), segment("MD"), segment("ML", counts[len(rows) // 2] - half)]
+    middle = len(rows) // 2
+    count = counts[middle] - room
+    rows[middle] = [segment("ML", count // 2), segment("MD"), segment("ML", count - count // 2)]
     return rows
 
 
+# Rows bottom up; the capacitors sit left of the short rows at the top.
 ROWS = [
     {"tap": "VSS"},
-    {"segments": mirror_row(["MB", "MS1", "MS2", "MSR"])},
-    {"segments": [segment("MBC"), segment("MS1C"), segment("MSB")]},
-    {"tap": "VSS"},
-    {"segments": centroid_row("M1", "M3")},
+    *({"segments": row} for row in mirror_rows(["MB", "MS1", "MS2", "MSR"])),
+    {"segments": centroid_row("M1", "M3") + cascode_row(["MBC", "MS1C"]) + [segment("MSB")]},
     {"tap": "VSS"},
     *({"segments": row} for row in limiter_rows()),
     {"tap": "VSS"},
-    {"segments": [resistor("RB"), resistor("RC"), resistor("RBT")]},
+    {"segments": [resistor("RB"), resistor("RBT"), resistor("RC")]},
     {"segments": [stack("MR", "VDD", "vl", "VSS"), segment("M4")], "well": "VDD", "gap": 1.2},
     {"segments": [segment("M2")], "well": "OUT", "gap": 2.4},
 ]
@@ -202,20 +269,14 @@ ROWS = [
 
 # Terminals and extents
 
-def seg_width(seg):
-    if seg["kind"] == "rppd":
-        return seg["count"] * seg["width"] + (seg["count"] - 1) * RESISTOR_GAP
-    return len(seg["gates"]) * (seg["length"] + CONTACT_TO_GATE) + 0.3
-
-
 def seg_terminals(seg):
     """(net, x, y, side) in segment coordinates: where a stub leaves for a track above or below."""
     if seg["kind"] == "rppd":
         first, last = seg["ends"]
         step, count, width = seg["width"] + RESISTOR_GAP, seg["count"], seg["width"]
-        far = (last, (count - 1) * step + width / 2, seg["length"] + 0.43, "up") if count % 2 else \
-            (last, (count - 1) * step + width / 2, -0.43, "down")
-        return [(first, width / 2, -0.43, "down"), far]
+        right = seg_width(seg) - RESISTOR_END + 0.28
+        far = RESISTOR_END - 0.28 if count % 2 else right
+        return [(first, right, width / 2, "down"), (last, far, (count - 1) * step + width / 2, "up")]
     pitch = seg["length"] + CONTACT_TO_GATE
     terminals = [(net, 0.15 + index * pitch, seg["width"], "up") for index, net in enumerate(seg["columns"])]
     terminals += [(net, 0.34 + index * pitch + seg["length"] / 2, -0.35, "down") for index, net in enumerate(seg["gates"])]
@@ -260,6 +321,12 @@ def stub(x, y_from, y_to):
     via("Via1", x, y_to)
 
 
+def outward(keys):
+    """Track order from the devices out, with sensitive nets first and last."""
+    sensitive = sorted((key for key in keys if key[1] in SENSITIVE), key=lambda key: SENSITIVE.index(key[1]))
+    return sensitive[1:2] + sensitive[2:] + [key for key in keys if key[1] not in SENSITIVE] + sensitive[:1]
+
+
 def plan(row):
     """Track heights from the row's active edge, keyed by side and net, and the row's extent."""
     segments = row.get("segments", [])
@@ -271,9 +338,11 @@ def plan(row):
     well = row.get("well")
     below = sorted((key for key in counts if key[0] == "down"), key=lambda key: -counts[key])
     above = sorted(key for key in counts if key[0] == "up" and key[1] != well)
+    below = below[:1] + outward(below[1:])
+    above = outward(above)
     has_gates = any(seg["kind"] != "rppd" for seg in segments)
-    device_top = max(seg["width"] + 0.18 if seg["kind"] != "rppd" else seg["length"] + 0.43 for seg in segments)
-    heights = {key: (-0.35 if has_gates else -0.98) - TRACK_PITCH * index for index, key in enumerate(below)}
+    device_top = max(seg_height(seg) for seg in segments)
+    heights = {key: (-0.35 if has_gates else -0.55) - TRACK_PITCH * index for index, key in enumerate(below)}
     heights |= {key: device_top + 0.55 + TRACK_PITCH * index for index, key in enumerate(above)}
     if well:
         heights["up", well] = device_top + 0.55 + TRACK_PITCH * (len(above) - 1) + 1.2
@@ -301,12 +370,13 @@ def draw_mos(seg, x, y):
 
 
 def draw_resistor(seg, x, y):
-    step, length = seg["width"] + RESISTOR_GAP, seg["length"]
+    step, length, width = seg["width"] + RESISTOR_GAP, seg["length"], seg["width"]
+    x += RESISTOR_END
     for index in range(seg["count"]):
-        pcell("rppd", x + index * step, y, w=um(seg["width"]), l=um(length), b="0")
+        pcell("rppd", x, y + index * step, flip=True, w=um(width), l=um(length), b="0")
         if index:
-            pad = (length + 0.13, length + 0.43) if index % 2 else (-0.43, -0.13)
-            rect("Metal1", x + (index - 1) * step + 0.02, y + pad[0], x + index * step + seg["width"] - 0.02, y + pad[1])
+            head = (-0.43, -0.13) if index % 2 else (length + 0.13, length + 0.43)
+            rect("Metal1", x + head[0], y + (index - 1) * step + 0.02, x + head[1], y + index * step + width - 0.02)
 
 
 def draw_tap(kind, net, left, y, width):
@@ -355,42 +425,59 @@ for row in ROWS:
     y_top = y + high
     row_boxes.append(db.DBox(row["left"] - 1.0, y + low, cell_width, y_top))
 
-# Capacitors stacked down the free corner, against the short rows, each tapped on Metal4 to the
-# right: the bottom plate through Metal5 and the top plate through TopMetal1 beyond the cap's edge.
+# Capacitors side by side in the top left corner, the largest first, each tapped on Metal4 to the
+# right: the top plate through TopMetal1 and Metal5, the bottom plate through Metal5. A capacitor
+# with lower ones to its right has both taps near its top, above their plates; the last one has
+# them apart, which keeps its two bars from coupling.
 
-def draw_mim(x, y, side, top_net, bottom_net):
+MIM_GAP = 6.9
+PAD_WIDTH = 5.2
+TAPS_HEIGHT = 4.4
+
+
+def draw_mim(x, y, side, top_net, bottom_net, plate_y, bottom_y):
     pcell("cmim", x, y, w=um(side), l=um(side))
     edge = x + side
 
-    bottom = (y + 3.0, y + 5.0)
+    # The PCell's own TopMetal1 sits 0.16 to 0.51 um inside the MIM edge, depending on the side,
+    # so the pad starts well inside it.
+    plate = (plate_y, plate_y + 2.0)
+    rect("TopMetal1", edge - 1.5, plate[0], edge + PAD_WIDTH, plate[1])
+    rect("Metal5", edge + 2.2, plate[0], edge + PAD_WIDTH, plate[1])
+    rect("Metal4", edge + 2.2, plate[0] + 0.25, trunk_x[top_net] + TRUNK_WIDTH / 2, plate[1] - 0.25)
+    square("TopVia1", edge + 4.4, sum(plate) / 2, 0.21)
+    for line in range(3):
+        via("Via4", edge + 2.7, plate[0] + 0.55 + 0.45 * line)
+        via("Via3", trunk_x[top_net], plate[0] + 0.55 + 0.45 * line)
+    tracks.extend([(top_net, plate[0] + 0.55, None), (top_net, plate[1] - 0.55, None)])
+
+    bottom = (bottom_y, bottom_y + 1.5)
     rect("Metal5", edge + 0.6, bottom[0], edge + 3.0, bottom[1])
     rect("Metal4", edge + 1.0, bottom[0], trunk_x[bottom_net] + TRUNK_WIDTH / 2, bottom[1])
-    for line in range(4):
+    for line in range(3):
         via("Via3", trunk_x[bottom_net], bottom[0] + 0.3 + 0.45 * line)
         for column in range(3):
             via("Via4", edge + 1.3 + 0.45 * column, bottom[0] + 0.3 + 0.45 * line)
     tracks.extend([(bottom_net, bottom[0] + 0.3, None), (bottom_net, bottom[1] - 0.3, None)])
 
-    plate = (y + side - 6.0, y + side - 3.0)
-    rect("TopMetal1", edge - 0.5, plate[0], edge + 5.2, plate[1])
-    rect("Metal5", edge + 2.2, plate[0], edge + 5.2, plate[1])
-    rect("Metal4", edge + 2.2, plate[0] + 0.5, trunk_x[top_net] + TRUNK_WIDTH / 2, plate[1] - 0.5)
-    square("TopVia1", edge + 4.4, sum(plate) / 2, 0.21)
-    for line in range(4):
-        via("Via4", edge + 2.7, plate[0] + 0.8 + 0.45 * line)
-        via("Via3", trunk_x[top_net], plate[0] + 0.8 + 0.45 * line)
-    tracks.extend([(top_net, plate[0] + 0.8, None), (top_net, plate[1] - 0.8, None)])
 
-
-mim_top = y_top - 1.1
-for name, side in CAPACITORS.items():
-    mim_y = mim_top - side
-    band = db.DBox(0.0, mim_y - 0.6, cell_width, mim_top + 0.6)
-    mim_x = min(box.left for box in row_boxes if box.overlaps(band)) - side - 6.0
-    if mim_x < 0.6:
-        raise ValueError(f"{name} overlaps a row: make the rows shorter or move it")
-    draw_mim(mim_x, mim_y, side, *CAPACITOR_ENDS[name])
-    mim_top = mim_y - 2.0
+order = sorted(CAPACITORS, key=lambda name: -CAPACITORS[name])
+mim_x, x = {}, 0.6
+for name in order:
+    mim_x[name] = x
+    x += CAPACITORS[name] + MIM_GAP
+band_right = x - MIM_GAP + PAD_WIDTH + 1.0
+floor = max(box.top for box in row_boxes if box.left < band_right) + 1.0
+for index, name in enumerate(order):
+    side = CAPACITORS[name]
+    lower = [CAPACITORS[other] for other in order[index + 1:]]
+    if lower:
+        high = max(floor + side, floor + max(lower) + 0.9 + TAPS_HEIGHT)
+        taps = (high - 2.6, high - TAPS_HEIGHT)
+    else:
+        high = floor + side
+        taps = (high - side / 2 - 1.0, high - side + 0.3)
+    draw_mim(mim_x[name], high - side, side, *CAPACITOR_ENDS[name], *taps)
 
 # Tracks on Metal2 and trunks on Metal3
 

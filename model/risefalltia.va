@@ -48,7 +48,7 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
     parameter real rg100 = 5e3 from (0:inf);
     parameter real rs100 = 5e3 from (0:inf);
     parameter real r10 = 10e3 from (0:inf);
-    parameter real c10 = 1.5e-12 from [0:inf);
+    parameter real c10 = 2.2e-12 from [0:inf);
     parameter real rg10 = 1e3 from (0:inf);
     parameter real rs10 = 5e3 from (0:inf);
     parameter real range_width = 0.05 from (0:inf);
