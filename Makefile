@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 
 CROSSINGS := ss_hot_high ff_hot_low ff_wcs ss_bcs
 BLOCK_BENCHES := block_ota block_feedback block_buffer
-CHANNEL_BENCHES := ac thd noise function slew stability psrr
+CHANNEL_BENCHES := ac thd noise function slew stability psrr pulse
 
 .PHONY: channel sim test layout merged model rules plot signoff check bias blocks crossings curves ripple range-records
 

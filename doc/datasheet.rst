@@ -354,9 +354,8 @@ run:
      - 13.3
      - -5.3
 
-Figures without a limit, from the same netlists (``signoff sim
-signoff/risefalltia.toml step`` and ``overload``, nominal, five corners,
-transistors with the buffer extracted):
+Figures without a limit, from ``signoff sim signoff/risefalltia.toml
+overload`` (nominal, five corners, transistors with the buffer extracted):
 
 .. list-table::
    :header-rows: 1
@@ -365,18 +364,6 @@ transistors with the buffer extracted):
      - Min
      - Max
      - Worst at
-   * - Overshoot at OUT, full-scale photocurrent step with a 1 ns edge, 100 kOhm range
-     - 0
-     - 0
-     - 
-   * - The same, 10 kOhm range (SENSE: 3.7 to 18%)
-     - 7.3%
-     - 55%
-     - ff_hot
-   * - Undershoot at OUT on the step back to dark, 10 kOhm range
-     - 5.1%
-     - 16%
-     - ff_hot
    * - VDD - OUT while 20 uA overloads the 100 kOhm range
      - 29 mV
      - 71 mV
@@ -386,8 +373,8 @@ transistors with the buffer extracted):
      - -0.16 V
      - ss_cold (lowest)
    * - Recovery to within 2.5 mV after switching back to 10 kOhm
-     - 0.20 us
-     - 0.29 us
+     - 0.16 us
+     - 0.25 us
      - ss_hot
 
 Curves
@@ -405,15 +392,28 @@ Curves
    full scale at each frequency (``make ripple``). The lines are the fitted
    model at each corner; the dots are the transistors' own figure at
    100 kHz (``psrr`` bench, nominal, buffer extracted). The model's rejection
-   falls under 34 dB from 0.56 MHz up at ss_cold and from 5.6 MHz up at
-   ff_cold, and reaches 9 to 26 dB at 10 MHz.
+   falls under 34 dB from 0.60 MHz up at ss_cold and from 5.0 MHz up at
+   ff_cold, and reaches 9 to 25 dB at 10 MHz.
 
 .. figure:: slew.png
 
    The buffer's output for 250 mV input steps with 1 ns edges into
    10 kOhm || 5 pF at tt, ss_cold and ff_cold (``make curves``: ``slew``
-   bench, nominal, buffer extracted). The rise boost, which a steep input
-   edge turns on, overshoots by up to 40% on these steps.
+   bench, nominal, buffer extracted). The rise passes its level by up to
+   about 15% (ff_cold) and the fall by 36 to 45% of the step (the slew
+   bench's overshoot figure, worst edge), because the follower's drain node
+   winds up against the pull-down limit on a falling step; see the design
+   notes. The channel's own edges are slower, so the photocurrent pulses
+   below pass their level by far less.
+
+.. figure:: pulse.png
+
+   Full-scale photocurrent pulses with 1 ns edges on both ranges at the five
+   corners, rising and falling edge (``make curves``: ``pulse`` bench,
+   nominal, transistors with the buffer extracted). The 10 kOhm range
+   overshoots most at ff_hot, where the loop has its lowest phase margin.
+   Each 10 kOhm edge first kicks OUT the wrong way by up to about 15 mV
+   (read from the plot), through C10 before the loop responds.
 
 .. figure:: noise.png
 
@@ -423,7 +423,7 @@ Curves
 
 .. figure:: buffer_layout.png
 
-   The drawn buffer core with its bias mirrors, 172.55 x 110.23 um
+   The drawn buffer core with its bias mirrors, 101.41 x 92.08 um
    (``layout/buffer.py``, ``make plot``).
 
 Long records on the model
@@ -444,64 +444,64 @@ worst state agrees with the transistors within 1.7 dB:
      - Model's lowest, at 10 MHz (dB)
    * - tt
      - 100 kOhm
-     - 51.2 (dark)
-     - 51.0
+     - 50.6 (dark)
+     - 50.5
      - +0.1
-     - 18.7
+     - 18.4
    * - tt
      - 10 kOhm
-     - 51.0 (dark)
-     - 51.1
+     - 50.5 (dark)
+     - 50.5
      - -0.1
-     - 20.2
+     - 19.8
    * - ss_cold
      - 100 kOhm
-     - 44.1 (full)
-     - 45.8
+     - 44.5 (full)
+     - 46.3
      - -1.7
-     - 9.1
+     - 9.2
    * - ss_cold
      - 10 kOhm
-     - 43.7 (full)
-     - 43.4
-     - +0.3
-     - 9.5
+     - 44.0 (full)
+     - 43.7
+     - +0.4
+     - 9.6
    * - ss_hot
      - 100 kOhm
-     - 48.7 (full)
-     - 50.0
-     - -1.3
+     - 47.8 (full)
+     - 48.8
+     - -1.0
      - 10.2
    * - ss_hot
      - 10 kOhm
-     - 47.5 (full)
-     - 46.4
-     - +1.1
-     - 11.0
+     - 46.7 (full)
+     - 45.7
+     - +1.0
+     - 10.9
    * - ff_cold
      - 100 kOhm
-     - 51.8 (dark)
-     - 51.6
+     - 51.5 (dark)
+     - 51.3
      - +0.2
-     - 23.4
+     - 23.0
    * - ff_cold
      - 10 kOhm
-     - 51.7 (dark)
-     - 51.7
+     - 51.4 (dark)
+     - 51.4
      - +0.0
-     - 26.1
+     - 25.3
    * - ff_hot
      - 100 kOhm
-     - 45.3 (dark)
-     - 45.3
+     - 44.5 (dark)
+     - 44.5
      - -0.0
-     - 19.5
+     - 19.3
    * - ff_hot
      - 10 kOhm
-     - 45.2 (dark)
-     - 45.2
+     - 44.5 (dark)
+     - 44.4
      - +0.1
-     - 22.1
+     - 21.8
 
 Where the rejection is high (dark and mid-scale at the slow corners, 54 to
 63 dB), the OTA's and the buffer's paths partly cancel, and the model differs
@@ -524,43 +524,44 @@ and the range pin's edges 10 ns through its 1 kOhm. Settling is to within
      - Below dark on a switch
      - Overload recovery (us)
    * - tt
-     - 0.407
-     - 0.398
-     - 29.57
-     - 4.62 mV below dark
-     - 0.226
+     - 0.408
+     - 0.399
+     - 22.91
+     - none (0.62 mV above the band at full scale)
+     - 0.191
    * - ss_cold
-     - 0.516
-     - 0.507
-     - 26.27
-     - none (static level 21.18 mV above the band)
-     - 0.230
+     - 0.517
+     - 0.508
+     - 20.73
+     - none (static level 23.06 mV above the band)
+     - 0.207
    * - ss_hot
-     - 0.509
-     - 0.500
-     - 35.08
-     - none (static level 27.32 mV above the band)
-     - 0.266
+     - 0.511
+     - 0.501
+     - 27.71
+     - none (static level 28.33 mV above the band)
+     - 0.225
    * - ff_cold
-     - 0.317
-     - 0.309
-     - 27.29
-     - 4.96 mV below dark
-     - 0.193
+     - 0.318
+     - 0.310
+     - 20.60
+     - 0.01 mV below dark
+     - 0.187
    * - ff_hot
-     - 0.307
-     - 0.297
-     - 37.42
-     - 14.44 mV below dark
-     - 0.214
+     - 0.308
+     - 0.298
+     - 29.03
+     - 6.24 mV below dark
+     - 0.218
 
 Every large excursion comes from switching from 100 kOhm to 10 kOhm at full
 scale, where OUT drops by 225 mV and passes its new level. Switches to
 100 kOhm do not overshoot. At ss_cold and ss_hot the full-scale level itself
-sits 271 to 277 mV above dark, because R100 is 11% high there. The model does
-not show the large-step overshoot that the buffer's boost adds (see the
-figures without a limit), so these records understate the ringing of fast
-photocurrent steps on the 10 kOhm range.
+sits 273 to 278 mV above dark, because R100 is 9 to 11% high there. The model
+has no rise boost and no first-stage slewing, so it does not show the part of
+a fast photocurrent step's overshoot that the buffer's boost adds. The model
+was not run on the pulse bench; the ``pulse`` rows give the transistors'
+figure.
 
 Using the channel
 -----------------
@@ -580,7 +581,7 @@ RANGE
    10 kOhm. A switch with photocurrent flowing settles within 0.52 us
    (``range_switch`` row, transistors) and 0.31 to 0.52 us over many switches
    on the model. Switching to 10 kOhm at full scale passes the new level by
-   up to 37 mV (model).
+   up to 29 mV (model).
 
 Load
    The channel is specified into 10 kOhm || 5 pF returned to the output's
@@ -591,8 +592,8 @@ Load
 
 Supply
    The rejection is 41 dB or more at 100 kHz with mismatch (``psrr`` row),
-   but it falls with frequency: the model puts it under 34 dB from 0.56 to
-   5.6 MHz up, depending on the corner. Decouple VDD locally, or keep the
+   but it falls with frequency: the model puts it under 34 dB from 0.60 to
+   5.0 MHz up, depending on the corner. Decouple VDD locally, or keep the
    logic's clock and its harmonics off this supply above a few MHz.
 
 Overload
@@ -600,7 +601,7 @@ Overload
    and IN leaves VREF and falls to between -0.16 and -0.37 V with the
    benches' ideal photocurrent. A real photodiode, its anode on VSS, is
    forward-biased there and carries the excess. The channel comes back
-   within 2.5 mV of its level 0.20 to 0.29 us after the overload ends (here,
+   within 2.5 mV of its level 0.16 to 0.25 us after the overload ends (here,
    after switching back to 10 kOhm with 20 uA flowing).
 
 Model

@@ -4,8 +4,9 @@
 import csv
 import statistics
 import sys
-import tomllib
 from pathlib import Path
+
+from results_table import specs_of
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = "tt"
@@ -51,7 +52,6 @@ def typical(entries):
 
 
 def main(values_path, config):
-    limits = tomllib.loads((ROOT / f"signoff/{config}.limits.toml").read_text())
     rows = rows_of(values_path)
 
     print(".. list-table::")
@@ -59,7 +59,7 @@ def main(values_path, config):
     print()
     for index, heading in enumerate(("Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Runs", "Netlist")):
         print(f"   {'* -' if index == 0 else '  -'} {heading}")
-    for spec in limits["spec"]:
+    for spec in specs_of(config):
         entries = rows.get(spec["name"])
         if not entries:
             sys.exit(f"{values_path}: row {spec['name']} has no figure")

@@ -47,8 +47,9 @@ Nulling resistor.
    The 10 kOhm loop had 49.5 deg at tt and full scale with a 3.9 kOhm nulling
    resistor, because the zero sat too high while the feedback network's pole
    and zero lie near crossover. 13 kOhm pushed the block's own crossover out
-   to 100 MHz. 9.4 kOhm gives 63.5 deg in that case and keeps the zero in the
-   left half plane at every photocurrent.
+   to 100 MHz. 9.4 kOhm gave 63.5 deg in that case and kept the zero in the
+   left half plane at every photocurrent (later 10.4 kOhm, see the loop
+   margin note under full-scale pulses).
 
 Output device headroom at ff_hot.
    The DC gain fell to 51 dB at ff_hot because the first stage's output node
@@ -283,16 +284,25 @@ These plan budgets are missed while every row of the specification holds
 (``make check``, five corners, buffer extracted, unless a design run is
 named). They are kept here because each one narrows a margin.
 
-- The OTA's effective second pole is 2.75 to 2.93 times its gain-bandwidth
-  at ff_cold and ff_hot on the 10 kOhm range at full scale, against 3 times
-  (``make blocks``, schematic). The loop keeps 54.7 deg there.
+- The OTA's effective second pole is 2.85 times its gain-bandwidth at
+  ff_hot on the 10 kOhm range at full scale, against 3 times (``block_ota``
+  at five corners, schematic). The loop keeps 63.3 deg there.
 - The OTA's DC gain falls to 64.4 dB at ff 85 C 1.08 V on the 10 kOhm range
-  at full scale, where its output-side cascode has 0.10 V against 0.16 V
+  at full scale, where its output-side cascode leaves saturation
   (``make crossings``, schematic). The gain ratio there is 10.007.
-- VDD - OUT at full scale is 0.097 to 0.103 V at ss_cold against 0.1 V. The
-  rejection there is 41.0 dB at least.
-- The rise-to-fall ratio reaches 1.30 at ss 85 C 1.32 V and ff with wcs
-  passives, against the 1.25 aimed at (``make crossings``, schematic).
+- VDD - OUT at ss_cold's own full scale is 0.074 V in 16 samples against
+  0.12 V (the headroom row, see the full-scale pulse notes). The rejection
+  there is 41 dB at least.
+- The rise-to-fall ratio reaches 1.28 at ss 85 C 1.32 V, against the 1.25
+  aimed at (``make crossings``, schematic).
+- At ss 85 C 1.08 V with bcs passives the buffer's 10 mV step overshoots by
+  21.7%, the 10 kOhm loop keeps 58.5 deg and the 10 kOhm pulse overshoots by
+  10.9% (``make crossings``, schematic). The shorter boost recovery raised
+  the first from 16.7%, since the boost's high-pass now reaches down to
+  4.5 MHz. With 56 and 75 kOhm in RBT it came back to 19.5 and 18.6%, but the
+  10 kOhm pulse at ff_hot rose to 11.9 and 16.4%, so the five corners of the
+  specification were kept first and the crossing stands in
+  ``signoff/pending``.
 
 Full-scale pulses
 -----------------
@@ -324,6 +334,33 @@ Boost recovery shortened (kept).
    38.1% at ff_hot, the 10 kOhm pulse to 10.4% at tt and 23.3% at ff_hot
    with SENSE at 7.8% and 18.6% (buffer extracted), and the rise at ss_cold
    holds at 11.9 V/us or more in 16 samples (extracted).
+
+10 kOhm loop margin (kept).
+   At ff_hot and full scale the loop had 54.7 deg (53.0 deg once the boost's
+   network loaded F10) and SENSE overshot 18% on a full-scale pulse. There
+   R10 is 9.0 kOhm (bcs) and the summing node holds 2.8 pF, so with C10 at
+   1.5 pF the noise-gain zero and pole sat at 4.3 and 13.1 MHz, right at the
+   13 MHz crossover, and cost about 28 deg. C10 at 2.2 pF moves them to 3.7
+   and 8.9 MHz (19 deg), and the nulling resistor at 10.4 kOhm (40 um) puts
+   the OTA's zero at 23 MHz, where it leads the crossover. The lowest margin
+   is now 63.3 deg (ff_hot, full scale), SENSE overshoots by 6.6% at most, and
+   the 10 kOhm bandwidth is 6.3 MHz at ss_cold (``stability``, ``pulse`` and
+   ``ac`` at five corners, buffer extracted). These attempts fell short, each
+   run with the old buffer at ff_hot unless said:
+
+   - A larger Miller capacitor (1.16 to 1.5 pF) gave 57.5 to 62.5 deg, but
+     the OTA's gain-bandwidth fell to 20 to 23 MHz at tt against 25, and the
+     step moved only from 18 to 16%, since the feedback network sets it.
+   - The nulling resistor alone at 11.5 kOhm gave 60.9 deg with a 14% step,
+     and the gain margin fell from 21.9 to 19.0 dB.
+   - C10 alone at 2.0 pF gave 60.0 deg with an 8.8% step; at 2.4 pF the
+     10 kOhm bandwidth fell to 5.94 MHz at ss_cold.
+   - The force gate at twice its width lost 1.2 deg to its channel
+     capacitance on OTA_OUT, and MN11 at 6 or 8 um gained 2.3 or 3.7 deg but
+     dropped the DC gain at ff_hot full scale to 62 to 65 dB.
+   - C10 at 2.2 pF with 9.9 kOhm gave 63.2 deg with the old buffer and
+     61.7 deg with the new one, whose boost network loads the sense node
+     differently, so the resistor went to 10.4 kOhm.
 
 Boost current capped (dropped).
    A sink of 6 to 10 wide fingers on nb in series with MSB's source capped
@@ -357,8 +394,11 @@ Headroom at the corner's own full scale.
    with Ib1 at 10 uA gave 0.118 V and 0.141 V, which fails the window, while
    the rise at ss_cold fell to 9.6 to 10.4 V/us in the last two. A longer M2
    (1 um) gave no lower threshold. The two figures trade one for one through
-   M2, so a fix must lower x at the hot corners (more M1 fingers, with M3
-   following to hold y) at the cost of idle current, and the row stays open.
+   M2, so x must come down with it: M1 at 12 to 18 fingers with M3 at 81 to
+   120 held OUT - X at ff_hot near 0.20 V while M2 at 160 to 240 um raised
+   the headroom to 0.098 to 0.115 V, but the idle rose by 6 to 11 uA at tt
+   (7 to 13 uW against a channel already at its power) and the fall's
+   undershoot grew to 48 to 60%. The row stays open at 0.074 V.
 
 Simulation time
 ---------------

@@ -6,7 +6,8 @@ specification and the plan. They worked concrete cases by hand, and each fault
 they could show is listed below with its fix. A second reading of the plan added
 cases 12 to 14, a review of the first channel with 16 fixed-seed mismatch
 samples at every corner added cases 15 to 19, and the model's first runs added
-case 20. The last two columns name the run that covers each fix and its
+case 20. Full-scale pulses run on the drawn buffer and the model added cases
+21 to 25, and a reading of the plan for the pulse work added cases 26 to 30. The last two columns name the run that covers each fix and its
 result, from ``make check`` (``signoff run`` on ``signoff/buffer.toml`` and
 ``signoff/risefalltia.toml``, five corners, the buffer extracted from its
 layout) unless another command is named.
@@ -198,3 +199,102 @@ layout) unless another command is named.
        resistance goes from 2.9 to 38.4 kOhm at tt and the model error from
        0.4 to 17.7% (80% at ss_cold, 244% at ss_hot, 6.4 and 6.8% at ff_cold
        and ff_hot)
+   * - 21
+     - A full-scale photocurrent pulse with 1 ns edges on the 10 kOhm range
+       overshoots at OUT by 55 to 58% at ff_hot and 23 to 24% at tt, with
+       SENSE alone at 18% at ff_hot and 16% undershoot after the fall.
+     - high
+     - The shares were run apart: the boost made two thirds at OUT and the
+       loop the rest. The boost's gate recovers in 35 ns instead of 140 ns,
+       and C10 at 2.2 pF with a 10.4 kOhm nulling resistor gives the loop
+       63 deg or more.
+     - ``pulse`` rows pulse_overshoot_100k, pulse_overshoot_10k,
+       pulse_settling_100k and pulse_settling_10k at five corners
+     - OUT overshoot at most 8.95% (ff_hot, 10 kOhm) and none on
+       100 kOhm; settling within 0.164 and 0.511 us (``signoff sim ... pulse``,
+       buffer extracted)
+   * - 22
+     - The buffer's own 250 mV steps with 1 ns edges overshoot by 30 to 40%
+       at tt and ff_cold, with a tail of about 100 ns.
+     - high
+     - The rise's share is cut with the boost's recovery. The fall's
+       undershoot comes from x winding up against the limiter and is not
+       cured: a PMOS clamp from x to VSS, gated by d1, cut it to 5 to 10% but
+       opened a pull-down path past the limiter, which moved the
+       rise-to-fall ratio to 0.73 at ss_cold (schematic).
+     - step_overshoot, a stretch row of ``signoff/buffer.toml`` with 16
+       samples a corner
+     - 34.6 to 49.8% over 80 samples, the fall at ss_cold the worst
+       (unmet, listed in ``signoff/pending``)
+   * - 23
+     - The buffer's idle current follows VDD through M4's gate drive, 79 to
+       264 uA over the corners, and its source peak is only 1.2 to 1.4 times
+       its idle.
+     - medium
+     - Left as it is in this step, since the servo planned for it fails
+       (cases 26 to 28). The idle is printed at every corner as a margin item.
+     - ``slew`` idle_ua at five corners with 16 samples; power_held row
+     - buffer idle 88 to 216 uA over the corners; channel 352.85 uW at
+       tt against 353.47 before
+   * - 24
+     - VDD - OUT at ss_cold is 75 mV at that corner's own full scale, where
+       the window figure read at SENSE = 0.55 V showed 97 mV.
+     - medium
+     - The slew bench reads the headroom at each corner's own full scale, from
+       25 uA through a copy of the 10 kOhm string. Five sizings of M2, Ib1, M1
+       and M3 traded it one for one against OUT - X at ff_hot, idle current
+       and the fall's undershoot (design notes), so the row stays open.
+     - headroom_full_scale (stretch) and window_dark rows, 16 samples
+     - VDD - OUT 0.074 V at ss_cold (unmet, listed); OUT - X at dark
+       0.199 V or more
+   * - 25
+     - CI takes 36 minutes on 8 cores, most of it the extracted buffer
+       simulated finger by finger.
+     - medium
+     - Parallel fingers merged into one device each by
+       ``layout/merge_fingers.py``, with their gate fringe kept; the buffer
+       redrawn in 9,338 um2 from 19,020 um2.
+     - ``.ci/run`` on a clean clone; area row of ``signoff/buffer.toml``
+     - area 9,338 um2; slew bench 7 times faster on the merged netlist;
+       CI time in the README
+   * - 26
+     - A slow servo on Ib2 for a flat 110 uA idle must move y by 0.2 V at
+       ff_cold, which takes Ib2 down three decades and leaves y unable to fall
+       within an edge; the rise would drop to 13 V/us against a 31 to 40 V/us
+       fall.
+     - high
+     - No servo; the idle spread stays a recorded margin item.
+     - slew_ratio rows with 16 samples; idle printed at every corner
+     - rise over fall 0.81 to 1.21 in 80 samples
+   * - 27
+     - With M4's idle flattened, the limiter's replica still follows M4 at
+       full drive, so the rise-to-fall ratio would drop to 0.45 to 0.57.
+     - high
+     - Any later idle control sets the limiter from the same reference; none
+       is added in this step.
+     - slew_ratio in both configurations
+     - as case 26
+   * - 28
+     - An integrating loop on M4's drive holds VDD - Y fixed, so at ss_cold
+       full scale M4 gives 25 uA against the 28 uA it must carry, and on
+       overload it winds up and delays recovery.
+     - high
+     - No integrating loop on M4's drive.
+     - ``overload`` bench at five corners; psrr rows at full scale
+     - recovery within 2.5 mV in 0.16 to 0.25 us after a 20 uA overload
+   * - 29
+     - A flat idle would not cure the overshoot: ss_hot already idles inside
+       the band and overshoots 20%, and SENSE alone overshoots 18% at ff_hot.
+     - medium
+     - The targets were aimed at the causes: the boost's recovery and the
+       10 kOhm loop's margin, 60 deg or more at every level and corner.
+     - stability_10k_margin and the pulse rows at five corners
+     - lowest margin 63.4 deg (ff_hot, full scale); pulse rows met
+   * - 30
+     - With three more blocks extracted finger by finger, CI would reach about
+       43 minutes against its 30-minute aim.
+     - medium
+     - Merged-finger netlists made by a committed script from Magic's
+       extraction; the merge script works on any flat extraction of a cell.
+     - ``.ci/run`` time in each closing note
+     - as case 25

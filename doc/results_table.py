@@ -25,9 +25,17 @@ def netlist_text(spec, config):
     return "extracted" if config == "buffer" else "buffer extracted"
 
 
+def specs_of(config):
+    """The locked rows, then the project's own from the configuration."""
+    return [
+        spec
+        for name in (f"signoff/{config}.limits.toml", f"signoff/{config}.toml")
+        for spec in tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    ]
+
+
 def main(table_path, config):
-    limits = tomllib.loads((ROOT / f"signoff/{config}.limits.toml").read_text())
-    rows = {spec["about"]: spec for spec in limits["spec"]}
+    rows = {spec["about"]: spec for spec in specs_of(config)}
     pending = (ROOT / "signoff/pending").read_text()
 
     print("| Row | Limit | Worst | Where | Netlist | Status |")

@@ -28,10 +28,12 @@ see nearly the same loop gain. A series NMOS whose gate comes from a replica of
 M4 at full drive limits the pull-down current and sets the falling edge. On a
 rising step a boost device, coupled from the input through 0.8 pF and biased off
 in the dark, pulls the follower's drain node down at once, so M4 at full drive
-sets the rising edge. Both edges are then set by M4 and its replica, and they
-track each other over corners and mismatch. The buffer is drawn by
-`layout/buffer.py` and simulated from its extracted netlist in every bench that
-holds it.
+sets the rising edge. Its gate returns to rest through 37.5 kOhm within about
+35 ns, so the boost has let go by the time OUT arrives. Both edges are then set
+by M4 and its replica, and they track each other over corners and mismatch.
+The buffer is drawn by `layout/buffer.py` in 101.4 x 92.1 um and simulated
+from its extracted netlist, with the parallel fingers of each device merged,
+in every bench that holds it.
 
 ![buffer layout](doc/buffer_layout.png)
 
@@ -167,6 +169,7 @@ failed stands in `signoff/pending`, with its reason. On a new machine
 | `make check` | the tests: pytest on the measurement and rule code, the rule check on the drawn buffer, then `signoff run` on each configuration in `signoff/` |
 | `make sim BENCH=slew CORNER=ff_hot` | one bench at one corner |
 | `make layout` | draws the buffer into `build/gds/buffer.gds` with `layout/buffer.py` |
+| `make merged` | extracts the drawn buffer with Magic and writes `build/merged/buffer.spice`, the netlist with its parallel fingers merged that every bench holding the buffer simulates; run it, or any target that simulates, after editing the layout script or the buffer's schematic |
 | `make rules` | the project's own LU.b and wide-metal spacing check on the drawn buffer |
 | `make plot` | redraws `doc/buffer_layout.png` |
 | `make bias` | bias currents and headroom from 1.0 to 1.32 V at ss_cold and ss_hot |
@@ -177,8 +180,15 @@ failed stands in `signoff/pending`, with its reason. On a new machine
 | `make range-records` | long range-switch records and an overload case on the model at the five corners |
 | `make curves` | the datasheet's curves in `doc/` (needs `python3 -m pip install matplotlib`; run `make ripple` first) |
 
-The whole `make check` simulates the extracted buffer finger by finger and
-takes about 30 minutes on 8 cores; on 2 cores it takes about four times as long.
+Magic extracts the drawn buffer one finger at a time, about 300 transistors.
+`layout/merge_fingers.py` merges the parallel fingers of each device into one
+instance with the finger count as ng, the total width and the summed junction
+areas and perimeters, adds the other fingers' outer gate fringe as capacitors
+(the kit's model gives a device the fringe of one finger whatever its ng), and
+keeps every resistor, MIM and wiring capacitor. The 22 transistors that remain
+simulate about seven times faster than the flat netlist and agree with it
+within 0.4% on the buffer's edges, and signoff holds the merged netlist to the
+schematic and to Magic's wiring capacitance.
 
 ## Planted faults
 
@@ -189,11 +199,14 @@ from the same `.ci/run`.
 | Fault | Configuration | Must fail | Seen |
 |---|---|---|---|
 | M2's n-well on VDD instead of OUT, in the schematic and the layout script | `signoff/risefalltia.toml` | psrr_100k | 15.8 to 17.6 dB in all 80 samples |
-| the OTA's output-stage current source drawn with three units instead of six | `signoff/risefalltia.toml` | stability_10k | phase margin 33.5 to 38.2 deg at the five corners |
-| the 10 kOhm sense gate drawn at minimum width | `signoff/risefalltia.toml` | model_bandwidth_10k | model error 6.4 to 244%, over 10% at tt, ss_cold and ss_hot |
+| the OTA's output-stage current source drawn with three units instead of six | `signoff/risefalltia.toml` | stability_10k_margin | phase margin 39.6 to 47.4 deg at the five corners |
+| the 10 kOhm sense gate drawn at minimum width | `signoff/risefalltia.toml` | model_bandwidth_10k | model error 33 to 132% at the five corners |
 | one M1 drain finger left without its via to the d1 strap | `signoff/buffer.toml` | lvs | 12 layout devices against 11 |
 
-The halved OTA bias was planned as the fault that the model cannot follow, but
+With C10 at 2.2 pF the halved OTA output bias leaves the loop 39.6 to 47.4 deg,
+so it fails the locked 45 deg row at four corners only; it is held by the
+project's 60 deg row, which fails at all five. The halved OTA bias was planned
+as the fault that the model cannot follow, but
 the model follows it: at tt the transistors' 10 kOhm bandwidth moves from 10.5
 to 12.1 MHz and the model's to 12.0 MHz (`signoff sim` of the `model` bench
 with the patch applied, five corners). The sense gate at minimum width is the
@@ -219,7 +232,7 @@ the same AC bench. It prints the fitted parameters beside the two errors.
 too long for CI, and `doc/datasheet.rst` gives their results. Both ran on
 2026-12-25 at the five corners and exited 0. At 100 kHz the model's worst
 rejection agrees with the transistors' within 1.7 dB, and at the slow corners
-it falls under 34 dB from 0.56 to 1.2 MHz up (model). Over 48 range switches and
+it falls under 34 dB from 0.60 to 1.1 MHz up (model). Over 48 range switches and
 48 photocurrent steps a corner, every event settles to 2.5 mV within 0.52 us
 (model).
 
@@ -228,7 +241,7 @@ it falls under 34 dB from 0.56 to 1.2 MHz up (model). Over 48 range switches and
 | Path | Contents |
 |---|---|
 | `circuit/` | the four blocks and the top, hand-written SPICE |
-| `layout/` | the buffer's drawing script, its picture script and the LU.b and wide-metal check |
+| `layout/` | the buffer's drawing script, its picture script, the LU.b and wide-metal check, and the script that merges the extracted fingers |
 | `model/` | the Verilog-A model, its fitting code and the record scripts |
 | `bench/` | ngspice benches, one for each row and one for each block; `bench/post/` reads their raw files; `bench/model/` holds the model bench's block decks and `bench/records/` the records' decks |
 | `measure/` | raw-file reader, bandwidth, THD, slew, settling and per-event measures |
