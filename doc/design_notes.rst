@@ -415,3 +415,13 @@ as capacitors, and the merged netlist agrees with the flat one within 0.4% on
 rise, fall, ratio and overshoot at tt, ss_cold and ff_hot (``slew``, both
 extracted) while a slew run takes a seventh of the time.
 
+Operating point lost in one sample.
+   The first clean-clone run after the pulse work failed psrr_10k with
+   0.60 dB at ff_hot sample 16, at full scale on the 10 kOhm range. The
+   operating point there had every bias node at zero and one node at
+   -2.2e16 V after ngspice reported a singular matrix, so the channel ran
+   with its bias collapsed, which IREF's 10 uA makes impossible. The same
+   sample at dark and mid-scale was normal. Every configuration now adds
+   ``rshunt=1e12`` (1 TOhm from every node to ground) to its options, and
+   the sample reads 43.78 dB with every other figure of the 16 unchanged to
+   the printed digit (``signoff sim ... psrr --corner ff_hot --samples 16``).

@@ -125,21 +125,26 @@ scale on each range. The gain error at the slow and fast corners is mostly the
 rppd sheet resistance (wcs +10%, bcs -10%). The power counts IREF's 10 uA,
 which the bench draws from the same supply.
 
-Design runs outside CI (schematic, `bench/design.toml`): `make bias` holds
-every bias current within 1.9% of IREF and every mirror 0.157 V or more above
-its source rail from 1.0 to 1.32 V at ss_cold and ss_hot. `make blocks` runs
-the OTA, feedback and buffer benches at the five corners, and `make crossings`
-runs them with ac, thd, noise, function, slew, stability and psrr at ss 85 C
-1.32 V, ff 85 C 1.08 V, ff with wcs passives and ss with bcs passives. Every
-channel figure holds at the crossings: bandwidth 1.47 and 8.38 MHz or more,
-THD -64 dBc or better, rejection 43.4 dB or more, phase margin 49.9 deg or
-more, overshoot 16.7% at most and rise over fall 1.12 to 1.30. Two OTA budgets
-are missed there, with no row missed: its DC gain falls to 64.4 dB at ff 85 C
-1.08 V on the 10 kOhm range at full scale, where its output-side cascode leaves
-saturation, and its effective second pole is 2.75 to 2.93 times its
-gain-bandwidth at ff_hot and ff_cold on that range at full scale, against 3.
-With OUT held at mid-scale and the input 150 mV off balance, the buffer
-sources 1.34 to 1.52 times its idle current and sinks 2.27 to 3.68 times it.
+Design runs outside CI (schematic, `bench/design.toml`, run on 2026-12-25 after
+the last circuit change): `make bias` holds every bias current within 1.9% of
+IREF and every mirror 0.157 V or more above its source rail from 1.0 to 1.32 V
+at ss_cold and ss_hot (the bias block has not changed since that run).
+`make blocks` runs the OTA, feedback and buffer benches at the five corners,
+and `make crossings` runs them with ac, thd, noise, function, slew,
+stability, psrr and pulse at ss 85 C 1.32 V, ff 85 C 1.08 V, ff with wcs
+passives and ss with bcs passives. At the crossings the bandwidth is 1.46
+and 6.32 MHz or more, THD -63.9 dBc or better, rejection 42.4 dB or more and
+rise over fall 1.11 to 1.28. One crossing misses three figures and is listed
+in `signoff/pending`: at ss 85 C 1.08 V with bcs passives the buffer's 10 mV
+step overshoots by 21.7% (20% at the five corners), the 10 kOhm loop keeps
+58.5 deg (the project's 60) and the 10 kOhm pulse overshoots by 10.9%
+(the project's 10%). Two OTA budgets are missed with no row missed: its DC
+gain falls to 64.4 dB at ff 85 C 1.08 V on the 10 kOhm range at full scale,
+where its output-side cascode leaves saturation, and its effective second
+pole is 2.85 times its gain-bandwidth at ff_hot on that range at full scale,
+against 3. With OUT held at mid-scale and the input 150 mV off balance, the
+buffer sources 1.35 to 1.49 times its idle current and sinks 2.27 to 3.68
+times it.
 
 ## Ports
 
