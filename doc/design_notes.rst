@@ -423,5 +423,7 @@ Operating point lost in one sample.
    with its bias collapsed, which IREF's 10 uA makes impossible. The same
    sample at dark and mid-scale was normal. Every configuration now adds
    ``rshunt=1e12`` (1 TOhm from every node to ground) to its options, and
-   the sample reads 43.78 dB with every other figure of the 16 unchanged to
-   the printed digit (``signoff sim ... psrr --corner ff_hot --samples 16``).
+   the sample reads 43.78 dB, while the range over the other samples is
+   unchanged to the printed digit (43.90 to 45.28 dB on 100 kOhm, up to
+   45.13 dB on 10 kOhm; ``signoff sim ... psrr --corner ff_hot --samples
+   16``).
