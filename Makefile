@@ -1,5 +1,5 @@
 CONFIG := signoff/risefalltia.toml
-BENCHES := ac psrr noise thd slew power function stability supply_step range_switch
+BENCHES := ac psrr noise thd slew power function stability supply_step range_switch pulse
 BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3

@@ -136,17 +136,17 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - Runs
      - Netlist
    * - -3 dB bandwidth, 100 kOhm range
-     - 1.486
-     - 1.871
-     - 2.54
+     - 1.493
+     - 1.855
+     - 2.386
      - MHz
      - >= 1
      - 5
      - transistors, buffer extracted
    * - -3 dB bandwidth, 10 kOhm range
-     - 8.466
-     - 10.53
-     - 14
+     - 6.269
+     - 8.133
+     - 10.87
      - MHz
      - >= 5
      - 5
@@ -160,149 +160,271 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - 80 (80 samples)
      - transistors, buffer extracted
    * - buffer rising slew into the load
-     - 12.45
-     - 26.14
-     - 44.93
+     - 12.11
+     - 24.9
+     - 42.53
      - V/us
      - >= 10
      - 80 (80 samples)
      - transistors, buffer extracted
    * - buffer falling slew into the load
-     - 15
-     - 26.33
-     - 40.46
+     - 14.3
+     - 25.48
+     - 39.47
      - V/us
      - >= 10
      - 80 (80 samples)
      - transistors, buffer extracted
    * - buffer rising slew over falling slew
-     - 0.8111
-     - 0.9928
-     - 1.195
+     - 0.8139
+     - 0.9769
+     - 1.207
      - 
      - >= 0.7 and <= 1.4
      - 80 (80 samples)
      - transistors, buffer extracted
    * - THD, 100 kOhm range
-     - -66.69
-     - -66.69
-     - -59.08
+     - -66.01
+     - -66.01
+     - -58.95
      - dBc
      - <= -40
      - 5
      - transistors, buffer extracted
    * - THD, 10 kOhm range
-     - -66.27
-     - -66.27
-     - -58.13
+     - -65.64
+     - -65.64
+     - -58.02
      - dBc
      - <= -40
      - 5
      - transistors, buffer extracted
    * - supply rejection to the output at 100 kHz, 100 kOhm range
-     - 42.15
-     - 50.86
-     - 53.54
+     - 43.23
+     - 50.31
+     - 53.29
      - dB
      - >= 34
      - 80 (80 samples)
      - transistors, buffer extracted
    * - supply rejection to the output at 100 kHz, 10 kOhm range
-     - 41.01
-     - 50.98
-     - 53.99
+     - 41.85
+     - 50.34
+     - 53.51
      - dB
      - >= 34
      - 80 (80 samples)
      - transistors, buffer extracted
    * - input-referred noise from 1 kHz to 1 MHz, 100 kOhm range (.noise)
-     - 0.6452
-     - 0.7086
-     - 0.7703
+     - 0.6497
+     - 0.7155
+     - 0.7846
      - nA rms
      - <= 1.5
      - 5
      - transistors, buffer extracted
    * - supply power, dark, from a transient
-     - 353.5
-     - 353.5
-     - 353.5
+     - 352.8
+     - 352.8
+     - 352.8
      - uW
      - <= 400
      - 1
      - transistors, buffer extracted
    * - worst settled transimpedance error against 100 kOhm and 10 kOhm, typical
-     - 0.8634
-     - 0.8634
-     - 0.8634
+     - 0.8542
+     - 0.8542
+     - 0.8542
      - %
      - <= 5
      - 1
      - transistors, buffer extracted
    * - worst settled transimpedance error against 100 kOhm and 10 kOhm, every corner
-     - 0.8634
-     - 0.8634
-     - 11.3
+     - 0.8542
+     - 0.8542
+     - 11.28
      - %
      - <= 15
      - 5
      - transistors, buffer extracted
    * - phase margin of the transimpedance loop, 100 kOhm range
-     - 74
-     - 79.69
-     - 81.3
+     - 72.75
+     - 79.16
+     - 81.31
      - deg
      - >= 45
      - 5
      - transistors, buffer extracted
    * - phase margin of the transimpedance loop, 10 kOhm range
-     - 54.74
-     - 63.99
-     - 68.88
+     - 63.43
+     - 73.95
+     - 79.09
      - deg
      - >= 45
      - 5
      - transistors, buffer extracted
    * - buffer overshoot on a 10 mV input step into the load
-     - 6.368
-     - 8
-     - 17.28
+     - 7.038
+     - 10.28
+     - 17.03
      - %
      - <= 20
      - 80 (80 samples)
      - transistors, buffer extracted
    * - Verilog-A model against the transistors, -3 dB bandwidth, 100 kOhm range
-     - 0.3721
-     - 1.307
-     - 7.038
+     - 0.2414
+     - 0.2414
+     - 0.706
      - %
      - <= 10
      - 5
      - model against transistors
    * - Verilog-A model against the transistors, -3 dB bandwidth, 10 kOhm range
-     - 0.4241
-     - 0.4241
-     - 5.254
+     - 2.614
+     - 2.802
+     - 5.256
      - %
      - <= 10
      - 5
      - model against transistors
    * - output within 5 mV after a 50 mV supply step with a 1 ns edge
-     - 0.006754
-     - 0.00929
-     - 0.01456
+     - 0.006786
+     - 0.009342
+     - 0.01448
      - us
      - <= 1 (stretch)
      - 5
      - transistors, buffer extracted
    * - output within 1% after a range change
-     - 0.2419
-     - 0.3827
-     - 0.5128
+     - 0.2787
+     - 0.3956
+     - 0.5135
      - us
      - <= 2 (stretch)
      - 5
      - transistors, buffer extracted
+   * - full-scale photocurrent pulse with 1 ns edges, 100 kOhm range, overshoot or undershoot at OUT, worse edge
+     - 0
+     - 1.461e-08
+     - 4.529e-08
+     - %
+     - <= 10
+     - 5
+     - transistors, buffer extracted
+   * - full-scale photocurrent pulse with 1 ns edges, 10 kOhm range, overshoot or undershoot at OUT, worse edge
+     - 1.361
+     - 3.069
+     - 8.955
+     - %
+     - <= 10
+     - 5
+     - transistors, buffer extracted
+   * - full-scale photocurrent pulse, 100 kOhm range, settling to 1% of the step, slower edge
+     - 0.3022
+     - 0.4006
+     - 0.5107
+     - us
+     - <= 0.75
+     - 5
+     - transistors, buffer extracted
+   * - full-scale photocurrent pulse, 10 kOhm range, settling to 1% of the step, slower edge
+     - 0.1077
+     - 0.132
+     - 0.1642
+     - us
+     - <= 0.25
+     - 5
+     - transistors, buffer extracted
+   * - 10 kOhm loop phase margin, lowest of dark, mid-scale and full scale
+     - 63.43
+     - 73.95
+     - 79.09
+     - deg
+     - >= 60
+     - 5
+     - transistors, buffer extracted
+   * - dark, at typical
+     - 352.8
+     - 352.8
+     - 352.8
+     - uW
+     - <= 353.5
+     - 1
+     - transistors, buffer extracted
+
+The drawn buffer's own configuration, ``signoff/buffer.toml``, holds the
+slew rows and the project's rows on the buffer alone, with the bias block from
+its schematic, in the same run. The step overshoot and the headroom at the
+corner's own full scale are stretch rows that are not met (see the design
+notes and ``signoff/pending``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Runs
+     - Netlist
+   * - extracted buffer, rising slew into the load
+     - 12.11
+     - 24.9
+     - 42.53
+     - V/us
+     - >= 10
+     - 80 (80 samples)
+     - buffer extracted, bias schematic
+   * - extracted buffer, falling slew into the load
+     - 14.3
+     - 25.48
+     - 39.47
+     - V/us
+     - >= 10
+     - 80 (80 samples)
+     - buffer extracted, bias schematic
+   * - extracted buffer, rising slew over falling slew
+     - 0.8139
+     - 0.9769
+     - 1.207
+     - 
+     - >= 0.7 and <= 1.4
+     - 80 (80 samples)
+     - buffer extracted, bias schematic
+   * - extracted buffer, 250 mV steps with 1 ns edges, overshoot of either edge
+     - 34.62
+     - 39.24
+     - 49.83
+     - %
+     - <= 10 (stretch)
+     - 80 (80 samples)
+     - buffer extracted, bias schematic
+   * - extracted buffer, VDD - OUT with SENSE at the corner's own full scale
+     - 0.0739
+     - 0.294
+     - 0.5233
+     - V
+     - >= 0.12 (stretch)
+     - 80 (80 samples)
+     - buffer extracted, bias schematic
+   * - extracted buffer, OUT - X in the dark
+     - 0.1995
+     - 
+     - 0.2574
+     - V
+     - >= 0.15
+     - 32 (32 samples)
+     - buffer extracted, bias schematic
+   * - drawn buffer, bounding box
+     - 9338
+     - 9338
+     - 9338
+     - um2
+     - <= 10000
+     - 1
+     - layout
 
 The model rows compare the Verilog-A model's -3 dB bandwidth with the
 transistors' at each corner. Both come from the ``model`` bench of the same
@@ -319,39 +441,39 @@ run:
      - model (MHz)
      - error (%)
    * - tt
-     - 1.87
      - 1.85
-     - -1.3
-     - 10.5
-     - 10.6
-     - +0.4
+     - 1.85
+     - -0.2
+     - 8.13
+     - 7.91
+     - -2.8
    * - ss_cold
      - 1.49
      - 1.5
-     - +1.0
-     - 8.47
-     - 8.86
-     - +4.7
+     - +0.7
+     - 6.27
+     - 6.47
+     - +3.1
    * - ss_hot
      - 1.54
-     - 1.53
-     - -0.4
-     - 8.73
-     - 8.89
-     - +1.8
+     - 1.54
+     - +0.3
+     - 6.5
+     - 6.67
+     - +2.6
    * - ff_cold
-     - 2.34
-     - 2.3
-     - -1.6
-     - 13.2
-     - 13.1
-     - -0.4
+     - 2.32
+     - 2.31
+     - -0.5
+     - 10.4
+     - 9.84
+     - -5.1
    * - ff_hot
-     - 2.54
-     - 2.36
-     - -7.0
-     - 14
-     - 13.3
+     - 2.39
+     - 2.37
+     - -0.5
+     - 10.9
+     - 10.3
      - -5.3
 
 Figures without a limit, from ``signoff sim signoff/risefalltia.toml

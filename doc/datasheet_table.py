@@ -12,8 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = "tt"
 
 
-def netlist_text(spec):
-    return "model against transistors" if spec["figure"].startswith("model.") else "transistors, buffer extracted"
+def netlist_text(spec, config):
+    if spec["figure"].startswith("model."):
+        return "model against transistors"
+    if spec["figure"].endswith(".area_um2"):
+        return "layout"
+    return "buffer extracted, bias schematic" if config == "buffer" else "transistors, buffer extracted"
 
 
 def limit_text(spec):
@@ -40,8 +44,15 @@ def rows_of(values_path):
     return rows
 
 
-def typical(entries):
-    """The nominal tt figure, or the mean of the tt samples where the row ran samples."""
+def typical(entries, spec):
+    """The nominal tt figure, or the mean of the tt samples where the row ran samples.
+
+    Blank for a row whose corners leave tt out.
+    """
+    if spec["figure"].endswith(".area_um2"):
+        return entries[0][1]
+    if TYPICAL not in spec.get("corners", [TYPICAL]):
+        return None
     nominal = [value for where, value, _ in entries if where == TYPICAL]
     if nominal:
         return nominal[0]
@@ -49,6 +60,11 @@ def typical(entries):
     if not samples:
         sys.exit(f"no {TYPICAL} figure among {[where for where, _, _ in entries]}")
     return statistics.fmean(samples)
+
+
+def typical_text(entries, spec):
+    value = typical(entries, spec)
+    return "" if value is None else f"{value:.4g}"
 
 
 def main(values_path, config):
@@ -69,12 +85,12 @@ def main(values_path, config):
         cells = (
             spec.get("about", spec["name"]),
             f"{min(values):.4g}",
-            f"{typical(entries):.4g}",
+            typical_text(entries, spec),
             f"{max(values):.4g}",
             entries[0][2],
             limit_text(spec) + (" (stretch)" if spec.get("stretch") else ""),
             runs,
-            netlist_text(spec),
+            netlist_text(spec, config),
         )
         for index, cell in enumerate(cells):
             print(f"   {'* -' if index == 0 else '  -'} {cell}")

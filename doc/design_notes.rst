@@ -329,11 +329,13 @@ Boost recovery shortened (kept).
    uA from x when OUT arrived, and x came back only after OUT had passed its
    level by that current over M2's transconductance. RBT is now 37.5 kOhm
    (two segments, about 35 ns with CBT) and MSR has 12 fingers, which keeps
-   the gate's rest 0.2 V below nb, and MB went from 20 to 11 fingers so that
-   nb keeps its current density. The rise overshoot fell to 16.3% at tt and
-   38.1% at ff_hot, the 10 kOhm pulse to 10.4% at tt and 23.3% at ff_hot
-   with SENSE at 7.8% and 18.6% (buffer extracted), and the rise at ss_cold
-   holds at 11.9 V/us or more in 16 samples (extracted).
+   the gate's rest 0.2 V below nb, and MB went from 20 to 12 fingers. With 11
+   fingers nb's density rose by 2% and the channel's power with it, to
+   353.75 uW against 353.47 uW; with 12 it is 352.85 uW. The rise
+   overshoot fell to 16.3% at tt and 38.1% at ff_hot, and the 10 kOhm pulse
+   to 10.4% at tt and 23.3% at ff_hot with SENSE at 7.8% and 18.6% (buffer
+   extracted, before the loop change below). The rise at ss_cold holds at
+   12.1 V/us or more in 16 samples (``.ci/run``, extracted).
 
 10 kOhm loop margin (kept).
    At ff_hot and full scale the loop had 54.7 deg (53.0 deg once the boost's

@@ -28,14 +28,14 @@ layout) unless another command is named.
      - high
      - Two stages, so the loop's output resistance is a few ohms.
      - ``ac`` gain_ratio, 16 mismatch samples a corner; ``function``
-     - 9.940 to 10.045 in 80 samples; gain error 0.86% at tt
+     - 9.940 to 10.045 in 80 samples; gain error 0.85% at tt
    * - 2
      - A PMOS output device with Miller compensation passes supply ripple at
        (f/GBW)/beta, which leaves 33.8 dB with the buffer's share at ss_hot.
      - high
      - NMOS output device with a VDD-referenced PMOS current-source load.
      - ``psrr``, rejection at SENSE printed beside OUT
-     - 41.0 dB or more in 80 samples; 40.7 dB or more at SENSE
+     - 41.9 dB or more in 80 samples; 40.7 dB or more at SENSE
    * - 3
      - Two stacked PMOS diodes need 1.14 V at ss_cold before the NMOS mirror
        saturates.
@@ -50,21 +50,21 @@ layout) unless another command is named.
      - M2 in moderate inversion, M1 near weak inversion, Y from the M1:M3
        current-density ratio.
      - ``slew`` window figures at every corner; ``thd``
-     - OUT - X 0.197 V or more; THD -58.1 dBc or better
+     - OUT - X 0.199 V or more; THD -58.0 dBc or better
    * - 5
      - M4 is in triode at the 80% point of a rising step at 1.08 V, so the
        rise is 6 to 9 V/us.
      - high
      - M4 sized on its triode current at the slow corners.
      - ``slew`` at ss_cold and ss_hot; ``power``
-     - rise 12.5 V/us or more in 80 samples; 353 uW
+     - rise 12.1 V/us or more in 80 samples; 352.85 uW
    * - 6
      - A 250 mV falling step drives X towards OUT and M1 sinks several
        hundred uA, so the rise-to-fall ratio is 0.06 to 0.5.
      - high
      - Pull-down current limit set by a PMOS replica of M4.
      - ``slew`` in both step orders; ``stability`` buffer overshoot
-     - ratio 0.811 to 1.195 in 80 samples; overshoot 17.3% or less
+     - ratio 0.814 to 1.207 in 80 samples; overshoot 17.0% or less
    * - 7
      - The 10 kOhm loop crosses over near its -3 dB point, so bandwidth and
        model agreement depend on the OTA's second pole and the buffer's pole.
@@ -72,8 +72,8 @@ layout) unless another command is named.
      - OTA GBW of 15 MHz or more at ss_hot with its second pole at 3 x GBW;
        the model carries both poles.
      - ``ac``, ``stability``, ``model``
-     - 10 kOhm range 8.47 MHz or more, 54.7 deg or more; model within 5.3%
-       on the 10 kOhm range and 7.0% on the 100 kOhm range (ff_hot)
+     - 10 kOhm range 6.27 MHz or more, 63.4 deg or more; model within 5.3%
+       on the 10 kOhm range (ff_hot) and 0.7% on the 100 kOhm range (ss_cold)
    * - 8
      - One supply-sensitivity number cannot model a supply gain that rises
        20 dB per decade.
@@ -83,7 +83,7 @@ layout) unless another command is named.
        scale.
      - ``make ripple`` against ``psrr`` at 100 kHz (transistors, nominal)
      - the worst state agrees within 1.7 dB at every corner; the model's
-       rejection falls under 34 dB from 0.56 to 5.6 MHz up (model)
+       rejection falls under 34 dB from 0.60 to 5.0 MHz up (model)
    * - 9
      - A swapped M1/M3 finger leaves the same parallel devices, so LVS cannot
        catch it.
@@ -104,7 +104,7 @@ layout) unless another command is named.
      - low
      - Budget corrected.
      - ``noise`` at every corner
-     - 0.770 nA at ff_hot, the worst
+     - 0.785 nA at ff_hot, the worst
    * - 12
      - Supply rejection judged at mid-scale only: at full scale M4 is deep in
        triode and M1 keeps little gm, so the buffer loses about 12 dB there.
@@ -112,7 +112,7 @@ layout) unless another command is named.
      - ``psrr`` runs dark, mid-scale and full scale on both ranges and
        reports the lowest.
      - ``psrr`` (levels printed in the run log)
-     - 41.0 dB at ss_cold (5.7 dB at full scale before the first buffer rework)
+     - 41.9 dB at ss_cold (5.7 dB at full scale before the first buffer rework)
    * - 13
      - Loop stability with no stated photocurrent: at full scale on the
        10 kOhm range the OTA's output device loses up to 2.5 times its gm.
@@ -121,7 +121,7 @@ layout) unless another command is named.
        ranges and the buffer's 10 mV steps at the same levels, and reports
        the worst.
      - ``stability`` (levels printed in the run log)
-     - 54.7 deg at ff_hot; overshoot 17.3% or less
+     - 63.4 deg at ff_hot; overshoot 17.0% or less
    * - 14
      - The slew rows are held on the schematic in a configuration of kind
        models, and the drawn parts omit the limiter and its replica.
@@ -140,7 +140,7 @@ layout) unless another command is named.
        sets the rise and its replica's limiter the fall. Long mirror
        fingers, Rc 3.9 kOhm, limiter 120 units.
      - ``slew`` in both configurations, 16 samples a corner
-     - 0.811 to 1.195 over 80 samples on the extracted buffer (0.97 to 1.02 at tt); rise 12.5 V/us and fall 15.0 V/us at least
+     - 0.814 to 1.207 over 80 samples on the extracted buffer (0.94 to 1.01 at tt); rise 12.1 V/us and fall 14.3 V/us at least
    * - 16
      - Supply rejection with 16 samples at ss_cold, full scale: 31.8 dB
        (1 of 80 under 34 dB on each range), M4 with 81 mV across it.
@@ -148,7 +148,7 @@ layout) unless another command is named.
      - Ib1 from 18 to 13 uA, which lowers VSG2 and what M4 must source at
        full scale; the boost keeps the rise.
      - ``psrr``, 16 samples a corner
-     - 41.0 dB at least (ss_cold sample 16); 42.1 dB on the 100 kOhm range
+     - 41.9 dB at least (ss_cold sample 16); 43.2 dB on the 100 kOhm range
    * - 17
      - Buffer overshoot with 16 samples: 21.9% at ss_cold sample 12, 4 of 80
        over 20%; ff_wcs 21.9% nominal.
@@ -156,7 +156,7 @@ layout) unless another command is named.
      - Rc from 7.2 to 3.9 kOhm, which the boost allows, since the rise no
        longer needs x to drop by Ib1 times Rc.
      - ``stability``, 16 samples a corner; ``make crossings``
-     - 17.3% at most (ff_hot sample 9, extracted); 16.7% at ss_bcs and 5.3% at ff_wcs (schematic)
+     - 17.0% at most (ff_hot sample 16, extracted); 21.7% at ss_bcs, listed in ``signoff/pending`` (case 21), and 7.2% at ff_wcs (schematic)
    * - 18
      - Buffer idle 185 uA at tt, half the channel's power, with peak drive
        only 1.2 to 1.7 times the idle current.
@@ -164,7 +164,7 @@ layout) unless another command is named.
      - M4 from 4.6 to 3.4 um, with the edges set by M4 at full drive and the
        limiter instead of by idle current.
      - ``power`` at tt; ``make blocks`` (buffer drive with OUT held)
-     - 353 uW at tt, buffer idle 146 to 152 uA there; with OUT held it sources 1.34 to 1.52 times and sinks 2.27 to 3.68 times its idle current (schematic)
+     - 352.85 uW at tt, buffer idle 146 to 150 uA there; with OUT held it sources 1.35 to 1.49 times and sinks 2.27 to 3.68 times its idle current (schematic)
    * - 19
      - Runs not made: ac, thd, noise and function at the crossings, and the
        OTA's own bench.
@@ -172,10 +172,11 @@ layout) unless another command is named.
      - Block benches for the OTA, the feedback network and the buffer;
        every block and channel bench at the four crossings.
      - ``make blocks``, ``make crossings``, ``make bias`` (schematic)
-     - every channel figure met at the crossings (ratio 1.12 to 1.30,
-       overshoot 16.7% at most, rejection 43.4 dB at least); OTA gain
-       64.4 dB at ff_hot_low on the 10 kOhm range at full scale, where its
-       output cascode leaves saturation; bias within 1.9%
+     - at the crossings the ratio is 1.11 to 1.28 and the rejection 42.4 dB
+       at least; ss_bcs misses the buffer overshoot (21.7%), the 10 kOhm
+       margin (58.5 deg) and pulse (10.9%), listed in ``signoff/pending``;
+       OTA gain 64.4 dB at ff_hot_low on the 10 kOhm range at full scale,
+       where its output cascode leaves saturation; bias within 1.9%
    * - 20
      - The halved OTA output bias does not fail model_bandwidth_10k. The
        model's OTA is fitted at the 10 kOhm range's mid-scale, where the
@@ -198,7 +199,10 @@ layout) unless another command is named.
        45 (``stability``, buffer extracted). Minimum sense gate: its fitted
        resistance goes from 2.9 to 38.4 kOhm at tt and the model error from
        0.4 to 17.7% (80% at ss_cold, 244% at ss_hot, 6.4 and 6.8% at ff_cold
-       and ff_hot)
+       and ff_hot). With C10 at 2.2 pF the halved bias leaves 39.6 to
+       47.4 deg and is caught by stability_10k_margin at all five corners,
+       and the minimum sense gate gives a model error of 33 to 132% at all
+       five (``.ci/run``)
    * - 21
      - A full-scale photocurrent pulse with 1 ns edges on the 10 kOhm range
        overshoots at OUT by 55 to 58% at ff_hot and 23 to 24% at tt, with

@@ -44,81 +44,100 @@ and usage notes.
 ## Results
 
 Every figure below is from `bash .ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, on 2026-12-25. It runs `make check`: the pytest
-tests, the model's compilation, the rule check, and `signoff run` on
-`signoff/buffer.toml` and `signoff/risefalltia.toml` at the five corners, tt
-(1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 85 C, wcs passives), ff_cold
-and ff_hot (1.32 V, -20 and 85 C, bcs passives). The buffer is simulated from
-its extracted layout (capacitance only) and the bias, OTA and feedback blocks
-from their schematics, with junction areas and estimated wire loads. The rows
-marked with samples ran 16 fixed-seed mismatch samples at each corner. Worst is
-the worst figure over the corners and samples, and Where says where it fell.
-The model rows compare the fitted Verilog-A model's bandwidth with the
-transistors'. The tables are printed by `doc/results_table.py` from each run's
-`spec/table.md`.
+beside it and an empty HOME, on 2026-12-25, which took 8 min 51 s on 8
+cores. It runs `make check`: the pytest tests, the model's compilation,
+the rule check, and `signoff run` on `signoff/buffer.toml` and
+`signoff/risefalltia.toml` at the five corners, tt (1.2 V, 27 C), ss_cold and
+ss_hot (1.08 V, -20 and 85 C, wcs passives), ff_cold and ff_hot (1.32 V, -20
+and 85 C, bcs passives). The buffer is simulated from its extracted layout
+(capacitance only, parallel fingers merged) and the bias, OTA and feedback
+blocks from their schematics, with junction areas and estimated wire loads.
+The rows marked with samples ran 16 fixed-seed mismatch samples at each
+corner. Worst is the worst figure over the corners and samples, and Where
+says where it fell. The model rows compare the fitted Verilog-A model's
+bandwidth with the transistors'. The rows after range_switch_settling are the
+project's own targets past the specification. The tables are printed by
+`doc/results_table.py` from each run's `spec/table.md`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | bandwidth_100k | >= 1 MHz | 1.49 MHz | ss_cold | buffer extracted | met |
-| bandwidth_10k | >= 5 MHz | 8.47 MHz | ss_cold | buffer extracted | met |
+| bandwidth_10k | >= 5 MHz | 6.27 MHz | ss_cold | buffer extracted | met |
 | gain_ratio | >= 9.7 and <= 10.3 | 9.94 | ff_cold sample 7 | buffer extracted | met |
-| slew_rise | >= 10 V/us | 12.5 V/us | ss_cold sample 3 | buffer extracted | met |
-| slew_fall | >= 10 V/us | 15 V/us | ss_hot sample 14 | buffer extracted | met |
-| slew_ratio | >= 0.7 and <= 1.4 | 0.811 | ss_cold sample 7 | buffer extracted | met |
-| thd_100k | <= -40 dBc | -59.1 dBc | ss_cold | buffer extracted | met |
-| thd_10k | <= -40 dBc | -58.1 dBc | ss_cold | buffer extracted | met |
-| psrr_100k | >= 34 dB | 42.1 dB | ss_cold sample 16 | buffer extracted | met |
-| psrr_10k | >= 34 dB | 41 dB | ss_cold sample 16 | buffer extracted | met |
-| noise_100k | <= 1.5 nA rms | 0.77 nA rms | ff_hot | buffer extracted | met |
+| slew_rise | >= 10 V/us | 12.1 V/us | ss_cold sample 2 | buffer extracted | met |
+| slew_fall | >= 10 V/us | 14.3 V/us | ss_cold sample 16 | buffer extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.814 | ss_cold sample 2 | buffer extracted | met |
+| thd_100k | <= -40 dBc | -58.9 dBc | ss_cold | buffer extracted | met |
+| thd_10k | <= -40 dBc | -58 dBc | ss_cold | buffer extracted | met |
+| psrr_100k | >= 34 dB | 43.2 dB | ss_cold sample 16 | buffer extracted | met |
+| psrr_10k | >= 34 dB | 41.9 dB | ss_cold sample 16 | buffer extracted | met |
+| noise_100k | <= 1.5 nA rms | 0.785 nA rms | ff_hot | buffer extracted | met |
 | power | <= 400 uW | 353 uW | tt | buffer extracted | met |
-| function_typical | <= 5 % | 0.863 % | tt | buffer extracted | met |
+| function_typical | <= 5 % | 0.854 % | tt | buffer extracted | met |
 | function_corners | <= 15 % | 11.3 % | ff_cold | buffer extracted | met |
-| stability_100k | >= 45 deg | 74 deg | ff_hot | buffer extracted | met |
-| stability_10k | >= 45 deg | 54.7 deg | ff_hot | buffer extracted | met |
-| stability_buffer | <= 20 % | 17.3 % | ff_hot sample 9 | buffer extracted | met |
-| model_bandwidth_100k | <= 10 % | 7.04 % | ff_hot | model | met |
-| model_bandwidth_10k | <= 10 % | 5.25 % | ff_hot | model | met |
-| supply_step_settling | <= 1 us | 0.0146 us | ss_hot | buffer extracted | met (stretch) |
-| range_switch_settling | <= 2 us | 0.513 us | ss_cold | buffer extracted | met (stretch) |
+| stability_100k | >= 45 deg | 72.8 deg | ff_hot | buffer extracted | met |
+| stability_10k | >= 45 deg | 63.4 deg | ff_hot | buffer extracted | met |
+| stability_buffer | <= 20 % | 17 % | ff_hot sample 16 | buffer extracted | met |
+| model_bandwidth_100k | <= 10 % | 0.706 % | ss_cold | model | met |
+| model_bandwidth_10k | <= 10 % | 5.26 % | ff_hot | model | met |
+| supply_step_settling | <= 1 us | 0.0145 us | ss_hot | buffer extracted | met (stretch) |
+| range_switch_settling | <= 2 us | 0.514 us | ss_cold | buffer extracted | met (stretch) |
+| pulse_overshoot_100k | <= 10 % | 4.53e-08 % | ff_cold | buffer extracted | met |
+| pulse_overshoot_10k | <= 10 % | 8.95 % | ff_hot | buffer extracted | met |
+| pulse_settling_100k | <= 0.75 us | 0.511 us | ss_cold | buffer extracted | met |
+| pulse_settling_10k | <= 0.25 us | 0.164 us | ss_hot | buffer extracted | met |
+| stability_10k_margin | >= 60 deg | 63.4 deg | ff_hot | buffer extracted | met |
+| power_held | <= 353.5 uW | 353 uW | tt | buffer extracted | met |
 
 The drawn buffer's own configuration, `signoff/buffer.toml` (DRC clean, LVS
-match with 35 devices, 16 samples a corner):
+match with 29 devices, 16 samples a corner; the rows after slew_ratio are the
+project's own):
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| slew_rise | >= 10 V/us | 12.5 V/us | ss_cold sample 3 | extracted | met |
-| slew_fall | >= 10 V/us | 15 V/us | ss_hot sample 14 | extracted | met |
-| slew_ratio | >= 0.7 and <= 1.4 | 0.811 | ss_cold sample 7 | extracted | met |
+| slew_rise | >= 10 V/us | 12.1 V/us | ss_cold sample 2 | extracted | met |
+| slew_fall | >= 10 V/us | 14.3 V/us | ss_cold sample 16 | extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.814 | ss_cold sample 2 | extracted | met |
+| step_overshoot | <= 10 % | 49.8 % | ss_cold sample 6 | extracted | missed (stretch) |
+| headroom_full_scale | >= 0.12 V | 0.0739 V | ss_cold sample 7 | extracted | missed (stretch) |
+| window_dark | >= 0.15 V | 0.2 V | ff_hot sample 8 | extracted | met |
+| area | <= 10000 um2 | 9.34e+03 um2 | the bounding box of buffer | extracted | met |
 
 Both configurations end SIGNOFF PASS, and each planted fault is caught (see
-below). `signoff/pending` holds one row, a tool row for the kit's LU.b and
-wide-metal deck code, for which the project's own rule check (`make rules`)
-stands in: it finds the farthest N+ area 7.9 um from a substrate tie and no
-wide-metal space under its rule. `.ci/run` took 36 minutes on 8 cores; most of
-it is the extracted buffer, whose fingers are simulated one by one. The
-transistor figures are the same, to the last digit, as in the run before the
-model was added.
+below). Two of the project's own stretch rows are missed and stand in
+`signoff/pending` with their reasons: the buffer's 250 mV step overshoot,
+where the fall undershoots because the follower's drain node winds up against
+the pull-down limit, and the headroom at ss_cold's own full scale. The list
+also holds the crossing at ss 85 C 1.08 V with bcs passives (below), the tool
+row for the kit's LU.b and wide-metal deck code, for which the project's own
+rule check (`make rules`) stands in (it finds the farthest N+ area 10.3 um
+from a substrate tie and no wide-metal space under its rule), and the OTA,
+feedback, bias and top cells, which are not drawn yet. The merged-finger
+netlist is what brought `.ci/run` down from 36 minutes to the time above.
 
 Per corner, from the same run (extracted buffer; ranges are over the 16
-samples where the row has samples):
+samples where the bench ran samples):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bw, 100 kOhm (MHz) | 1.87 | 1.49 | 1.54 | 2.34 | 2.54 |
-| bw, 10 kOhm (MHz) | 10.5 | 8.47 | 8.74 | 13.2 | 14.0 |
-| rise (V/us) | 25.5-26.8 | 12.5-14.3 | 13.8-14.2 | 42.1-44.9 | 37.3-38.5 |
-| fall (V/us) | 25.8-26.8 | 15.2-16.0 | 15.0-15.6 | 39.0-40.5 | 31.4-32.4 |
-| rise / fall | 0.97-1.02 | 0.81-0.93 | 0.89-0.93 | 1.06-1.13 | 1.16-1.20 |
-| psrr, 100k (dB) | 48.8-53.5 | 42.1-50.0 | 44.4-52.1 | 50.0-53.4 | 44.7-46.1 |
-| psrr, 10k (dB) | 48.8-54.0 | 41.0-45.2 | 43.0-49.9 | 50.0-53.7 | 44.6-45.9 |
-| phase margin, 100k / 10k (deg) | 79.7 / 64.0 | 76.3 / 68.9 | 74.2 / 62.6 | 81.3 / 61.9 | 74.0 / 54.7 |
-| model bandwidth error, 100k / 10k (%) | -1.3 / +0.4 | +1.0 / +4.7 | -0.4 / +1.8 | -1.6 / -0.4 | -7.0 / -5.3 |
-| buffer overshoot (%) | 6.4-8.9 | 6.9-10.2 | 6.4-7.7 | 9.0-12.5 | 15.9-17.3 |
-| gain error (%) | 0.86 | 8.27 | 10.2 | 11.3 | 9.92 |
-| buffer idle at its VDD pin (uA) | 146-152 | 87-91 | 79-83 | 254-264 | 210-218 |
-| OUT - X at dark (V) | 0.227-0.235 | 0.251-0.259 | 0.251-0.259 | 0.199-0.208 | 0.197-0.204 |
-| VDD - OUT at IN = 0.55 V (V) | 0.292-0.298 | 0.097-0.103 | 0.170-0.176 | 0.429-0.435 | 0.499-0.505 |
-| Y at dark (V) | 0.225-0.231 | 0.174-0.180 | 0.213-0.219 | 0.236-0.242 | 0.281-0.287 |
+| bw, 100 kOhm (MHz) | 1.83-1.88 | 1.48-1.51 | 1.52-1.55 | 2.29-2.35 | 2.37-2.41 |
+| bw, 10 kOhm (MHz) | 7.98-8.26 | 6.19-6.33 | 6.39-6.59 | 10.2-10.6 | 10.7-11 |
+| rise (V/us) | 24.3-25.5 | 12.1-13 | 13.4-13.9 | 39.7-42.5 | 36.6-37.5 |
+| fall (V/us) | 25-25.9 | 14.3-15.4 | 14.4-15 | 37.8-39.5 | 30.8-31.9 |
+| rise / fall | 0.94-1.01 | 0.81-0.88 | 0.91-0.96 | 1.02-1.12 | 1.16-1.21 |
+| psrr, 100k (dB) | 48.2-53.2 | 43.2-50.8 | 43.8-53.1 | 49.6-53.3 | 43.9-45.3 |
+| psrr, 10k (dB) | 48.1-53.4 | 41.9-45.6 | 42.5-49.4 | 49.6-53.5 | 43.8-45.1 |
+| phase margin, 100k / 10k (deg) | 77.9-80.0 / 70.9-76.3 | 75.8-78.2 / 75.9-81.4 | 72.1-73.7 / 69.6-73.8 | 79.6-82.4 / 68.7-74.8 | 72.0-73.1 / 61.9-64.5 |
+| model bandwidth error, 100k / 10k (%) | -0.2 / -2.8 | +0.7 / +3.1 | +0.3 / +2.6 | -0.5 / -5.1 | -0.5 / -5.3 |
+| buffer 10 mV step overshoot (%) | 8.2-11.6 | 7.0-12.1 | 9.6-10.4 | 9.4-14.2 | 15.7-17.0 |
+| pulse overshoot, 10k (%) | 3.1 | 1.4 | 2.7 | 3.9 | 9.0 |
+| pulse settling, 100k / 10k (us) | 0.401 / 0.132 | 0.511 / 0.142 | 0.502 / 0.164 | 0.315 / 0.108 | 0.302 / 0.116 |
+| gain error (%) | 0.854 | 8.29 | 10.2 | 11.3 | 9.93 |
+| buffer 250 mV step overshoot (%) | 37.8-41.3 | 41.4-49.8 | 37.4-41.1 | 34.6-38.2 | 35.1-38.4 |
+| buffer idle at its VDD pin (uA) | 146-150 | 87-90 | 80-82 | 255-261 | 211-217 |
+| OUT - X at dark (V) | 0.227-0.234 | 0.249-0.257 | 0.250-0.257 | 0.199-0.206 | 0.200-0.206 |
+| VDD - OUT at the corner's full scale (V) | 0.291-0.297 | 0.074-0.080 | 0.142-0.147 | 0.454-0.460 | 0.518-0.523 |
+| Y at dark (V) | 0.227-0.232 | 0.176-0.181 | 0.215-0.220 | 0.238-0.243 | 0.280-0.286 |
 
 Supply rejection and phase margin are the lowest of dark, mid-scale and full
 scale on each range. The gain error at the slow and fast corners is mostly the
@@ -126,7 +145,8 @@ rppd sheet resistance (wcs +10%, bcs -10%). The power counts IREF's 10 uA,
 which the bench draws from the same supply.
 
 Design runs outside CI (schematic, `bench/design.toml`, run on 2026-12-25 after
-the last circuit change): `make bias` holds every bias current within 1.9% of
+the last circuit change and before the simulator options gained the 1 TOhm
+node shunt, which moved no figure that was compared): `make bias` holds every bias current within 1.9% of
 IREF and every mirror 0.157 V or more above its source rail from 1.0 to 1.32 V
 at ss_cold and ss_hot (the bias block has not changed since that run).
 `make blocks` runs the OTA, feedback and buffer benches at the five corners,
