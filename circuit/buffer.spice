@@ -64,6 +64,6 @@ XCBT IN g cap_cmim w=23u l=23u
 XRC1 x rc1 VSS rppd w=2u l=15u
 XRC2 rc1 c VSS rppd w=2u l=15u
 * 3.9 kOhm keeps the zero above the loop's crossover
-XCC c OUT cap_cmim w=27u l=27u
-* 1.1 pF Miller capacitor
+XCC c OUT cap_cmim w=28.5u l=28.5u
+* 1.2 pF Miller capacitor; 1.1 pF let a 10 mV step overshoot 21.7% at ss 85 C with bcs passives
 .ends buffer

@@ -541,7 +541,8 @@ Curves
 
    Input-referred noise current density on the 100 kOhm range in the dark
    (``make curves``: ``noise`` bench, transistors with the buffer extracted).
-   The integrated noise from 1 kHz to 1 MHz is 0.65 to 0.77 nA rms.
+   The integrated noise from 1 kHz to 1 MHz is 0.65 to 0.78 nA rms
+   (``.ci/run``).
 
 .. figure:: buffer_layout.png
 

@@ -30,7 +30,7 @@ RESISTORS = {
 }
 
 # cap_cmim side in um
-CAPACITORS = {"CC": 27.0, "CBT": 23.0}
+CAPACITORS = {"CC": 28.5, "CBT": 23.0}
 
 # Drain, gate and source nets. MR is a series stack from VDD to vl with its gates on VSS.
 NETS = {
