@@ -284,25 +284,26 @@ These plan budgets are missed while every row of the specification holds
 (``make check``, five corners, buffer extracted, unless a design run is
 named). They are kept here because each one narrows a margin.
 
-- The OTA's effective second pole is 2.85 times its gain-bandwidth at
-  ff_hot on the 10 kOhm range at full scale, against 3 times (``block_ota``
-  at five corners, schematic). The loop keeps 63.3 deg there.
+- The OTA's effective second pole is 2.84 times its gain-bandwidth at
+  ff_hot and 2.99 times at ff_cold on the 10 kOhm range at full scale,
+  against 3 times (``make blocks``, schematic). The loop keeps 63.3 deg
+  there.
 - The OTA's DC gain falls to 64.4 dB at ff 85 C 1.08 V on the 10 kOhm range
   at full scale, where its output-side cascode leaves saturation
   (``make crossings``, schematic). The gain ratio there is 10.007.
 - VDD - OUT at ss_cold's own full scale is 0.074 V in 16 samples against
   0.12 V (the headroom row, see the full-scale pulse notes). The rejection
   there is 41 dB at least.
-- The rise-to-fall ratio reaches 1.28 at ss 85 C 1.32 V, against the 1.25
+- The rise-to-fall ratio reaches 1.26 at ss 85 C 1.32 V, against the 1.25
   aimed at (``make crossings``, schematic).
-- At ss 85 C 1.08 V with bcs passives the buffer's 10 mV step overshoots by
-  21.7%, the 10 kOhm loop keeps 58.5 deg and the 10 kOhm pulse overshoots by
-  10.9% (``make crossings``, schematic). The shorter boost recovery raised
-  the first from 16.7%, since the boost's high-pass now reaches down to
-  4.5 MHz. With 56 and 75 kOhm in RBT it came back to 19.5 and 18.6%, but the
-  10 kOhm pulse at ff_hot rose to 11.9 and 16.4%, so the five corners of the
-  specification were kept first and the crossing stands in
-  ``signoff/pending``.
+- At ss 85 C 1.08 V with bcs passives the 10 kOhm loop keeps 58.4 deg and
+  the 10 kOhm pulse overshoots by 10.3% (``make crossings``, schematic),
+  against the project's 60 deg and 10%. The buffer's 10 mV step overshot by
+  21.7% there with the shorter boost recovery, whose high-pass now reaches
+  down to 4.5 MHz, against 16.7% before. With 56 and 75 kOhm in RBT it came
+  back to 19.5 and 18.6% but the 10 kOhm pulse at ff_hot rose to 11.9 and
+  16.4%, so the Miller capacitor went from 1.1 to 1.2 pF instead, which
+  gives 17.4% there and costs the rise 5% at ss_cold (schematic).
 
 Full-scale pulses
 -----------------

@@ -156,7 +156,8 @@ layout) unless another command is named.
      - Rc from 7.2 to 3.9 kOhm, which the boost allows, since the rise no
        longer needs x to drop by Ib1 times Rc.
      - ``stability``, 16 samples a corner; ``make crossings``
-     - 17.0% at most (ff_hot sample 16, extracted); 21.7% at ss_bcs, listed in ``signoff/pending`` (case 21), and 7.2% at ff_wcs (schematic)
+     - 17.0% at most (ff_hot sample 16, extracted, Miller capacitor
+       1.1 pF); 17.4% at ss_bcs and 5.0% at ff_wcs (schematic, 1.2 pF)
    * - 18
      - Buffer idle 185 uA at tt, half the channel's power, with peak drive
        only 1.2 to 1.7 times the idle current.
@@ -172,9 +173,10 @@ layout) unless another command is named.
      - Block benches for the OTA, the feedback network and the buffer;
        every block and channel bench at the four crossings.
      - ``make blocks``, ``make crossings``, ``make bias`` (schematic)
-     - at the crossings the ratio is 1.11 to 1.28 and the rejection 42.4 dB
-       at least; ss_bcs misses the buffer overshoot (21.7%), the 10 kOhm
-       margin (58.5 deg) and pulse (10.9%), listed in ``signoff/pending``;
+     - at the crossings the ratio is 1.10 to 1.26, the rejection 42.3 dB
+       at least and the buffer overshoot 17.4% at most; ss_bcs misses the
+       project's 10 kOhm margin (58.4 deg) and pulse (10.3%), listed in
+       ``signoff/pending``;
        OTA gain 64.4 dB at ff_hot_low on the 10 kOhm range at full scale,
        where its output cascode leaves saturation; bias within 1.9%
    * - 20

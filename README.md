@@ -144,24 +144,23 @@ scale on each range. The gain error at the slow and fast corners is mostly the
 rppd sheet resistance (wcs +10%, bcs -10%). The power counts IREF's 10 uA,
 which the bench draws from the same supply.
 
-Design runs outside CI (schematic, `bench/design.toml`, run on 2026-12-25 after
-the last circuit change and before the simulator options gained the 1 TOhm
-node shunt, which moved no figure that was compared): `make bias` holds every bias current within 1.9% of
-IREF and every mirror 0.157 V or more above its source rail from 1.0 to 1.32 V
-at ss_cold and ss_hot (the bias block has not changed since that run).
-`make blocks` runs the OTA, feedback and buffer benches at the five corners,
+Design runs outside CI (schematic, `bench/design.toml`): `make bias` holds
+every bias current within 1.9% of IREF and every mirror 0.157 V or more above
+its source rail from 1.0 to 1.32 V at ss_cold and ss_hot (an earlier run; the
+bias block has not changed since). After the last circuit change on
+2026-12-25, `make blocks` runs the OTA, feedback and buffer benches at the five corners,
 and `make crossings` runs them with ac, thd, noise, function, slew,
 stability, psrr and pulse at ss 85 C 1.32 V, ff 85 C 1.08 V, ff with wcs
 passives and ss with bcs passives. At the crossings the bandwidth is 1.46
-and 6.32 MHz or more, THD -63.9 dBc or better, rejection 42.4 dB or more and
-rise over fall 1.11 to 1.28. One crossing misses three figures and is listed
-in `signoff/pending`: at ss 85 C 1.08 V with bcs passives the buffer's 10 mV
-step overshoots by 21.7% (20% at the five corners), the 10 kOhm loop keeps
-58.5 deg (the project's 60) and the 10 kOhm pulse overshoots by 10.9%
-(the project's 10%). Two OTA budgets are missed with no row missed: its DC
-gain falls to 64.4 dB at ff 85 C 1.08 V on the 10 kOhm range at full scale,
-where its output-side cascode leaves saturation, and its effective second
-pole is 2.85 times its gain-bandwidth at ff_hot on that range at full scale,
+and 6.25 MHz or more, THD -63.7 dBc or better, rejection 42.3 dB or more,
+rise over fall 1.10 to 1.26 and the buffer's 10 mV step overshoot 17.4% at
+most. One crossing misses two of the project's own figures and is listed in
+`signoff/pending`: at ss 85 C 1.08 V with bcs passives the 10 kOhm loop keeps
+58.4 deg (against 60) and the 10 kOhm pulse overshoots by 10.3% (against 10%).
+Two OTA budgets are missed with no row missed: its DC gain falls to 64.4 dB
+at ff 85 C 1.08 V on the 10 kOhm range at full scale, where its output-side
+cascode leaves saturation, and its effective second pole is 2.84 and 2.99
+times its gain-bandwidth at ff_hot and ff_cold on that range at full scale,
 against 3. With OUT held at mid-scale and the input 150 mV off balance, the
 buffer sources 1.35 to 1.49 times its idle current and sinks 2.27 to 3.68
 times it.
