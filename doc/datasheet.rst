@@ -136,17 +136,17 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - Runs
      - Netlist
    * - -3 dB bandwidth, 100 kOhm range
-     - 1.493
-     - 1.855
-     - 2.386
+     - 1.492
+     - 1.853
+     - 2.383
      - MHz
      - >= 1
      - 5
      - transistors, buffer extracted
    * - -3 dB bandwidth, 10 kOhm range
-     - 6.269
-     - 8.133
-     - 10.87
+     - 6.189
+     - 8.027
+     - 10.71
      - MHz
      - >= 5
      - 5
@@ -160,57 +160,57 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - 80 (80 samples)
      - transistors, buffer extracted
    * - buffer rising slew into the load
-     - 12.11
-     - 24.9
-     - 42.53
+     - 11.08
+     - 24.18
+     - 42.15
      - V/us
      - >= 10
      - 80 (80 samples)
      - transistors, buffer extracted
    * - buffer falling slew into the load
-     - 14.3
-     - 25.48
-     - 39.47
+     - 14.26
+     - 25.25
+     - 39.35
      - V/us
      - >= 10
      - 80 (80 samples)
      - transistors, buffer extracted
    * - buffer rising slew over falling slew
-     - 0.8139
-     - 0.9769
-     - 1.207
+     - 0.7687
+     - 0.9571
+     - 1.205
      - 
      - >= 0.7 and <= 1.4
      - 80 (80 samples)
      - transistors, buffer extracted
    * - THD, 100 kOhm range
-     - -66.01
-     - -66.01
-     - -58.95
+     - -65.96
+     - -65.96
+     - -58.72
      - dBc
      - <= -40
      - 5
      - transistors, buffer extracted
    * - THD, 10 kOhm range
-     - -65.64
-     - -65.64
-     - -58.02
+     - -65.59
+     - -65.59
+     - -57.81
      - dBc
      - <= -40
      - 5
      - transistors, buffer extracted
    * - supply rejection to the output at 100 kHz, 100 kOhm range
-     - 43.23
-     - 50.31
-     - 53.29
+     - 42.96
+     - 50.37
+     - 53.4
      - dB
      - >= 34
      - 80 (80 samples)
      - transistors, buffer extracted
    * - supply rejection to the output at 100 kHz, 10 kOhm range
-     - 41.85
-     - 50.34
-     - 53.51
+     - 41.57
+     - 50.31
+     - 53.39
      - dB
      - >= 34
      - 80 (80 samples)
@@ -248,97 +248,97 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - 5
      - transistors, buffer extracted
    * - phase margin of the transimpedance loop, 100 kOhm range
-     - 72.75
-     - 79.16
-     - 81.31
+     - 72.73
+     - 79.13
+     - 81.29
      - deg
      - >= 45
      - 5
      - transistors, buffer extracted
    * - phase margin of the transimpedance loop, 10 kOhm range
-     - 63.43
-     - 73.95
-     - 79.09
+     - 63.38
+     - 73.89
+     - 79.1
      - deg
      - >= 45
      - 5
      - transistors, buffer extracted
    * - buffer overshoot on a 10 mV input step into the load
-     - 7.038
-     - 10.28
-     - 17.03
+     - 4.666
+     - 6.749
+     - 13.17
      - %
      - <= 20
      - 80 (80 samples)
      - transistors, buffer extracted
    * - Verilog-A model against the transistors, -3 dB bandwidth, 100 kOhm range
-     - 0.2414
-     - 0.2414
-     - 0.706
+     - 0.147
+     - 0.147
+     - 0.79
      - %
      - <= 10
      - 5
      - model against transistors
    * - Verilog-A model against the transistors, -3 dB bandwidth, 10 kOhm range
-     - 2.614
-     - 2.802
-     - 5.256
+     - 2.083
+     - 2.083
+     - 4.48
      - %
      - <= 10
      - 5
      - model against transistors
    * - output within 5 mV after a 50 mV supply step with a 1 ns edge
-     - 0.006786
-     - 0.009342
-     - 0.01448
+     - 0.006816
+     - 0.0094
+     - 0.01467
      - us
      - <= 1 (stretch)
      - 5
      - transistors, buffer extracted
    * - output within 1% after a range change
-     - 0.2787
-     - 0.3956
-     - 0.5135
+     - 0.2792
+     - 0.3961
+     - 0.5141
      - us
      - <= 2 (stretch)
      - 5
      - transistors, buffer extracted
    * - full-scale photocurrent pulse with 1 ns edges, 100 kOhm range, overshoot or undershoot at OUT, worse edge
      - 0
-     - 1.461e-08
-     - 4.529e-08
+     - 2.426e-08
+     - 7.196e-08
      - %
      - <= 10
      - 5
      - transistors, buffer extracted
    * - full-scale photocurrent pulse with 1 ns edges, 10 kOhm range, overshoot or undershoot at OUT, worse edge
-     - 1.361
-     - 3.069
-     - 8.955
+     - 1.334
+     - 2.985
+     - 8.803
      - %
      - <= 10
      - 5
      - transistors, buffer extracted
    * - full-scale photocurrent pulse, 100 kOhm range, settling to 1% of the step, slower edge
-     - 0.3022
-     - 0.4006
-     - 0.5107
+     - 0.3027
+     - 0.4012
+     - 0.5117
      - us
      - <= 0.75
      - 5
      - transistors, buffer extracted
    * - full-scale photocurrent pulse, 10 kOhm range, settling to 1% of the step, slower edge
-     - 0.1077
-     - 0.132
-     - 0.1642
+     - 0.1081
+     - 0.1325
+     - 0.1654
      - us
      - <= 0.25
      - 5
      - transistors, buffer extracted
    * - 10 kOhm loop phase margin, lowest of dark, mid-scale and full scale
-     - 63.43
-     - 73.95
-     - 79.09
+     - 63.38
+     - 73.89
+     - 79.1
      - deg
      - >= 60
      - 5
@@ -370,57 +370,57 @@ notes and ``signoff/pending``):
      - Runs
      - Netlist
    * - extracted buffer, rising slew into the load
-     - 12.11
-     - 24.9
-     - 42.53
+     - 11.08
+     - 24.18
+     - 42.15
      - V/us
      - >= 10
      - 80 (80 samples)
      - buffer extracted, bias schematic
    * - extracted buffer, falling slew into the load
-     - 14.3
-     - 25.48
-     - 39.47
+     - 14.26
+     - 25.25
+     - 39.35
      - V/us
      - >= 10
      - 80 (80 samples)
      - buffer extracted, bias schematic
    * - extracted buffer, rising slew over falling slew
-     - 0.8139
-     - 0.9769
-     - 1.207
+     - 0.7687
+     - 0.9571
+     - 1.205
      - 
      - >= 0.7 and <= 1.4
      - 80 (80 samples)
      - buffer extracted, bias schematic
    * - extracted buffer, 250 mV steps with 1 ns edges, overshoot of either edge
-     - 34.62
-     - 39.24
-     - 49.83
+     - 29.05
+     - 33.82
+     - 46.82
      - %
      - <= 10 (stretch)
      - 80 (80 samples)
      - buffer extracted, bias schematic
    * - extracted buffer, VDD - OUT with SENSE at the corner's own full scale
-     - 0.0739
-     - 0.294
-     - 0.5233
+     - 0.07427
+     - 0.2941
+     - 0.5243
      - V
      - >= 0.12 (stretch)
      - 80 (80 samples)
      - buffer extracted, bias schematic
    * - extracted buffer, OUT - X in the dark
-     - 0.1995
+     - 0.199
      - 
-     - 0.2574
+     - 0.2579
      - V
      - >= 0.15
      - 32 (32 samples)
      - buffer extracted, bias schematic
    * - drawn buffer, bounding box
-     - 9338
-     - 9338
-     - 9338
+     - 9358
+     - 9358
+     - 9358
      - um2
      - <= 10000
      - 1
@@ -443,38 +443,38 @@ run:
    * - tt
      - 1.85
      - 1.85
-     - -0.2
-     - 8.13
-     - 7.91
-     - -2.8
+     - -0.1
+     - 8.03
+     - 7.86
+     - -2.1
    * - ss_cold
      - 1.49
      - 1.5
-     - +0.7
-     - 6.27
-     - 6.47
-     - +3.1
+     - +0.8
+     - 6.19
+     - 6.44
+     - +4.1
    * - ss_hot
+     - 1.53
      - 1.54
-     - 1.54
-     - +0.3
-     - 6.5
-     - 6.67
-     - +2.6
+     - +0.4
+     - 6.41
+     - 6.63
+     - +3.4
    * - ff_cold
-     - 2.32
      - 2.31
-     - -0.5
-     - 10.4
-     - 9.84
-     - -5.1
+     - 2.31
+     - -0.4
+     - 10.2
+     - 9.78
+     - -4.5
    * - ff_hot
-     - 2.39
+     - 2.38
      - 2.37
-     - -0.5
-     - 10.9
-     - 10.3
-     - -5.3
+     - -0.4
+     - 10.7
+     - 10.2
+     - -4.4
 
 Figures without a limit, from ``signoff sim signoff/risefalltia.toml
 overload`` (nominal, five corners, transistors with the buffer extracted):
@@ -514,7 +514,7 @@ Curves
    full scale at each frequency (``make ripple``). The lines are the fitted
    model at each corner; the dots are the transistors' own figure at
    100 kHz (``psrr`` bench, nominal, buffer extracted). The model's rejection
-   falls under 34 dB from 0.60 MHz up at ss_cold and from 5.0 MHz up at
+   falls under 34 dB from 0.53 MHz up at ss_cold and from 4.7 MHz up at
    ff_cold, and reaches 9 to 25 dB at 10 MHz.
 
 .. figure:: slew.png
@@ -522,7 +522,7 @@ Curves
    The buffer's output for 250 mV input steps with 1 ns edges into
    10 kOhm || 5 pF at tt, ss_cold and ff_cold (``make curves``: ``slew``
    bench, nominal, buffer extracted). The rise passes its level by up to
-   about 15% (ff_cold) and the fall by 36 to 45% of the step (the slew
+   about 12% (ff_cold) and the fall by 30 to 42% of the step (the slew
    bench's overshoot figure, worst edge), because the follower's drain node
    winds up against the pull-down limit on a falling step; see the design
    notes. The channel's own edges are slower, so the photocurrent pulses
@@ -534,8 +534,8 @@ Curves
    corners, rising and falling edge (``make curves``: ``pulse`` bench,
    nominal, transistors with the buffer extracted). The 10 kOhm range
    overshoots most at ff_hot, where the loop has its lowest phase margin.
-   Each 10 kOhm edge first kicks OUT the wrong way by up to about 15 mV
-   (read from the plot), through C10 before the loop responds.
+   Each 10 kOhm edge first kicks OUT the wrong way by 3 to 8 mV (the same
+   runs), through C10 before the loop responds.
 
 .. figure:: noise.png
 
@@ -569,66 +569,66 @@ worst state agrees with the transistors within 1.7 dB:
      - 100 kOhm
      - 50.6 (dark)
      - 50.5
-     - +0.1
-     - 18.4
+     - +0.0
+     - 18.1
    * - tt
      - 10 kOhm
-     - 50.5 (dark)
+     - 50.4 (dark)
      - 50.5
      - -0.1
-     - 19.8
+     - 19.4
    * - ss_cold
      - 100 kOhm
-     - 44.5 (full)
-     - 46.3
+     - 44.3 (full)
+     - 46.1
      - -1.7
-     - 9.2
+     - 9.0
    * - ss_cold
      - 10 kOhm
-     - 44.0 (full)
-     - 43.7
+     - 43.8 (full)
+     - 43.4
      - +0.4
-     - 9.6
+     - 9.3
    * - ss_hot
      - 100 kOhm
-     - 47.8 (full)
-     - 48.8
-     - -1.0
-     - 10.2
+     - 47.5 (full)
+     - 48.7
+     - -1.2
+     - 10.0
    * - ss_hot
      - 10 kOhm
-     - 46.7 (full)
-     - 45.7
+     - 46.4 (full)
+     - 45.5
      - +1.0
-     - 10.9
+     - 10.7
    * - ff_cold
      - 100 kOhm
      - 51.5 (dark)
      - 51.3
-     - +0.2
-     - 23.0
+     - +0.1
+     - 22.6
    * - ff_cold
      - 10 kOhm
      - 51.4 (dark)
      - 51.4
      - +0.0
-     - 25.3
+     - 24.8
    * - ff_hot
      - 100 kOhm
      - 44.5 (dark)
      - 44.5
-     - -0.0
-     - 19.3
+     - -0.1
+     - 19.0
    * - ff_hot
      - 10 kOhm
      - 44.5 (dark)
      - 44.4
      - +0.1
-     - 21.8
+     - 21.4
 
-Where the rejection is high (dark and mid-scale at the slow corners, 54 to
-63 dB), the OTA's and the buffer's paths partly cancel, and the model differs
-from the transistors by up to 6.2 dB there (61.7 against 55.5 dB at ss_cold,
+Where the rejection is high (dark and mid-scale at the slow corners, 53 to
+62 dB), the OTA's and the buffer's paths partly cancel, and the model differs
+from the transistors by up to 5.3 dB there (61.1 against 55.8 dB at ss_cold,
 100 kOhm, dark).
 
 ``make range-records`` runs 48 range switches (24 each way) and 48
@@ -649,33 +649,33 @@ and the range pin's edges 10 ns through its 1 kOhm. Settling is to within
    * - tt
      - 0.408
      - 0.399
-     - 22.91
-     - none (0.62 mV above the band at full scale)
+     - 22.76
+     - none (0.28 mV above the band at full scale)
      - 0.191
    * - ss_cold
      - 0.517
-     - 0.508
-     - 20.73
-     - none (static level 23.06 mV above the band)
-     - 0.207
+     - 0.509
+     - 20.63
+     - none (static level 22.62 mV above the band)
+     - 0.208
    * - ss_hot
      - 0.511
-     - 0.501
-     - 27.71
-     - none (static level 28.33 mV above the band)
-     - 0.225
+     - 0.502
+     - 27.49
+     - none (static level 27.89 mV above the band)
+     - 0.226
    * - ff_cold
      - 0.318
      - 0.310
-     - 20.60
+     - 20.47
      - 0.01 mV below dark
-     - 0.187
+     - 0.186
    * - ff_hot
      - 0.308
-     - 0.298
-     - 29.03
-     - 6.24 mV below dark
-     - 0.218
+     - 0.299
+     - 28.82
+     - 6.06 mV below dark
+     - 0.219
 
 Every large excursion comes from switching from 100 kOhm to 10 kOhm at full
 scale, where OUT drops by 225 mV and passes its new level. Switches to
@@ -715,8 +715,8 @@ Load
 
 Supply
    The rejection is 41 dB or more at 100 kHz with mismatch (``psrr`` row),
-   but it falls with frequency: the model puts it under 34 dB from 0.60 to
-   5.0 MHz up, depending on the corner. Decouple VDD locally, or keep the
+   but it falls with frequency: the model puts it under 34 dB from 0.53 to
+   4.7 MHz up, depending on the corner. Decouple VDD locally, or keep the
    logic's clock and its harmonics off this supply above a few MHz.
 
 Overload

@@ -335,8 +335,9 @@ Boost recovery shortened (kept).
    353.75 uW against 353.47 uW; with 12 it is 352.85 uW. The rise
    overshoot fell to 16.3% at tt and 38.1% at ff_hot, and the 10 kOhm pulse
    to 10.4% at tt and 23.3% at ff_hot with SENSE at 7.8% and 18.6% (buffer
-   extracted, before the loop change below). The rise at ss_cold holds at
-   12.1 V/us or more in 16 samples (``.ci/run``, extracted).
+   extracted, before the loop change below). The rise at ss_cold held at
+   12.1 V/us or more in 16 samples, and at 11.1 V/us once the Miller
+   capacitor went to 1.2 pF (``.ci/run``, extracted).
 
 10 kOhm loop margin (kept).
    At ff_hot and full scale the loop had 54.7 deg (53.0 deg once the boost's
@@ -384,8 +385,8 @@ Clamp on x during the fall (dropped).
    so the fall at ss_cold rose by 35% and the rise-to-fall ratio fell to
    0.73 there (schematic), too close to 0.7 once extracted. A longer clamp
    (1 and 2 um) let the undershoot back to 13 to 22% with the same ratio.
-   The buffer's step overshoot row therefore stays open at 46% (the fall at
-   ss_cold, extracted, 16 samples).
+   The buffer's step overshoot row therefore stays open at 47% (the fall at
+   ss_cold, extracted, 16 samples, ``.ci/run``).
 
 Headroom at the corner's own full scale.
    VDD - OUT at ss_cold, with SENSE at 0.3 V plus 25 uA through that

@@ -35,7 +35,7 @@ layout) unless another command is named.
      - high
      - NMOS output device with a VDD-referenced PMOS current-source load.
      - ``psrr``, rejection at SENSE printed beside OUT
-     - 41.9 dB or more in 80 samples; 40.7 dB or more at SENSE
+     - 41.6 dB or more in 80 samples; 40.7 dB or more at SENSE
    * - 3
      - Two stacked PMOS diodes need 1.14 V at ss_cold before the NMOS mirror
        saturates.
@@ -50,21 +50,21 @@ layout) unless another command is named.
      - M2 in moderate inversion, M1 near weak inversion, Y from the M1:M3
        current-density ratio.
      - ``slew`` window figures at every corner; ``thd``
-     - OUT - X 0.199 V or more; THD -58.0 dBc or better
+     - OUT - X 0.198 V or more; THD -57.8 dBc or better
    * - 5
      - M4 is in triode at the 80% point of a rising step at 1.08 V, so the
        rise is 6 to 9 V/us.
      - high
      - M4 sized on its triode current at the slow corners.
      - ``slew`` at ss_cold and ss_hot; ``power``
-     - rise 12.1 V/us or more in 80 samples; 352.85 uW
+     - rise 11.1 V/us or more in 80 samples; 352.85 uW
    * - 6
      - A 250 mV falling step drives X towards OUT and M1 sinks several
        hundred uA, so the rise-to-fall ratio is 0.06 to 0.5.
      - high
      - Pull-down current limit set by a PMOS replica of M4.
      - ``slew`` in both step orders; ``stability`` buffer overshoot
-     - ratio 0.814 to 1.207 in 80 samples; overshoot 17.0% or less
+     - ratio 0.769 to 1.205 in 80 samples; overshoot 13.2% or less
    * - 7
      - The 10 kOhm loop crosses over near its -3 dB point, so bandwidth and
        model agreement depend on the OTA's second pole and the buffer's pole.
@@ -72,8 +72,8 @@ layout) unless another command is named.
      - OTA GBW of 15 MHz or more at ss_hot with its second pole at 3 x GBW;
        the model carries both poles.
      - ``ac``, ``stability``, ``model``
-     - 10 kOhm range 6.27 MHz or more, 63.4 deg or more; model within 5.3%
-       on the 10 kOhm range (ff_hot) and 0.7% on the 100 kOhm range (ss_cold)
+     - 10 kOhm range 6.12 MHz or more, 63.4 deg or more; model within 4.5%
+       on the 10 kOhm range (ff_cold) and 0.8% on the 100 kOhm range (ss_cold)
    * - 8
      - One supply-sensitivity number cannot model a supply gain that rises
        20 dB per decade.
@@ -83,7 +83,7 @@ layout) unless another command is named.
        scale.
      - ``make ripple`` against ``psrr`` at 100 kHz (transistors, nominal)
      - the worst state agrees within 1.7 dB at every corner; the model's
-       rejection falls under 34 dB from 0.60 to 5.0 MHz up (model)
+       rejection falls under 34 dB from 0.53 to 4.7 MHz up (model)
    * - 9
      - A swapped M1/M3 finger leaves the same parallel devices, so LVS cannot
        catch it.
@@ -112,7 +112,7 @@ layout) unless another command is named.
      - ``psrr`` runs dark, mid-scale and full scale on both ranges and
        reports the lowest.
      - ``psrr`` (levels printed in the run log)
-     - 41.9 dB at ss_cold (5.7 dB at full scale before the first buffer rework)
+     - 41.6 dB at ss_cold (5.7 dB at full scale before the first buffer rework)
    * - 13
      - Loop stability with no stated photocurrent: at full scale on the
        10 kOhm range the OTA's output device loses up to 2.5 times its gm.
@@ -121,7 +121,7 @@ layout) unless another command is named.
        ranges and the buffer's 10 mV steps at the same levels, and reports
        the worst.
      - ``stability`` (levels printed in the run log)
-     - 63.4 deg at ff_hot; overshoot 17.0% or less
+     - 63.4 deg at ff_hot; overshoot 13.2% or less
    * - 14
      - The slew rows are held on the schematic in a configuration of kind
        models, and the drawn parts omit the limiter and its replica.
@@ -140,7 +140,7 @@ layout) unless another command is named.
        sets the rise and its replica's limiter the fall. Long mirror
        fingers, Rc 3.9 kOhm, limiter 120 units.
      - ``slew`` in both configurations, 16 samples a corner
-     - 0.814 to 1.207 over 80 samples on the extracted buffer (0.94 to 1.01 at tt); rise 12.1 V/us and fall 14.3 V/us at least
+     - 0.769 to 1.205 over 80 samples on the extracted buffer (0.92 to 1.00 at tt); rise 11.1 V/us and fall 14.3 V/us at least
    * - 16
      - Supply rejection with 16 samples at ss_cold, full scale: 31.8 dB
        (1 of 80 under 34 dB on each range), M4 with 81 mV across it.
@@ -148,7 +148,7 @@ layout) unless another command is named.
      - Ib1 from 18 to 13 uA, which lowers VSG2 and what M4 must source at
        full scale; the boost keeps the rise.
      - ``psrr``, 16 samples a corner
-     - 41.9 dB at least (ss_cold sample 16); 43.2 dB on the 100 kOhm range
+     - 41.6 dB at least (ss_cold sample 16); 43.0 dB on the 100 kOhm range
    * - 17
      - Buffer overshoot with 16 samples: 21.9% at ss_cold sample 12, 4 of 80
        over 20%; ff_wcs 21.9% nominal.
@@ -156,8 +156,8 @@ layout) unless another command is named.
      - Rc from 7.2 to 3.9 kOhm, which the boost allows, since the rise no
        longer needs x to drop by Ib1 times Rc.
      - ``stability``, 16 samples a corner; ``make crossings``
-     - 17.0% at most (ff_hot sample 16, extracted, Miller capacitor
-       1.1 pF); 17.4% at ss_bcs and 5.0% at ff_wcs (schematic, 1.2 pF)
+     - 13.2% at most (ff_hot sample 9, extracted); 17.4% at ss_bcs and 5.0%
+       at ff_wcs (schematic)
    * - 18
      - Buffer idle 185 uA at tt, half the channel's power, with peak drive
        only 1.2 to 1.7 times the idle current.
@@ -165,7 +165,7 @@ layout) unless another command is named.
      - M4 from 4.6 to 3.4 um, with the edges set by M4 at full drive and the
        limiter instead of by idle current.
      - ``power`` at tt; ``make blocks`` (buffer drive with OUT held)
-     - 352.85 uW at tt, buffer idle 146 to 150 uA there; with OUT held it sources 1.35 to 1.49 times and sinks 2.27 to 3.68 times its idle current (schematic)
+     - 352.85 uW at tt, buffer idle 146 to 149 uA there; with OUT held it sources 1.35 to 1.49 times and sinks 2.27 to 3.68 times its idle current (schematic)
    * - 19
      - Runs not made: ac, thd, noise and function at the crossings, and the
        OTA's own bench.
@@ -203,8 +203,7 @@ layout) unless another command is named.
        0.4 to 17.7% (80% at ss_cold, 244% at ss_hot, 6.4 and 6.8% at ff_cold
        and ff_hot). With C10 at 2.2 pF the halved bias leaves 39.6 to
        47.4 deg and is caught by stability_10k_margin at all five corners,
-       and the minimum sense gate gives a model error of 33 to 132% at all
-       five (``.ci/run``)
+       and the minimum sense gate gives a model error of 33 to 129% at all five (``.ci/run``)
    * - 21
      - A full-scale photocurrent pulse with 1 ns edges on the 10 kOhm range
        overshoots at OUT by 55 to 58% at ff_hot and 23 to 24% at tt, with
@@ -216,8 +215,8 @@ layout) unless another command is named.
        63 deg or more.
      - ``pulse`` rows pulse_overshoot_100k, pulse_overshoot_10k,
        pulse_settling_100k and pulse_settling_10k at five corners
-     - OUT overshoot at most 8.95% (ff_hot, 10 kOhm) and none on
-       100 kOhm; settling within 0.164 and 0.511 us (``signoff sim ... pulse``,
+     - OUT overshoot at most 8.8% (ff_hot, 10 kOhm) and none on
+       100 kOhm; settling within 0.165 and 0.512 us (``signoff sim ... pulse``,
        buffer extracted)
    * - 22
      - The buffer's own 250 mV steps with 1 ns edges overshoot by 30 to 40%
@@ -230,7 +229,7 @@ layout) unless another command is named.
        rise-to-fall ratio to 0.73 at ss_cold (schematic).
      - step_overshoot, a stretch row of ``signoff/buffer.toml`` with 16
        samples a corner
-     - 34.6 to 49.8% over 80 samples, the fall at ss_cold the worst
+     - 29.0 to 46.8% over 80 samples, the fall at ss_cold the worst
        (unmet, listed in ``signoff/pending``)
    * - 23
      - The buffer's idle current follows VDD through M4's gate drive, 79 to
@@ -240,7 +239,7 @@ layout) unless another command is named.
      - Left as it is in this step, since the servo planned for it fails
        (cases 26 to 28). The idle is printed at every corner as a margin item.
      - ``slew`` idle_ua at five corners with 16 samples; power_held row
-     - buffer idle 88 to 216 uA over the corners; channel 352.85 uW at
+     - buffer idle 79 to 260 uA over the corners; channel 352.85 uW at
        tt against 353.47 before
    * - 24
      - VDD - OUT at ss_cold is 75 mV at that corner's own full scale, where
@@ -252,7 +251,7 @@ layout) unless another command is named.
        and the fall's undershoot (design notes), so the row stays open.
      - headroom_full_scale (stretch) and window_dark rows, 16 samples
      - VDD - OUT 0.074 V at ss_cold (unmet, listed); OUT - X at dark
-       0.199 V or more
+       0.199 V or more at ff_hot and ss_hot
    * - 25
      - CI takes 36 minutes on 8 cores, most of it the extracted buffer
        simulated finger by finger.
@@ -271,7 +270,7 @@ layout) unless another command is named.
      - high
      - No servo; the idle spread stays a recorded margin item.
      - slew_ratio rows with 16 samples; idle printed at every corner
-     - rise over fall 0.81 to 1.21 in 80 samples
+     - rise over fall 0.77 to 1.21 in 80 samples
    * - 27
      - With M4's idle flattened, the limiter's replica still follows M4 at
        full drive, so the rise-to-fall ratio would drop to 0.45 to 0.57.

@@ -44,7 +44,7 @@ and usage notes.
 ## Results
 
 Every figure below is from `bash .ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, on 2026-12-25, which took 8 min 51 s on 8
+beside it and an empty HOME, on 2026-12-25, which took 9 min 38 s on 8
 cores. It runs `make check`: the pytest tests, the model's compilation,
 the rule check, and `signoff run` on `signoff/buffer.toml` and
 `signoff/risefalltia.toml` at the five corners, tt (1.2 V, 27 C), ss_cold and
@@ -62,30 +62,30 @@ project's own targets past the specification. The tables are printed by
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | bandwidth_100k | >= 1 MHz | 1.49 MHz | ss_cold | buffer extracted | met |
-| bandwidth_10k | >= 5 MHz | 6.27 MHz | ss_cold | buffer extracted | met |
+| bandwidth_10k | >= 5 MHz | 6.19 MHz | ss_cold | buffer extracted | met |
 | gain_ratio | >= 9.7 and <= 10.3 | 9.94 | ff_cold sample 7 | buffer extracted | met |
-| slew_rise | >= 10 V/us | 12.1 V/us | ss_cold sample 2 | buffer extracted | met |
-| slew_fall | >= 10 V/us | 14.3 V/us | ss_cold sample 16 | buffer extracted | met |
-| slew_ratio | >= 0.7 and <= 1.4 | 0.814 | ss_cold sample 2 | buffer extracted | met |
-| thd_100k | <= -40 dBc | -58.9 dBc | ss_cold | buffer extracted | met |
-| thd_10k | <= -40 dBc | -58 dBc | ss_cold | buffer extracted | met |
-| psrr_100k | >= 34 dB | 43.2 dB | ss_cold sample 16 | buffer extracted | met |
-| psrr_10k | >= 34 dB | 41.9 dB | ss_cold sample 16 | buffer extracted | met |
+| slew_rise | >= 10 V/us | 11.1 V/us | ss_cold sample 16 | buffer extracted | met |
+| slew_fall | >= 10 V/us | 14.3 V/us | ss_hot sample 10 | buffer extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.769 | ss_cold sample 16 | buffer extracted | met |
+| thd_100k | <= -40 dBc | -58.7 dBc | ss_cold | buffer extracted | met |
+| thd_10k | <= -40 dBc | -57.8 dBc | ss_cold | buffer extracted | met |
+| psrr_100k | >= 34 dB | 43 dB | ss_cold sample 16 | buffer extracted | met |
+| psrr_10k | >= 34 dB | 41.6 dB | ss_cold sample 16 | buffer extracted | met |
 | noise_100k | <= 1.5 nA rms | 0.785 nA rms | ff_hot | buffer extracted | met |
 | power | <= 400 uW | 353 uW | tt | buffer extracted | met |
 | function_typical | <= 5 % | 0.854 % | tt | buffer extracted | met |
 | function_corners | <= 15 % | 11.3 % | ff_cold | buffer extracted | met |
-| stability_100k | >= 45 deg | 72.8 deg | ff_hot | buffer extracted | met |
+| stability_100k | >= 45 deg | 72.7 deg | ff_hot | buffer extracted | met |
 | stability_10k | >= 45 deg | 63.4 deg | ff_hot | buffer extracted | met |
-| stability_buffer | <= 20 % | 17 % | ff_hot sample 16 | buffer extracted | met |
-| model_bandwidth_100k | <= 10 % | 0.706 % | ss_cold | model | met |
-| model_bandwidth_10k | <= 10 % | 5.26 % | ff_hot | model | met |
-| supply_step_settling | <= 1 us | 0.0145 us | ss_hot | buffer extracted | met (stretch) |
+| stability_buffer | <= 20 % | 13.2 % | ff_hot sample 9 | buffer extracted | met |
+| model_bandwidth_100k | <= 10 % | 0.79 % | ss_cold | model | met |
+| model_bandwidth_10k | <= 10 % | 4.48 % | ff_cold | model | met |
+| supply_step_settling | <= 1 us | 0.0147 us | ss_hot | buffer extracted | met (stretch) |
 | range_switch_settling | <= 2 us | 0.514 us | ss_cold | buffer extracted | met (stretch) |
-| pulse_overshoot_100k | <= 10 % | 4.53e-08 % | ff_cold | buffer extracted | met |
-| pulse_overshoot_10k | <= 10 % | 8.95 % | ff_hot | buffer extracted | met |
-| pulse_settling_100k | <= 0.75 us | 0.511 us | ss_cold | buffer extracted | met |
-| pulse_settling_10k | <= 0.25 us | 0.164 us | ss_hot | buffer extracted | met |
+| pulse_overshoot_100k | <= 10 % | 7.2e-08 % | ff_cold | buffer extracted | met |
+| pulse_overshoot_10k | <= 10 % | 8.8 % | ff_hot | buffer extracted | met |
+| pulse_settling_100k | <= 0.75 us | 0.512 us | ss_cold | buffer extracted | met |
+| pulse_settling_10k | <= 0.25 us | 0.165 us | ss_hot | buffer extracted | met |
 | stability_10k_margin | >= 60 deg | 63.4 deg | ff_hot | buffer extracted | met |
 | power_held | <= 353.5 uW | 353 uW | tt | buffer extracted | met |
 
@@ -95,13 +95,13 @@ project's own):
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| slew_rise | >= 10 V/us | 12.1 V/us | ss_cold sample 2 | extracted | met |
-| slew_fall | >= 10 V/us | 14.3 V/us | ss_cold sample 16 | extracted | met |
-| slew_ratio | >= 0.7 and <= 1.4 | 0.814 | ss_cold sample 2 | extracted | met |
-| step_overshoot | <= 10 % | 49.8 % | ss_cold sample 6 | extracted | missed (stretch) |
-| headroom_full_scale | >= 0.12 V | 0.0739 V | ss_cold sample 7 | extracted | missed (stretch) |
-| window_dark | >= 0.15 V | 0.2 V | ff_hot sample 8 | extracted | met |
-| area | <= 10000 um2 | 9.34e+03 um2 | the bounding box of buffer | extracted | met |
+| slew_rise | >= 10 V/us | 11.1 V/us | ss_cold sample 16 | extracted | met |
+| slew_fall | >= 10 V/us | 14.3 V/us | ss_hot sample 10 | extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.769 | ss_cold sample 16 | extracted | met |
+| step_overshoot | <= 10 % | 46.8 % | ss_cold sample 6 | extracted | missed (stretch) |
+| headroom_full_scale | >= 0.12 V | 0.0743 V | ss_cold sample 7 | extracted | missed (stretch) |
+| window_dark | >= 0.15 V | 0.199 V | ff_hot sample 6 | extracted | met |
+| area | <= 10000 um2 | 9.36e+03 um2 | the bounding box of buffer | extracted | met |
 
 Both configurations end SIGNOFF PASS, and each planted fault is caught (see
 below). Two of the project's own stretch rows are missed and stand in
@@ -120,24 +120,24 @@ samples where the bench ran samples):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bw, 100 kOhm (MHz) | 1.83-1.88 | 1.48-1.51 | 1.52-1.55 | 2.29-2.35 | 2.37-2.41 |
-| bw, 10 kOhm (MHz) | 7.98-8.26 | 6.19-6.33 | 6.39-6.59 | 10.2-10.6 | 10.7-11 |
-| rise (V/us) | 24.3-25.5 | 12.1-13 | 13.4-13.9 | 39.7-42.5 | 36.6-37.5 |
-| fall (V/us) | 25-25.9 | 14.3-15.4 | 14.4-15 | 37.8-39.5 | 30.8-31.9 |
-| rise / fall | 0.94-1.01 | 0.81-0.88 | 0.91-0.96 | 1.02-1.12 | 1.16-1.21 |
-| psrr, 100k (dB) | 48.2-53.2 | 43.2-50.8 | 43.8-53.1 | 49.6-53.3 | 43.9-45.3 |
-| psrr, 10k (dB) | 48.1-53.4 | 41.9-45.6 | 42.5-49.4 | 49.6-53.5 | 43.8-45.1 |
-| phase margin, 100k / 10k (deg) | 77.9-80.0 / 70.9-76.3 | 75.8-78.2 / 75.9-81.4 | 72.1-73.7 / 69.6-73.8 | 79.6-82.4 / 68.7-74.8 | 72.0-73.1 / 61.9-64.5 |
-| model bandwidth error, 100k / 10k (%) | -0.2 / -2.8 | +0.7 / +3.1 | +0.3 / +2.6 | -0.5 / -5.1 | -0.5 / -5.3 |
-| buffer 10 mV step overshoot (%) | 8.2-11.6 | 7.0-12.1 | 9.6-10.4 | 9.4-14.2 | 15.7-17.0 |
-| pulse overshoot, 10k (%) | 3.1 | 1.4 | 2.7 | 3.9 | 9.0 |
-| pulse settling, 100k / 10k (us) | 0.401 / 0.132 | 0.511 / 0.142 | 0.502 / 0.164 | 0.315 / 0.108 | 0.302 / 0.116 |
+| bw, 100 kOhm (MHz) | 1.83-1.87 | 1.48-1.51 | 1.52-1.55 | 2.29-2.34 | 2.36-2.4 |
+| bw, 10 kOhm (MHz) | 7.89-8.14 | 6.12-6.24 | 6.31-6.49 | 10.1-10.4 | 10.5-10.8 |
+| rise (V/us) | 22.9-25 | 11.1-12.5 | 12.8-13.5 | 37.6-42.2 | 35.9-36.8 |
+| fall (V/us) | 24.7-25.9 | 14.4-15.3 | 14.3-14.9 | 37.3-39.4 | 30.3-31.7 |
+| rise / fall | 0.92-1.00 | 0.77-0.83 | 0.89-0.94 | 0.99-1.11 | 1.16-1.21 |
+| psrr, 100k (dB) | 48.2-53.2 | 43.0-50.5 | 43.7-53.4 | 49.6-53.3 | 43.9-45.3 |
+| psrr, 10k (dB) | 48.1-53.3 | 41.6-45.3 | 42.3-48.9 | 49.6-53.4 | 43.8-45.1 |
+| phase margin, 100k / 10k (deg) | 77.8-80.0 / 70.9-76.3 | 75.7-78.1 / 75.9-81.4 | 72.0-73.7 / 69.5-73.8 | 79.6-82.4 / 68.7-74.8 | 72.0-73.0 / 61.8-64.5 |
+| model bandwidth error, 100k / 10k (%) | -0.1 / -2.1 | +0.8 / +4.1 | +0.4 / +3.4 | -0.4 / -4.5 | -0.4 / -4.4 |
+| buffer 10 mV step overshoot (%) | 5.7-8.2 | 4.7-9.0 | 5.8-6.7 | 6.3-11.0 | 11.4-13.2 |
+| pulse overshoot, 10k (%) | 3.0 | 1.3 | 2.7 | 3.8 | 8.8 |
+| pulse settling, 100k / 10k (us) | 0.401 / 0.132 | 0.512 / 0.143 | 0.503 / 0.165 | 0.316 / 0.108 | 0.303 / 0.116 |
 | gain error (%) | 0.854 | 8.29 | 10.2 | 11.3 | 9.93 |
-| buffer 250 mV step overshoot (%) | 37.8-41.3 | 41.4-49.8 | 37.4-41.1 | 34.6-38.2 | 35.1-38.4 |
-| buffer idle at its VDD pin (uA) | 146-150 | 87-90 | 80-82 | 255-261 | 211-217 |
-| OUT - X at dark (V) | 0.227-0.234 | 0.249-0.257 | 0.250-0.257 | 0.199-0.206 | 0.200-0.206 |
-| VDD - OUT at the corner's full scale (V) | 0.291-0.297 | 0.074-0.080 | 0.142-0.147 | 0.454-0.460 | 0.518-0.523 |
-| Y at dark (V) | 0.227-0.232 | 0.176-0.181 | 0.215-0.220 | 0.238-0.243 | 0.280-0.286 |
+| buffer 250 mV step overshoot (%) | 32.3-35.7 | 39.6-46.8 | 34.8-38.2 | 29.0-32.2 | 31.5-35.8 |
+| buffer idle at its VDD pin (uA) | 146-149 | 87-89 | 79-81 | 254-260 | 211-216 |
+| OUT - X at dark (V) | 0.226-0.234 | 0.248-0.258 | 0.249-0.258 | 0.198-0.207 | 0.199-0.206 |
+| VDD - OUT at the corner's full scale (V) | 0.292-0.298 | 0.074-0.081 | 0.142-0.148 | 0.455-0.461 | 0.518-0.524 |
+| Y at dark (V) | 0.226-0.232 | 0.175-0.181 | 0.214-0.220 | 0.236-0.242 | 0.279-0.285 |
 
 Supply rejection and phase margin are the lowest of dark, mid-scale and full
 scale on each range. The gain error at the slow and fast corners is mostly the
@@ -224,7 +224,7 @@ from the same `.ci/run`.
 |---|---|---|---|
 | M2's n-well on VDD instead of OUT, in the schematic and the layout script | `signoff/risefalltia.toml` | psrr_100k | 15.8 to 17.6 dB in all 80 samples |
 | the OTA's output-stage current source drawn with three units instead of six | `signoff/risefalltia.toml` | stability_10k_margin | phase margin 39.6 to 47.4 deg at the five corners |
-| the 10 kOhm sense gate drawn at minimum width | `signoff/risefalltia.toml` | model_bandwidth_10k | model error 33 to 132% at the five corners |
+| the 10 kOhm sense gate drawn at minimum width | `signoff/risefalltia.toml` | model_bandwidth_10k | model error 33 to 129% at the five corners |
 | one M1 drain finger left without its via to the d1 strap | `signoff/buffer.toml` | lvs | 12 layout devices against 11 |
 
 With C10 at 2.2 pF the halved OTA output bias leaves the loop 39.6 to 47.4 deg,
@@ -256,7 +256,7 @@ the same AC bench. It prints the fitted parameters beside the two errors.
 too long for CI, and `doc/datasheet.rst` gives their results. Both ran on
 2026-12-25 at the five corners and exited 0. At 100 kHz the model's worst
 rejection agrees with the transistors' within 1.7 dB, and at the slow corners
-it falls under 34 dB from 0.60 to 1.1 MHz up (model). Over 48 range switches and
+it falls under 34 dB from 0.53 to 1.0 MHz up (model). Over 48 range switches and
 48 photocurrent steps a corner, every event settles to 2.5 mV within 0.52 us
 (model).
 
