@@ -323,7 +323,11 @@ Shares of the loop and the buffer.
    steps splits the same way by edge. The rise overshoots by 36.6%, 11.4%
    and 59.5% at tt, ss_cold and ff_hot with the boost and by none without
    it, when the rise falls to 6.9 V/us at ss_cold. The fall undershoots by
-   26 to 33% either way.
+   26 to 33% either way. On SENSE-like steps, 250 mV with 30 ns edges (the slew
+   bench with its edges changed, final circuit), the buffer alone passes its
+   level by 4.3% at tt and 10.0% at ff_hot on the rise and by 2.2% on the
+   fall with the boost, and by nothing with the boost held off, while the
+   rise then slows from 8.6 to 6.5 V/us at tt.
 
 Boost recovery shortened (kept).
    The boost's gate rested on 150 kOhm with 0.8 pF, so it still sank tens of
@@ -403,6 +407,21 @@ Headroom at the corner's own full scale.
    the headroom to 0.098 to 0.115 V, but the idle rose by 6 to 11 uA at tt
    (7 to 13 uW against a channel already at its power) and the fall's
    undershoot grew to 48 to 60%. The row stays open at 0.074 V.
+
+Buffer layout
+-------------
+
+The drawn buffer was 172.6 x 110.2 um (19,020 um2), one row per device group
+with every row ending at the trunks. The redraw folds the nb mirrors into two
+rows and the limiter into five (``ROW_WIDTH``, 86.5 um), puts the two MIMs side
+by side above the transistor rows and interdigitates the MBC/MS1C cascodes in
+two-finger units between dummies. It is 101.4 x 92.3 um (9,358 um2 with the
+1.2 pF Miller capacitor) and the wiring capacitance fell on x, g, vl, d1 and
+OUT (522 against 551 fF summed over those nets, ``signoff extract``). Every
+finger count and width was kept: the area target was met by placement, the
+limiter's 120 narrow fingers hold its ratio to MD through equal finger widths
+(see drawn fingers against wide ones), and the merged netlist below removes
+their cost in simulation.
 
 Simulation time
 ---------------
