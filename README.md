@@ -44,7 +44,7 @@ and usage notes.
 ## Results
 
 Every figure below is from `bash .ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, on 2026-12-25, which took 9 min 18 s on 8
+beside it and an empty HOME, on 2026-12-25, which took 8 min 31 s on 8
 cores. It runs `make check`: the pytest tests, the model's compilation,
 the rule check, and `signoff run` on `signoff/buffer.toml` and
 `signoff/risefalltia.toml` at the five corners, tt (1.2 V, 27 C), ss_cold and
