@@ -23,23 +23,33 @@ sim: merged
 test:
 	$(PYTHON) -m pytest -q tests
 
-# drawn buffer, from its script
-layout: build/gds/buffer.gds
+# drawn cells, each from its own script; the top places the four blocks
+CELLS := bias ota feedback buffer
+TOP := risefalltia
+DRAWN := $(CELLS) $(TOP)
+# each drawn cell's own configuration; the top's is the channel's
+config_of = signoff/$(if $(filter $(TOP),$(1)),channel,$(1)).toml
 
-build/gds/buffer.gds: layout/buffer.py
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
-	klayout -zz -r layout/buffer.py
+	klayout -zz -r layout/$*.py
 	@test -s $@
 
-# Magic's extraction of the drawn buffer with its parallel fingers merged, which every bench that
-# holds the buffer simulates. The empty buffer_netlist makes signoff extract write Magic's own
-# netlist, not the merged one that the configuration names.
-merged: build/merged/buffer.spice
+build/gds/$(TOP).gds: $(CELLS:%=build/gds/%.gds)
 
-build/merged/buffer.spice: build/gds/buffer.gds circuit/buffer.spice layout/merge_fingers.py
+# Magic's extraction of each drawn cell with its parallel fingers merged, which every bench that
+# holds the cell simulates. The empty netlist variable makes signoff extract write Magic's own
+# netlist, not the merged one that the configuration names.
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds circuit/%.spice layout/merge_fingers.py
 	@rm -f $@
-	signoff extract -D buffer_netlist= --out build/merged/extract signoff/buffer.toml buffer
-	$(PYTHON) layout/merge_fingers.py build/extracted/buffer.spice $@
+	signoff extract -D netlist= --out build/merged/extract/$* $(call config_of,$*) $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+build/merged/$(TOP).spice: $(CELLS:%=circuit/%.spice)
 
 # the Verilog-A model, compiled from source; the model bench compiles its own copy in each run
 model: build/model/risefalltia.osdi
@@ -48,11 +58,11 @@ build/model/risefalltia.osdi: model/risefalltia.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# the project's own LU.b and wide-metal check
+# the project's own LU.b and wide-metal check on every drawn cell
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/buffer.gds --cell buffer
+	@for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
 
-# the committed layout picture
+# the committed layout pictures
 plot: layout
 	klayout -zz -r layout/plot.py
 

@@ -1,8 +1,12 @@
 # Draws the buffer cell from the SG13_dev PCells into build/gds/buffer.gds.
 import math
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import CONTACT_TO_GATE, Canvas, um  # noqa: E402
 
 # Device sizes: finger width and length in um, finger count
 DEVICES = {
@@ -59,7 +63,6 @@ SENSITIVE = ["x", "g", "d1", "vl", "OUT"]
 TRUNK_ORDER = ["d1", "n1", "OUT", "n0", "vl", "c", "g", "IN", "x", "IBIAS", "VDD", "y", "nb", "VSS"]
 
 # Drawing pitches in um
-CONTACT_TO_GATE = 0.38
 SEGMENT_GAP = 1.0
 RESISTOR_GAP = 1.0
 TRACK_PITCH = 0.8
@@ -70,37 +73,8 @@ ROW_GAP = 0.8
 # the mirror and limiter rows are folded to this width
 ROW_WIDTH = 86.5
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "Metal3.label": (30, 25),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("buffer")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(name, x, y, half):
-    rect(name, x - half, y - half, x + half, y + half)
-
-
-def pcell(name, x, y, flip=False, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"no PCell {name} in SG13_dev")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M45 if flip else db.DTrans.R0, x, y)))
+canvas = Canvas("buffer")
+rect, square, via, stub, pcell = canvas.rect, canvas.square, canvas.via, canvas.stub, canvas.pcell
 
 
 # The PCells draw a finger under 0.3 um without contacts unless it is a multiple of 10 nm, and
@@ -311,16 +285,6 @@ if missing:
 tracks = []
 
 
-def via(name, x, y):
-    square(name, x, y, 0.095)
-
-
-def stub(x, y_from, y_to):
-    rect("Metal1", x - 0.08, y_from, x + 0.08, y_to)
-    rect("Metal1", x - 0.13, y_to - 0.145, x + 0.13, y_to + 0.145)
-    via("Via1", x, y_to)
-
-
 def outward(keys):
     """Track order from the devices out, with sensitive nets first and last."""
     sensitive = sorted((key for key in keys if key[1] in SENSITIVE), key=lambda key: SENSITIVE.index(key[1]))
@@ -352,21 +316,7 @@ def plan(row):
 
 
 def draw_mos(seg, x, y):
-    ng = len(seg["gates"])
-    pitch, length = seg["length"] + CONTACT_TO_GATE, seg["length"]
-    pcell(seg["kind"], x, y, w=um(seg["width"] * ng), l=um(length), ng=str(ng))
-
-    # gate straps, one for each run of gates on the same net
-    start = 0
-    for index in range(1, ng + 1):
-        if index < ng and seg["gates"][index] == seg["gates"][start]:
-            continue
-        left, right = x + 0.34 + start * pitch, x + 0.34 + (index - 1) * pitch + length
-        rect("GatPoly", left, y - 0.5, right, y - 0.18)
-        rect("Metal1", left, y - 0.48, right, y - 0.22)
-        for gate in range(start, index):
-            square("Cont", x + 0.34 + gate * pitch + length / 2, y - 0.35, 0.08)
-        start = index
+    canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], x, y)
 
 
 def draw_resistor(seg, x, y):
@@ -380,13 +330,7 @@ def draw_resistor(seg, x, y):
 
 
 def draw_tap(kind, net, left, y, width):
-    pcell(kind, left, y, w=um(width), l="1u")
-    middle = y + 0.5
-    x = left + 1.0
-    while x < left + width - 0.8:
-        via("Via1", x, middle)
-        x += 2.0
-    tracks.append((net, middle, left + 0.2))
+    tracks.append((net, canvas.tap(kind, left, y, width), left + 0.2))
 
 
 # Rows, bottom up
@@ -495,12 +439,6 @@ for net in PORTS:
     if net not in spans:
         raise ValueError(f"port {net} has no wiring")
     middle = (min(spans[net]) + max(spans[net])) / 2
-    top.shapes(layer["Metal3.label"]).insert(db.DText(net, db.DTrans(trunk_x[net], middle)))
+    canvas.label("Metal3.label", net, trunk_x[net], middle)
 
-folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-os.makedirs(folder, exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(os.path.join(folder, "buffer.gds"), options)
-box = top.dbbox()
-print(f"buffer: {box.width():.2f} x {box.height():.2f} um")
+canvas.write()
