@@ -36,10 +36,4 @@ XCBN VBN VSS cap_cmim w=10u l=10u
 XCBNC VBNC VSS cap_cmim w=10u l=10u
 XCBP VDD VBP cap_cmim w=10u l=10u
 XCBPC VDD VBPC cap_cmim w=10u l=10u
-
-* wire loads
-XW1 VBN VSS cparasitic c=20f
-XW2 VBNC VSS cparasitic c=20f
-XW3 VBP VSS cparasitic c=20f
-XW4 VBPC VSS cparasitic c=20f
 .ends bias
