@@ -64,7 +64,8 @@ rules: layout
 
 # the committed layout pictures
 plot: layout
-	klayout -zz -r layout/plot.py
+	klayout -zz -rd cell=buffer -r layout/plot.py
+	klayout -zz -rd cell=$(TOP) -r layout/plot.py
 
 signoff: merged model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

@@ -1,10 +1,6 @@
 * channel with its bench surroundings; the deck adds Vdd, Vrange and Iph
-* A configuration that does not list a block simulates it from these schematics.
 .include circuit/risefalltia.spice
-.include circuit/bias.spice
-.include circuit/ota.spice
-.include circuit/feedback.spice
-.include circuit/buffer.spice
+.include bench/wiring.inc
 Xdut vdd 0 in vref iref range out risefalltia
 
 * references

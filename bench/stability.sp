@@ -1,10 +1,5 @@
 stability: loop gain of both ranges at dark, mid and full scale; buffer 10 mV steps
-* Blocks are placed one by one so a probe can sit between ota and feedback. A configuration that
-* does not list a block simulates it from these schematics.
-.include circuit/bias.spice
-.include circuit/ota.spice
-.include circuit/feedback.spice
-.include circuit/buffer.spice
+* Blocks are placed one by one so a probe can sit between ota and feedback.
 Xbias vdd 0 iref vbn vbnc vbp vbpc ibuf bias
 Xota vdd 0 vref in ota_out vbn vbnc vbp vbpc ota
 Xfb vdd 0 fb_in in sense range feedback

@@ -59,10 +59,4 @@ XR2B r2a IN VSS rppd w=1u l=19.2u
 XC1 F100 IN cap_cmim w=26u l=26u
 XC2 F10 IN cap_cmim w=38.3u l=38.3u
 * C10 puts the 10 kOhm noise-gain corner at 9 MHz at ff_hot, below the loop's 13 MHz crossover
-
-* wire loads
-XW1 F100 VSS cparasitic c=20f
-XW2 F10 VSS cparasitic c=20f
-XW3 IN VSS cparasitic c=30f
-XW4 SENSE VSS cparasitic c=20f
 .ends feedback

@@ -40,12 +40,4 @@ XRZ X1 CZ VSS rppd w=1u l=40u
 * the zero, near 23 MHz at ff_hot, lends phase to the 10 kOhm loop at its 13 MHz crossover
 XCC CZ OUT cap_cmim w=26u l=26u
 * 1.0 pF, GBW 25 MHz at tt
-
-* wire loads
-XW1 TAIL VSS cparasitic c=10f
-XW2 FN VSS cparasitic c=10f
-XW3 FP VSS cparasitic c=10f
-XW4 DN VSS cparasitic c=10f
-XW5 X1 VSS cparasitic c=10f
-XW6 OUT VSS cparasitic c=20f
 .ends ota

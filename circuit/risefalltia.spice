@@ -5,8 +5,4 @@ Xota VDD VSS VREF IN OTA_OUT VBN VBNC VBP VBPC ota
 Xfb VDD VSS OTA_OUT IN SENSE RANGE feedback
 Xbuf VDD VSS SENSE OUT IBUF buffer
 
-* wire loads
-XW1 OTA_OUT VSS cparasitic c=30f
-XW2 OUT VSS cparasitic c=30f
-XW3 VREF VSS cparasitic c=10f
 .ends risefalltia

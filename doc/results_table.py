@@ -22,7 +22,9 @@ def worst_text(worst, unit):
 def netlist_text(spec, config):
     if spec["figure"].startswith("model."):
         return "model"
-    return "extracted" if config == "buffer" else "buffer extracted"
+    if config == "channel":
+        return "top extracted"
+    return "blocks extracted" if config == "risefalltia" else "extracted"
 
 
 def specs_of(config):

@@ -1,14 +1,15 @@
-# Generates doc/buffer_layout.png from build/gds/buffer.gds (klayout -zz -r layout/plot.py).
+# Draws doc/CELL_layout.png from build/gds/CELL.gds (klayout -zz -rd cell=CELL -r layout/plot.py).
 import os
 
 import klayout.lay as lay
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = os.path.join(root, "build", "gds", "buffer.gds")
-picture = os.path.join(root, "doc", "buffer_layout.png")
+name = globals().get("cell", "buffer")
+gds = os.path.join(root, "build", "gds", f"{name}.gds")
+picture = os.path.join(root, "doc", f"{name}_layout.png")
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 if not os.path.exists(gds):
-    raise SystemExit(f"{gds} is missing: run layout/buffer.py first")
+    raise SystemExit(f"{gds} is missing: run layout/{name}.py first")
 
 view = lay.LayoutView()
 view.load_layout(gds, True)

@@ -16,7 +16,8 @@ FIT_COMMAND = (
 )
 PARALLEL_RUNS = 2
 
-CIRCUIT_INCLUDE = ".include circuit/risefalltia.spice"
+# the channel and its estimated wiring, which the model's decks replace together
+CIRCUIT_INCLUDE = ".include circuit/risefalltia.spice\n.include bench/wiring.inc"
 CHANNEL_INCLUDE = ".include bench/channel.inc"
 CIRCUIT_MARK = "* channel netlist"
 
