@@ -32,9 +32,11 @@ config_of = signoff/$(if $(filter $(TOP),$(1)),channel,$(1)).toml
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
+# The kit's PCell library writes a fixed file name in the temporary folder while it loads, so
+# KLayout runs that overlap, as the faults' copies do, each get their own folder.
 build/gds/%.gds: layout/%.py layout/draw.py
-	@mkdir -p build/gds
-	klayout -zz -r layout/$*.py
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r layout/$*.py
 	@test -s $@
 
 build/gds/$(TOP).gds: $(CELLS:%=build/gds/%.gds)
@@ -64,8 +66,9 @@ rules: layout
 
 # the committed layout pictures
 plot: layout
-	klayout -zz -rd cell=buffer -r layout/plot.py
-	klayout -zz -rd cell=$(TOP) -r layout/plot.py
+	@mkdir -p build/tmp/plot
+	TMPDIR=$(CURDIR)/build/tmp/plot klayout -zz -rd cell=buffer -r layout/plot.py
+	TMPDIR=$(CURDIR)/build/tmp/plot klayout -zz -rd cell=$(TOP) -r layout/plot.py
 
 signoff: merged model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

@@ -450,3 +450,73 @@ Operating point lost in one sample.
    unchanged to the printed digit (43.90 to 45.28 dB on 100 kOhm, up to
    45.13 dB on 10 kOhm; ``signoff sim ... psrr --corner ff_hot --samples
    16``).
+
+Channel layout
+--------------
+
+The OTA, the feedback network and the bias block are drawn by their own
+scripts (``layout/ota.py``, ``layout/feedback.py``, ``layout/bias.py``) with
+the primitives in ``layout/draw.py`` that the buffer's script uses too, and the
+top (``layout/risefalltia.py``) places the four cells in a row and wires their
+port trunks through a channel of Metal4 tracks below them. The figures in these
+notes are from ``signoff sim`` and ``signoff run`` on the block's own
+configuration, extracted, unless the schematic is named.
+
+Gate contacts on short fingers.
+   The OTA's output device (L = 0.18 um) failed DRC Cnt.d and the range
+   inverters (L = 0.13 um) failed M1.d, because the gate strap of
+   ``Canvas.fingers`` is only as wide as the gate. Both scripts add a
+   0.3 um poly and Metal1 pad at each contact of a finger under 0.3 um.
+
+OTA fold nodes.
+   The first OTA layout kept 61.5 deg at ff_hot on the 10 kOhm loop against
+   63.9 deg for the schematic with its estimated wire loads (``stability``,
+   five corners, 2.4 to 2.9 deg lost). FN, FP and DN carried 20 to 22 fF each,
+   with 9.1 fF between FN and FP and 5.5 fF between DN and X1, because their
+   tracks and trunks were neighbours and the PMOS row sat between the pair and
+   the NMOS row. Removing groups of capacitors from the extracted netlist at
+   ff_hot gave 4.9 deg back for the FN, FP and DN wiring, 1.5 deg for X1 and
+   CZ. The NMOS row now sits next to the pair with a VSS track between the fold
+   nodes and no two of FN, FP, DN and X1 on neighbouring trunks. FN-FP is
+   1.3 fF and DN-X1 1.0 fF, and the margin is 63.6 deg at ff_hot, within
+   0.35 deg of the loaded schematic. The reorder moved the farthest N+ area
+   19.4 um from a tie, so a ptap row went in between the NMOS and PMOS rows
+   (8.7 um).
+
+Feedback capacitance.
+   The first feedback layout lost 2.1 to 2.3% of the 100 kOhm bandwidth at
+   ss_cold (``ac``, 16 samples). The idle range's force node follows IN
+   through its resistor, so wiring from it to the active range's force node
+   adds to the feedback capacitance: F100 and F10 trunks and tracks were
+   neighbours (10.6 fF) and F10 ran beside OTA_OUT (4.7 fF). The RANGE trunk
+   now separates F100 and F10 (2.8 fF) and the loss is about 1%. On the
+   100 kOhm range the same node carried 6.3 fF to RANGEB, which sits at VDD
+   then, so supply reached IN through R10. F10's track now runs next to the
+   devices with RANGEI beside it (2.2 fF).
+
+Via ends on MIM bars.
+   The bias block failed DRC V3.c1 in six places: its trunks ended 0.3 um
+   past the last via centre, while the MIM bars land two Via3 0.23 um apart.
+   Trunks now run 0.45 um past their outermost via. The top failed V3.b where
+   one of its substrate ties fell 0.18 um from a VSS drop's via, and ties
+   now keep 2 um from every drop.
+
+Faults on drawn blocks.
+   Once the channel configuration simulates every block from its extraction,
+   a planted fault that patches only a schematic no longer changes what is
+   simulated, and LVS of the patched copy fails instead. The halved OTA
+   output bias and the narrow 10 kOhm sense gate now patch the layout script
+   too. The sense gate could not be drawn at the kit's 0.15 um minimum: the
+   PCell then moves its gate poly (from -0.18 to -0.105 um below the
+   diffusion), so the script's gate strap missed it and LVS found the gate
+   open. The fault now draws one contacted 0.3 um finger in each half, and
+   the model's 10 kOhm error is still 15.3 to 77.9% at the five corners
+   (``signoff sim signoff/risefalltia.toml model`` on the patched copy).
+
+Wiring estimates in the model's decks.
+   The top's estimated wire loads moved from its schematic, where LVS refuses
+   them, to ``bench/wiring.inc``, which ``bench/channel.inc`` includes. The
+   model bench inlines ``bench/channel.inc`` around the fitted model, where
+   the kit's ``cparasitic`` and the node ``xdut.ota_out`` do not exist, so
+   its first run stopped with "unknown subckt". The model's decks now replace
+   the channel and its wiring together.
