@@ -9,9 +9,9 @@ may share, from -20 to 85 C, and needs no trim. It is built in IHP SG13G2 with
 the kit's low-voltage devices, rppd resistors and MIM capacitors.
 
 Every figure below names the run that made it and says whether it comes from
-the transistors (the bias, OTA and feedback blocks as schematics with junction
-areas and estimated wire loads, the buffer from its extracted layout), from the
-schematic alone, or from the Verilog-A model.
+the transistors (every block from its extracted layout, the wiring between
+blocks estimated, or the whole channel extracted flat from its top layout),
+from the schematic alone, or from the Verilog-A model.
 
 Block diagram
 -------------
@@ -544,10 +544,29 @@ Curves
    The integrated noise from 1 kHz to 1 MHz is 0.65 to 0.78 nA rms
    (``.ci/run``).
 
+Layout
+------
+
+The channel is delivered as one cell, ``risefalltia``, drawn by
+``layout/risefalltia.py`` from the four block cells. Its pins are labelled on
+Metal4 tracks of the routing channel along its lower edge, and VDD and VSS are
+4 um straps there with a row of substrate ties under VSS. The photodiode must
+reach IN from above or from its track, without running beside VDD, OUT or a
+clocked line: 30 fF from VDD into IN costs about 54 dB of rejection at 100 kHz
+on the 100 kOhm range. The cell uses Metal1 to Metal5 and TopMetal1 (MIM top
+plates) and leaves TopMetal2 free for the chip's supply.
+
+.. figure:: risefalltia_layout.png
+
+   The whole channel: bias, OTA, feedback network (mirrored) and buffer from
+   left to right, with the routing channel below (``make plot``).
+
+CELL_AREAS
+
 .. figure:: buffer_layout.png
 
-   The drawn buffer core with its bias mirrors, 101.41 x 92.08 um
-   (``layout/buffer.py``, ``make plot``).
+   The drawn buffer core with its bias mirrors (``layout/buffer.py``,
+   ``make plot``).
 
 Long records on the model
 -------------------------

@@ -17,7 +17,11 @@ def netlist_text(spec, config):
         return "model against transistors"
     if spec["figure"].endswith(".area_um2"):
         return "layout"
-    return "buffer extracted, bias schematic" if config == "buffer" else "transistors, buffer extracted"
+    if config == "risefalltia":
+        return "transistors, blocks extracted"
+    if config == "channel":
+        return "top extracted"
+    return f"{config} extracted, other blocks schematic"
 
 
 def limit_text(spec):

@@ -7,10 +7,12 @@ they could show is listed below with its fix. A second reading of the plan added
 cases 12 to 14, a review of the first channel with 16 fixed-seed mismatch
 samples at every corner added cases 15 to 19, and the model's first runs added
 case 20. Full-scale pulses run on the drawn buffer and the model added cases
-21 to 25, and a reading of the plan for the pulse work added cases 26 to 30. The last two columns name the run that covers each fix and its
-result, from ``make check`` (``signoff run`` on ``signoff/buffer.toml`` and
-``signoff/risefalltia.toml``, five corners, the buffer extracted from its
-layout) unless another command is named.
+21 to 25, and a reading of the plan for the pulse work added cases 26 to 30.
+Drawing the OTA, the feedback network, the bias block and the top added cases
+31 to 35. The last two columns name the run that covers each fix and its
+result, from ``make check`` (``signoff run`` on every configuration in
+``signoff/``, five corners, every block extracted from its layout) unless
+another command is named.
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +305,47 @@ layout) unless another command is named.
        extraction; the merge script works on any flat extraction of a cell.
      - ``.ci/run`` time in each closing note
      - as case 25
+   * - 31
+     - The first OTA layout lost 2.4 to 2.9 deg of the 10 kOhm loop's margin
+       (61.5 against 63.9 deg at ff_hot): FN, FP and DN carried 20 to 22 fF
+       each, 9.1 fF between FN and FP and 5.5 fF between DN and X1.
+     - medium
+     - NMOS row next to the pair, a VSS track between the fold nodes, no two
+       of FN, FP, DN and X1 on neighbouring trunks.
+     - stability_10k in ``signoff/ota.toml``; stability_10k_margin
+     - OTA_MARGIN
+   * - 32
+     - The first feedback layout lost 2.1 to 2.3% of the 100 kOhm bandwidth
+       at ss_cold: the idle range's force node follows IN, and its wiring to
+       the other force node (10.6 fF) and to OTA_OUT (4.7 fF) added to the
+       feedback capacitance.
+     - low
+     - The RANGE trunk between the F100 and F10 trunks and the tracks
+       reordered (2.8 fF).
+     - bandwidth rows; gain_ratio in ``signoff/feedback.toml``
+     - BANDWIDTH
+   * - 33
+     - On the 100 kOhm range F10 carried 6.3 fF to RANGEB, which sits at VDD
+       then, so supply reached IN through R10.
+     - medium
+     - F10's track beside the devices with RANGEI next to it (2.2 fF).
+     - psrr_100k in ``signoff/channel.toml`` on the flat extraction
+     - PSRR_CHANNEL
+   * - 34
+     - Once every block is simulated from its extraction, a planted fault that
+       patches only a schematic changes nothing that is simulated, or makes
+       the patched copy fail LVS, which is no catch.
+     - medium
+     - The halved OTA output bias and the narrow 10 kOhm sense gate patch the
+       layout script too; the sense gate is one contacted 0.3 um finger,
+       since the kit's PCell moves its gate at 0.15 um.
+     - faults of ``signoff/risefalltia.toml``
+     - FAULTS
+   * - 35
+     - The kit's PCell library writes one fixed file in the temporary folder
+       while it loads, so the fault copies' layout builds, which run at once,
+       failed ("the fault's build failed").
+     - medium
+     - Each KLayout run of the Makefile gets its own temporary folder.
+     - faults of ``signoff/risefalltia.toml``
+     - all three faults built and caught

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CONTACT_TO_GATE, Canvas, um  # noqa: E402
+from draw import CONTACT_TO_GATE, PAD_WIDTH, Canvas, seg_height, seg_terminals, seg_width  # noqa: E402
 
 # Device sizes: finger width and length in um, finger count
 DEVICES = {
@@ -64,17 +64,15 @@ TRUNK_ORDER = ["d1", "n1", "OUT", "n0", "vl", "c", "g", "IN", "x", "IBIAS", "VDD
 
 # Drawing pitches in um
 SEGMENT_GAP = 1.0
-RESISTOR_GAP = 1.0
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.38
 TRUNK_PITCH = 1.0
-TRUNK_WIDTH = 0.6
 ROW_GAP = 0.8
 # the mirror and limiter rows are folded to this width
 ROW_WIDTH = 86.5
 
 canvas = Canvas("buffer")
-rect, square, via, stub, pcell = canvas.rect, canvas.square, canvas.via, canvas.stub, canvas.pcell
+rect, stub = canvas.rect, canvas.stub
 
 
 # The PCells draw a finger under 0.3 um without contacts unless it is a multiple of 10 nm, and
@@ -90,25 +88,6 @@ for name, (_, length, _) in RESISTORS.items():
 def split(count, parts):
     sizes = sorted((count // parts + (index < count % parts) for index in range(parts)), reverse=True)
     return [size for size in sizes[0::2] + sizes[1::2][::-1] if size]
-
-
-# Resistors lie along the rows, each segment a PCell mirrored onto its side, segments stacked
-# upwards from the first, whose right end is the first terminal. The PCell's implant and
-# EXTBlock reach 0.61 um past each contact head.
-
-RESISTOR_END = 0.61
-
-
-def seg_width(seg):
-    if seg["kind"] == "rppd":
-        return seg["length"] + 2 * RESISTOR_END
-    return len(seg["gates"]) * (seg["length"] + CONTACT_TO_GATE) + 0.3
-
-
-def seg_height(seg):
-    if seg["kind"] == "rppd":
-        return seg["count"] * seg["width"] + (seg["count"] - 1) * RESISTOR_GAP + 0.2
-    return seg["width"] + 0.18
 
 
 def span(segments):
@@ -243,20 +222,6 @@ ROWS = [
 
 # Terminals and extents
 
-def seg_terminals(seg):
-    """(net, x, y, side) in segment coordinates: where a stub leaves for a track above or below."""
-    if seg["kind"] == "rppd":
-        first, last = seg["ends"]
-        step, count, width = seg["width"] + RESISTOR_GAP, seg["count"], seg["width"]
-        right = seg_width(seg) - RESISTOR_END + 0.28
-        far = RESISTOR_END - 0.28 if count % 2 else right
-        return [(first, right, width / 2, "down"), (last, far, (count - 1) * step + width / 2, "up")]
-    pitch = seg["length"] + CONTACT_TO_GATE
-    terminals = [(net, 0.15 + index * pitch, seg["width"], "up") for index, net in enumerate(seg["columns"])]
-    terminals += [(net, 0.34 + index * pitch + seg["length"] / 2, -0.35, "down") for index, net in enumerate(seg["gates"])]
-    return terminals
-
-
 for row in ROWS:
     x = 0.0
     for seg in row.get("segments", []):
@@ -315,18 +280,11 @@ def plan(row):
     return heights, (min(low, -0.31) if well else low), high
 
 
-def draw_mos(seg, x, y):
-    canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], x, y)
-
-
-def draw_resistor(seg, x, y):
-    step, length, width = seg["width"] + RESISTOR_GAP, seg["length"], seg["width"]
-    x += RESISTOR_END
-    for index in range(seg["count"]):
-        pcell("rppd", x, y + index * step, flip=True, w=um(width), l=um(length), b="0")
-        if index:
-            head = (-0.43, -0.13) if index % 2 else (length + 0.13, length + 0.43)
-            rect("Metal1", x + head[0], y + (index - 1) * step + 0.02, x + head[1], y + index * step + width - 0.02)
+def draw_segment(seg, x, y):
+    if seg["kind"] == "rppd":
+        canvas.resistor(seg, x, y)
+    else:
+        canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], x, y)
 
 
 def draw_tap(kind, net, left, y, width):
@@ -348,7 +306,7 @@ for row in ROWS:
     y = y_top + row.get("gap", ROW_GAP) - low
     lefts = {}
     for seg in row["segments"]:
-        (draw_resistor if seg["kind"] == "rppd" else draw_mos)(seg, seg["x"], y)
+        draw_segment(seg, seg["x"], y)
         for net, tx, ty, side in seg_terminals(seg):
             x = seg["x"] + tx
             if (side, net) not in heights and side == "up":
@@ -375,34 +333,13 @@ for row in ROWS:
 # them apart, which keeps its two bars from coupling.
 
 MIM_GAP = 6.9
-PAD_WIDTH = 5.2
 TAPS_HEIGHT = 4.4
 
 
 def draw_mim(x, y, side, top_net, bottom_net, plate_y, bottom_y):
-    pcell("cmim", x, y, w=um(side), l=um(side))
-    edge = x + side
-
-    # The PCell's own TopMetal1 sits 0.16 to 0.51 um inside the MIM edge, depending on the side,
-    # so the pad starts well inside it.
-    plate = (plate_y, plate_y + 2.0)
-    rect("TopMetal1", edge - 1.5, plate[0], edge + PAD_WIDTH, plate[1])
-    rect("Metal5", edge + 2.2, plate[0], edge + PAD_WIDTH, plate[1])
-    rect("Metal4", edge + 2.2, plate[0] + 0.25, trunk_x[top_net] + TRUNK_WIDTH / 2, plate[1] - 0.25)
-    square("TopVia1", edge + 4.4, sum(plate) / 2, 0.21)
-    for line in range(3):
-        via("Via4", edge + 2.7, plate[0] + 0.55 + 0.45 * line)
-        via("Via3", trunk_x[top_net], plate[0] + 0.55 + 0.45 * line)
-    tracks.extend([(top_net, plate[0] + 0.55, None), (top_net, plate[1] - 0.55, None)])
-
-    bottom = (bottom_y, bottom_y + 1.5)
-    rect("Metal5", edge + 0.6, bottom[0], edge + 3.0, bottom[1])
-    rect("Metal4", edge + 1.0, bottom[0], trunk_x[bottom_net] + TRUNK_WIDTH / 2, bottom[1])
-    for line in range(3):
-        via("Via3", trunk_x[bottom_net], bottom[0] + 0.3 + 0.45 * line)
-        for column in range(3):
-            via("Via4", edge + 1.3 + 0.45 * column, bottom[0] + 0.3 + 0.45 * line)
-    tracks.extend([(bottom_net, bottom[0] + 0.3, None), (bottom_net, bottom[1] - 0.3, None)])
+    taps = canvas.mim(x, y, side, plate_y, trunk_x[top_net], bottom_y, trunk_x[bottom_net])
+    for net, heights in zip((top_net, bottom_net), taps):
+        tracks.extend((net, height, None) for height in heights)
 
 
 order = sorted(CAPACITORS, key=lambda name: -CAPACITORS[name])
@@ -425,20 +362,5 @@ for index, name in enumerate(order):
 
 # Tracks on Metal2 and trunks on Metal3
 
-spans = {}
-for net, height, left in tracks:
-    spans.setdefault(net, []).append(height)
-    if left is None:
-        continue
-    rect("Metal2", left, height - TRACK_WIDTH / 2, trunk_x[net] + TRUNK_WIDTH / 2, height + TRACK_WIDTH / 2)
-    via("Via2", trunk_x[net], height)
-for net, heights in spans.items():
-    x = trunk_x[net]
-    rect("Metal3", x - TRUNK_WIDTH / 2, min(heights) - 0.3, x + TRUNK_WIDTH / 2, max(heights) + 0.3)
-for net in PORTS:
-    if net not in spans:
-        raise ValueError(f"port {net} has no wiring")
-    middle = (min(spans[net]) + max(spans[net])) / 2
-    canvas.label("Metal3.label", net, trunk_x[net], middle)
-
+canvas.trunks(tracks, trunk_x, PORTS)
 canvas.write()

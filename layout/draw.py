@@ -10,14 +10,50 @@ LAYERS = {
     "NWell": (31, 0), "Metal3.label": (30, 25), "Metal4.label": (50, 25), "Metal5.label": (67, 25),
 }
 
-# gate to contact column, um
+# Pitches in um. The rppd PCell's implant and EXTBlock reach 0.61 um past each contact head.
 CONTACT_TO_GATE = 0.38
+RESISTOR_END = 0.61
+RESISTOR_GAP = 1.0
+TRACK_WIDTH = 0.38
+TRUNK_WIDTH = 0.6
+PAD_WIDTH = 5.2
 
 BUILD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
 
 
 def um(value):
     return f"{round(value, 4):g}u"
+
+
+# Segments of a row: a MOS diffusion {"kind", "width", "length", "columns", "gates"} or an rppd
+# stack {"kind": "rppd", "width", "length", "count", "ends"}, whose segments lie along the row,
+# each mirrored onto its side and stacked upwards from the first, whose right end is the first
+# terminal.
+
+def seg_width(seg):
+    if seg["kind"] == "rppd":
+        return seg["length"] + 2 * RESISTOR_END
+    return len(seg["gates"]) * (seg["length"] + CONTACT_TO_GATE) + 0.3
+
+
+def seg_height(seg):
+    if seg["kind"] == "rppd":
+        return seg["count"] * seg["width"] + (seg["count"] - 1) * RESISTOR_GAP + 0.2
+    return seg["width"] + 0.18
+
+
+def seg_terminals(seg):
+    """(net, x, y, side) in segment coordinates: where a stub leaves for a track above or below."""
+    if seg["kind"] == "rppd":
+        first, last = seg["ends"]
+        step, count, width = seg["width"] + RESISTOR_GAP, seg["count"], seg["width"]
+        right = seg_width(seg) - RESISTOR_END + 0.28
+        far = RESISTOR_END - 0.28 if count % 2 else right
+        return [(first, right, width / 2, "down"), (last, far, (count - 1) * step + width / 2, "up")]
+    pitch = seg["length"] + CONTACT_TO_GATE
+    terminals = [(net, 0.15 + index * pitch, seg["width"], "up") for index, net in enumerate(seg["columns"])]
+    terminals += [(net, 0.34 + index * pitch + seg["length"] / 2, -0.35, "down") for index, net in enumerate(seg["gates"])]
+    return terminals
 
 
 class Canvas:
@@ -76,6 +112,77 @@ class Canvas:
             for gate in range(start, index):
                 self.square("Cont", x + 0.34 + gate * pitch + length / 2, y - 0.35, 0.08)
             start = index
+        if length >= 0.3:
+            return
+        # A strap on gates under 0.3 um leaves the contact too little poly (Cnt.d) and the via
+        # landing too little Metal1 (M1.d), so each gate contact gets its own pad.
+        for gate in range(ng):
+            middle = x + 0.34 + gate * pitch + length / 2
+            self.rect("GatPoly", middle - 0.15, y - 0.5, middle + 0.15, y - 0.18)
+            self.rect("Metal1", middle - 0.15, y - 0.5, middle + 0.15, y - 0.18)
+
+    def resistor(self, seg, x, y):
+        """An rppd stack: segments in series, joined by Metal1 at alternate ends."""
+        step, length, width = seg["width"] + RESISTOR_GAP, seg["length"], seg["width"]
+        x += RESISTOR_END
+        for index in range(seg["count"]):
+            self.pcell("rppd", x, y + index * step, flip=True, w=um(width), l=um(length), b="0")
+            if index:
+                head = (-0.43, -0.13) if index % 2 else (length + 0.13, length + 0.43)
+                self.rect("Metal1", x + head[0], y + (index - 1) * step + 0.02, x + head[1], y + index * step + width - 0.02)
+
+    def mim(self, x, y, side, plate_y, top_x, bottom_y=None, bottom_x=None):
+        """A cap_cmim tapped on Metal4 to its right: the top plate through TopMetal1 and Metal5 to the
+        trunk at top_x, the bottom plate through Metal5 to the trunk at bottom_x. Returns the
+        heights of the outermost Via3 on each trunk, top plate first."""
+        self.pcell("cmim", x, y, w=um(side), l=um(side))
+        edge = x + side
+
+        # The PCell's own TopMetal1 sits 0.16 to 0.51 um inside the MIM edge, depending on the
+        # side, so the pad starts well inside it.
+        plate = (plate_y, plate_y + 2.0)
+        self.rect("TopMetal1", edge - 1.5, plate[0], edge + PAD_WIDTH, plate[1])
+        self.rect("Metal5", edge + 2.2, plate[0], edge + PAD_WIDTH, plate[1])
+        self.rect("Metal4", edge + 2.2, plate[0] + 0.25, top_x + TRUNK_WIDTH / 2, plate[1] - 0.25)
+        self.square("TopVia1", edge + 4.4, sum(plate) / 2, 0.21)
+        for line in range(3):
+            self.via("Via4", edge + 2.7, plate[0] + 0.55 + 0.45 * line)
+            self.via("Via3", top_x, plate[0] + 0.55 + 0.45 * line)
+        taps = [(plate[0] + 0.55, plate[1] - 0.55)]
+        if bottom_y is None:
+            return taps
+
+        bottom = (bottom_y, bottom_y + 1.5)
+        self.rect("Metal5", edge + 0.6, bottom[0], edge + 3.0, bottom[1])
+        self.rect("Metal4", edge + 1.0, bottom[0], bottom_x + TRUNK_WIDTH / 2, bottom[1])
+        for line in range(3):
+            self.via("Via3", bottom_x, bottom[0] + 0.3 + 0.45 * line)
+            for column in range(3):
+                self.via("Via4", edge + 1.3 + 0.45 * column, bottom[0] + 0.3 + 0.45 * line)
+        return taps + [(bottom[0] + 0.3, bottom[1] - 0.3)]
+
+    def trunks(self, tracks, trunk_x, ports):
+        """Metal2 tracks to their Metal3 trunks and the trunks themselves, labelled where a port.
+
+        tracks holds (net, height, left): a track from left to its trunk, or with left None a tap
+        that lands on the trunk already. Every port trunk reaches down to the lowest trunk end, so
+        the level above can run it straight out of the cell's bottom edge."""
+        spans = {}
+        for net, height, left in tracks:
+            spans.setdefault(net, []).append(height)
+            if left is None:
+                continue
+            self.rect("Metal2", left, height - TRACK_WIDTH / 2, trunk_x[net] + TRUNK_WIDTH / 2, height + TRACK_WIDTH / 2)
+            self.via("Via2", trunk_x[net], height)
+        missing = [net for net in ports if net not in spans]
+        if missing:
+            raise ValueError(f"ports without wiring: {missing}")
+        floor = min(min(heights) for heights in spans.values()) - 0.3
+        for net, heights in spans.items():
+            bottom = floor if net in ports else min(heights) - 0.3
+            self.rect("Metal3", trunk_x[net] - TRUNK_WIDTH / 2, bottom, trunk_x[net] + TRUNK_WIDTH / 2, max(heights) + 0.3)
+        for net in ports:
+            self.label("Metal3.label", net, trunk_x[net], (floor + max(spans[net])) / 2)
 
     def tap(self, kind, left, y, width):
         """A ptap1 or ntap1 strip 1 um high with Via1 every 2 um; returns its middle height."""

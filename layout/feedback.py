@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CONTACT_TO_GATE, Canvas, um  # noqa: E402
+from draw import PAD_WIDTH, RESISTOR_END, Canvas, seg_terminals, seg_width, um  # noqa: E402
 
 # rppd unit, um
 UNIT_WIDTH = 1.0
@@ -12,7 +12,6 @@ UNIT_PITCH = 2.0
 UNITS = 24
 # Metal1 heads of the PCell, from the body's lower end. Its implant reaches 0.61 um past the body.
 HEADS = {"bottom": (-0.43, -0.13), "top": (UNIT_LENGTH + 0.13, UNIT_LENGTH + 0.43)}
-RESISTOR_END = 0.61
 
 # Array positions from the driven end to IN, with a dummy at each end. R10 takes the middle and
 # both halves of R100 run towards it, so the two IN heads are neighbours.
@@ -64,14 +63,12 @@ SEGMENT_GAP = 1.0
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.38
 TRUNK_PITCH = 1.0
-TRUNK_WIDTH = 0.6
 ROW_GAP = 0.8
 MIM_GAP = 2.0
-PAD_WIDTH = 5.2
 TAPS_HEIGHT = 4.4
 
 canvas = Canvas("feedback")
-rect, square, via, stub, pcell = canvas.rect, canvas.square, canvas.via, canvas.stub, canvas.pcell
+rect, stub, pcell = canvas.rect, canvas.stub, canvas.pcell
 tracks = []
 
 
@@ -107,12 +104,8 @@ if any(side == "top" for side, _ in array_routed) or set(array_routed) != {("bot
 
 # Extents
 
-def mos_width(seg):
-    return len(seg["gates"]) * (seg["length"] + CONTACT_TO_GATE) + 0.3
-
-
 def row_width(row):
-    return sum(mos_width(seg) for seg in row["segments"]) + SEGMENT_GAP * (len(row["segments"]) - 1)
+    return sum(seg_width(seg) for seg in row["segments"]) + SEGMENT_GAP * (len(row["segments"]) - 1)
 
 
 mim_x, x = {}, 0.6
@@ -130,31 +123,12 @@ trunk_x = {net: cell_width + 1.5 + TRUNK_PITCH * index for index, net in enumera
 # bottom plates are both IN and merge on Metal5 across the gap.
 
 def draw_mim(x, y, side, top_net, bottom_net, plate_y, bottom_y):
-    pcell("cmim", x, y, w=um(side), l=um(side))
-    edge = x + side
-
-    # The PCell's own TopMetal1 sits 0.16 to 0.51 um inside the MIM edge, depending on the side,
-    # so the pad starts well inside it.
-    plate = (plate_y, plate_y + 2.0)
-    rect("TopMetal1", edge - 1.5, plate[0], edge + PAD_WIDTH, plate[1])
-    rect("Metal5", edge + 2.2, plate[0], edge + PAD_WIDTH, plate[1])
-    rect("Metal4", edge + 2.2, plate[0] + 0.25, trunk_x[top_net] + TRUNK_WIDTH / 2, plate[1] - 0.25)
-    square("TopVia1", edge + 4.4, sum(plate) / 2, 0.21)
-    for line in range(3):
-        via("Via4", edge + 2.7, plate[0] + 0.55 + 0.45 * line)
-        via("Via3", trunk_x[top_net], plate[0] + 0.55 + 0.45 * line)
-    tracks.extend([(top_net, plate[0] + 0.55, None), (top_net, plate[1] - 0.55, None)])
     if bottom_net is None:
-        return
-
-    bottom = (bottom_y, bottom_y + 1.5)
-    rect("Metal5", edge + 0.6, bottom[0], edge + 3.0, bottom[1])
-    rect("Metal4", edge + 1.0, bottom[0], trunk_x[bottom_net] + TRUNK_WIDTH / 2, bottom[1])
-    for line in range(3):
-        via("Via3", trunk_x[bottom_net], bottom[0] + 0.3 + 0.45 * line)
-        for column in range(3):
-            via("Via4", edge + 1.3 + 0.45 * column, bottom[0] + 0.3 + 0.45 * line)
-    tracks.extend([(bottom_net, bottom[0] + 0.3, None), (bottom_net, bottom[1] - 0.3, None)])
+        taps = canvas.mim(x, y, side, plate_y, trunk_x[top_net])
+    else:
+        taps = canvas.mim(x, y, side, plate_y, trunk_x[top_net], bottom_y, trunk_x[bottom_net])
+    for net, heights in zip((top_net, bottom_net), taps):
+        tracks.extend((net, height, None) for height in heights)
 
 
 names = list(CAPACITORS)
@@ -223,19 +197,11 @@ y_top = tap_y + 1.03
 
 # Transistor rows above the tie, right end at the trunks
 
-def mos_terminals(seg):
-    """(net, x, y, side) in segment coordinates: where a stub leaves for a track above or below."""
-    pitch = seg["length"] + CONTACT_TO_GATE
-    terminals = [(net, 0.15 + index * pitch, seg["width"], "up") for index, net in enumerate(seg["columns"])]
-    terminals += [(net, 0.34 + index * pitch + seg["length"] / 2, -0.35, "down") for index, net in enumerate(seg["gates"])]
-    return terminals
-
-
 def plan(row):
     """Track heights from the row's active edge, keyed by side and net, and the row's extent."""
     counts = {}
     for seg in row["segments"]:
-        for net, _, _, side in mos_terminals(seg):
+        for net, _, _, side in seg_terminals(seg):
             counts[side, net] = counts.get((side, net), 0) + 1
     well = row.get("well")
     below = sorted((key for key in counts if key[0] == "down"), key=lambda key: -counts[key])
@@ -252,19 +218,6 @@ def plan(row):
     return heights, (min(low, -0.31) if well else low), high
 
 
-def draw_mos(seg, x, y):
-    canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], x, y)
-    if seg["length"] >= 0.3:
-        return
-    # A gate under 0.3 um is narrower than its contact, so each contact gets its own poly and
-    # Metal1 pad, the latter large enough for M1.d where the via lands on it.
-    pitch = seg["length"] + CONTACT_TO_GATE
-    for index in range(len(seg["gates"])):
-        middle = x + 0.34 + index * pitch + seg["length"] / 2
-        rect("GatPoly", middle - 0.15, y - 0.5, middle + 0.15, y - 0.18)
-        rect("Metal1", middle - 0.15, y - 0.5, middle + 0.15, y - 0.18)
-
-
 for row in ROWS:
     heights, low, high = plan(row)
     well = row.get("well")
@@ -274,14 +227,14 @@ for row in ROWS:
     lefts = {}
     x = left
     for seg in row["segments"]:
-        draw_mos(seg, x, y)
-        for net, tx, ty, side in mos_terminals(seg):
+        canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], x, y)
+        for net, tx, ty, side in seg_terminals(seg):
             if (side, net) == ("up", well):
                 rect("Metal1", x + tx - 0.08, y + ty, x + tx + 0.08, y + heights[side, net])
             else:
                 stub(x + tx, y + ty, y + heights[side, net])
                 lefts[side, net] = min(lefts.get((side, net), x + tx), x + tx)
-        x += mos_width(seg) + SEGMENT_GAP
+        x += seg_width(seg) + SEGMENT_GAP
     for key, start in lefts.items():
         tracks.append((key[1], y + heights[key], start - 0.3))
     if well:
@@ -292,23 +245,9 @@ for row in ROWS:
     y_top = y + high
 
 
-# Tracks on Metal2 and trunks on Metal3. Every port trunk reaches down to the lowest trunk end,
-# where the top continues it.
+# Tracks on Metal2 and trunks on Metal3
 
-spans = {}
-for net, height, start in tracks:
-    spans.setdefault(net, []).append(height)
-    if start is None:
-        continue
-    rect("Metal2", start, height - TRACK_WIDTH / 2, trunk_x[net] + TRUNK_WIDTH / 2, height + TRACK_WIDTH / 2)
-    via("Via2", trunk_x[net], height)
-if set(spans) != set(TRUNK_ORDER):
-    raise ValueError(f"trunks without wiring: {sorted(set(TRUNK_ORDER) - set(spans))}")
-floor = min(min(heights) for heights in spans.values()) - 0.3
-for net, heights in spans.items():
-    bottom = floor if net in PORTS else min(heights) - 0.3
-    rect("Metal3", trunk_x[net] - TRUNK_WIDTH / 2, bottom, trunk_x[net] + TRUNK_WIDTH / 2, max(heights) + 0.3)
-for net in PORTS:
-    canvas.label("Metal3.label", net, trunk_x[net], (floor + max(spans[net])) / 2)
-
+if {net for net, _, _ in tracks} != set(TRUNK_ORDER):
+    raise ValueError(f"trunks without wiring: {sorted(set(TRUNK_ORDER) - {net for net, _, _ in tracks})}")
+canvas.trunks(tracks, trunk_x, PORTS)
 canvas.write()

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CONTACT_TO_GATE, Canvas, um  # noqa: E402
+from draw import PAD_WIDTH, Canvas, seg_height, seg_terminals, seg_width  # noqa: E402
 
 # Device sizes: finger width and length in um, finger count
 DEVICES = {
@@ -57,16 +57,13 @@ TRUNK_ORDER = ["INN", "INP", "TAIL", "FN", "VSS", "FP", "VBN", "DN", "VBNC", "X1
 
 # Drawing pitches in um
 SEGMENT_GAP = 1.0
-RESISTOR_GAP = 1.0
-RESISTOR_END = 0.61
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.38
 TRUNK_PITCH = 1.0
-TRUNK_WIDTH = 0.6
 ROW_GAP = 0.8
 
 canvas = Canvas("ota")
-rect, square, via, stub, pcell = canvas.rect, canvas.square, canvas.via, canvas.stub, canvas.pcell
+rect, stub = canvas.rect, canvas.stub
 
 
 # Segments
@@ -130,33 +127,7 @@ ROWS = [
 ]
 
 
-# Terminals and extents
-
-def seg_width(seg):
-    if seg["kind"] == "rppd":
-        return seg["length"] + 2 * RESISTOR_END
-    return len(seg["gates"]) * (seg["length"] + CONTACT_TO_GATE) + 0.3
-
-
-def seg_height(seg):
-    if seg["kind"] == "rppd":
-        return seg["count"] * seg["width"] + (seg["count"] - 1) * RESISTOR_GAP + 0.2
-    return seg["width"] + 0.18
-
-
-def seg_terminals(seg):
-    """(net, x, y, side) in segment coordinates: where a stub leaves for a track above or below."""
-    if seg["kind"] == "rppd":
-        first, last = seg["ends"]
-        step, count, width = seg["width"] + RESISTOR_GAP, seg["count"], seg["width"]
-        right = seg_width(seg) - RESISTOR_END + 0.28
-        far = RESISTOR_END - 0.28 if count % 2 else right
-        return [(first, right, width / 2, "down"), (last, far, (count - 1) * step + width / 2, "up")]
-    pitch = seg["length"] + CONTACT_TO_GATE
-    terminals = [(net, 0.15 + index * pitch, seg["width"], "up") for index, net in enumerate(seg["columns"])]
-    terminals += [(net, 0.34 + index * pitch + seg["length"] / 2, -0.35, "down") for index, net in enumerate(seg["gates"])]
-    return terminals
-
+# Extents
 
 for row in ROWS:
     x = 0.0
@@ -211,23 +182,13 @@ def plan(row):
     return heights, (min(low, -0.31) if well else low), high
 
 
-def draw_resistor(seg, x, y):
-    step, length, width = seg["width"] + RESISTOR_GAP, seg["length"], seg["width"]
-    x += RESISTOR_END
-    for index in range(seg["count"]):
-        pcell("rppd", x, y + index * step, flip=True, w=um(width), l=um(length), b="0")
-        if index:
-            head = (-0.43, -0.13) if index % 2 else (length + 0.13, length + 0.43)
-            rect("Metal1", x + head[0], y + (index - 1) * step + 0.02, x + head[1], y + index * step + width - 0.02)
-
-
 # Rows, bottom up
 
 y_top, row_boxes = 0.0, []
 for row in ROWS:
     if "tap" in row:
         y = y_top + ROW_GAP
-        tracks.append((row["tap"], canvas.tap("ptap1", 0.0, y, cell_width), 0.2, None))
+        tracks.append((row["tap"], canvas.tap("ptap1", 0.0, y, cell_width), 0.2))
         y_top = y + 1.03
         row_boxes.append(db.DBox(0.0, y, cell_width, y_top))
         continue
@@ -237,16 +198,9 @@ for row in ROWS:
     ends = {}
     for seg in row["segments"]:
         if seg["kind"] == "rppd":
-            draw_resistor(seg, seg["x"], y)
+            canvas.resistor(seg, seg["x"], y)
         else:
             canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], seg["x"], y)
-            if seg["length"] < 0.3:
-                # A gate strap under a short finger is as wide as the gate, which leaves the
-                # contact 0.01 um of poly (Cnt.d asks 0.07), so each contact gets its own pad.
-                for _, tx, ty, side in seg_terminals(seg):
-                    if side == "down":
-                        rect("GatPoly", seg["x"] + tx - 0.15, y - 0.5, seg["x"] + tx + 0.15, y - 0.18)
-                        rect("Metal1", seg["x"] + tx - 0.13, y - 0.48, seg["x"] + tx + 0.13, y - 0.22)
         for net, tx, ty, side in seg_terminals(seg):
             x = seg["x"] + tx
             if (side, net) == ("up", well):
@@ -256,11 +210,15 @@ for row in ROWS:
             left, right = ends.get((side, net), (x, x))
             ends[side, net] = (min(left, x), max(right, x))
     for (side, net), (left, right) in ends.items():
-        tracks.append((net, y + heights[side, net], left - 0.3, right + 0.3 if net in local else None))
+        height = y + heights[side, net]
+        if net in local:
+            rect("Metal2", left - 0.3, height - TRACK_WIDTH / 2, right + 0.3, height + TRACK_WIDTH / 2)
+        else:
+            tracks.append((net, height, left - 0.3))
     if well:
         width = max(row["width"], 4.0)
         left = cell_width - width
-        tracks.append((well, canvas.tap("ntap1", left, y + heights["up", well] - 0.5, width), left + 0.2, None))
+        tracks.append((well, canvas.tap("ntap1", left, y + heights["up", well] - 0.5, width), left + 0.2))
         rect("NWell", left - 0.31, y - 0.31, cell_width + 0.31, y + heights["up", well] + 0.74)
     y_top = y + high
     row_boxes.append(db.DBox(row["left"] - 1.0, y + low, cell_width, y_top))
@@ -268,61 +226,15 @@ for row in ROWS:
 # Miller capacitor above the rows, tapped on Metal4 to the right, the top plate through TopMetal1
 # and Metal5 at mid-height and the bottom plate through Metal5 at its lower edge.
 
-PAD_WIDTH = 5.2
-
-
-def draw_mim(x, y, side, top_net, bottom_net, plate_y, bottom_y):
-    pcell("cmim", x, y, w=um(side), l=um(side))
-    edge = x + side
-
-    # The PCell's own TopMetal1 sits 0.16 to 0.51 um inside the MIM edge, depending on the side,
-    # so the pad starts well inside it.
-    plate = (plate_y, plate_y + 2.0)
-    rect("TopMetal1", edge - 1.5, plate[0], edge + PAD_WIDTH, plate[1])
-    rect("Metal5", edge + 2.2, plate[0], edge + PAD_WIDTH, plate[1])
-    rect("Metal4", edge + 2.2, plate[0] + 0.25, trunk_x[top_net] + TRUNK_WIDTH / 2, plate[1] - 0.25)
-    square("TopVia1", edge + 4.4, sum(plate) / 2, 0.21)
-    for line in range(3):
-        via("Via4", edge + 2.7, plate[0] + 0.55 + 0.45 * line)
-        via("Via3", trunk_x[top_net], plate[0] + 0.55 + 0.45 * line)
-    tracks.extend([(top_net, plate[0] + 0.55, None, None), (top_net, plate[1] - 0.55, None, None)])
-
-    bottom = (bottom_y, bottom_y + 1.5)
-    rect("Metal5", edge + 0.6, bottom[0], edge + 3.0, bottom[1])
-    rect("Metal4", edge + 1.0, bottom[0], trunk_x[bottom_net] + TRUNK_WIDTH / 2, bottom[1])
-    for line in range(3):
-        via("Via3", trunk_x[bottom_net], bottom[0] + 0.3 + 0.45 * line)
-        for column in range(3):
-            via("Via4", edge + 1.3 + 0.45 * column, bottom[0] + 0.3 + 0.45 * line)
-    tracks.extend([(bottom_net, bottom[0] + 0.3, None, None), (bottom_net, bottom[1] - 0.3, None, None)])
-
-
 mim_x = 0.6
 band_right = mim_x + CAPACITOR + PAD_WIDTH + 1.0
 floor = max(box.top for box in row_boxes if box.left < band_right) + 1.0
-draw_mim(mim_x, floor, CAPACITOR, *CAPACITOR_ENDS, floor + CAPACITOR / 2 - 1.0, floor + 0.3)
+taps = canvas.mim(mim_x, floor, CAPACITOR, floor + CAPACITOR / 2 - 1.0, trunk_x[CAPACITOR_ENDS[0]],
+                  floor + 0.3, trunk_x[CAPACITOR_ENDS[1]])
+for net, heights in zip(CAPACITOR_ENDS, taps):
+    tracks.extend((net, height, None) for height in heights)
 
-# Tracks on Metal2 and trunks on Metal3. Every port trunk reaches down to the lowest track, so the
-# level above can run it straight out of the cell's bottom edge.
+# Tracks on Metal2 and trunks on Metal3
 
-spans = {}
-for net, height, left, right in tracks:
-    if right is not None:
-        rect("Metal2", left, height - TRACK_WIDTH / 2, right, height + TRACK_WIDTH / 2)
-        continue
-    spans.setdefault(net, []).append(height)
-    if left is None:
-        continue
-    rect("Metal2", left, height - TRACK_WIDTH / 2, trunk_x[net] + TRUNK_WIDTH / 2, height + TRACK_WIDTH / 2)
-    via("Via2", trunk_x[net], height)
-bottom = min(min(heights) for heights in spans.values())
-for net, heights in spans.items():
-    x = trunk_x[net]
-    low = bottom if net in PORTS else min(heights)
-    rect("Metal3", x - TRUNK_WIDTH / 2, low - 0.3, x + TRUNK_WIDTH / 2, max(heights) + 0.3)
-for net in PORTS:
-    if net not in spans:
-        raise ValueError(f"port {net} has no wiring")
-    canvas.label("Metal3.label", net, trunk_x[net], (bottom + max(spans[net])) / 2)
-
+canvas.trunks(tracks, trunk_x, PORTS)
 canvas.write()

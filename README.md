@@ -31,11 +31,36 @@ in the dark, pulls the follower's drain node down at once, so M4 at full drive
 sets the rising edge. Its gate returns to rest through 37.5 kOhm within about
 35 ns, so the boost has let go by the time OUT arrives. Both edges are then set
 by M4 and its replica, and they track each other over corners and mismatch.
-The buffer is drawn by `layout/buffer.py` in 101.4 x 92.1 um and simulated
-from its extracted netlist, with the parallel fingers of each device merged,
-in every bench that holds it.
 
-![buffer layout](doc/buffer_layout.png)
+## Layout
+
+Each block is drawn by its own klayout.db script from the kit's PCells, and
+`layout/risefalltia.py` places the four cells in a row and wires their port
+trunks through a channel of Metal4 tracks below them, with VDD and VSS as 4 um
+straps and a row of substrate ties under VSS. The feedback network is
+mirrored so that its trunks face the OTA's, which keeps the summing node IN and
+OTA_OUT short. IN runs on the channel's first track, so no other net's drop
+crosses it, with VREF beside it and VDD three tracks away. The flat
+extraction of the whole channel has 0.25 fF from VDD into IN (`signoff
+extract signoff/channel.toml risefalltia`). Every bench simulates the blocks
+from their extracted netlists (capacitance only) with the parallel fingers of
+each device merged.
+
+![channel layout](doc/risefalltia_layout.png)
+
+| Cell | Script | Size (um) | Area (um2) | Matching |
+|---|---|---|---|---|
+| bias | `layout/bias.py` | 91.05 x 65.68 | 5,980 | NMOS and PMOS mirror units sharing source diffusions between dummies, rppd references as straight segments, four 10 um bypass MIMs |
+| ota | `layout/ota.py` | 46.61 x 77.88 | 3,630 | input pair ABBA twice in two-finger units with dummies, in an n-well tied to TAIL; folding sinks and the mirror each around a shared source between dummies; Miller MIM and nulling rppd above the output device |
+| feedback | `layout/feedback.py` | 83.90 x 91.55 | 7,681 | 20 units of R100 and 2 of R10 in one array of identical upright rppd segments, R10 in the middle, a dummy at each end; C100 and C10 MIMs; gates and range inverters above the array |
+| buffer | `layout/buffer.py` | 101.41 x 92.28 | 9,358 | M1 and M3 unit fingers in one common-centroid row with dummies, mirrors interdigitated with dummies, cascodes interdigitated |
+| risefalltia | `layout/risefalltia.py` | 345.70 x 129.11 | 44,633 | the four cells, the routing channel and the supply straps |
+
+The areas are the bounding boxes that signoff's LVS reports
+(`CELL.area_um2`). Each cell is DRC clean in the kit's deck and matches its
+schematic, and the top matches `circuit/risefalltia.spice` with the blocks'
+own files. The project's rule check (`make rules`) runs on every cell and on
+the top.
 
 `doc/datasheet.rst` is written for a designer who places the channel: pins,
 conditions, characteristics over the corners, curves, the model's long records
@@ -189,13 +214,13 @@ failed stands in `signoff/pending`, with its reason. On a new machine
 
 | Command | What it does |
 |---|---|
-| `make channel` | draws the buffer, then runs every bench of the channel at tt and prints its figures (`CORNER=ss_cold` for another corner) |
-| `make check` | the tests: pytest on the measurement and rule code, the rule check on the drawn buffer, then `signoff run` on each configuration in `signoff/` |
+| `make channel` | draws and extracts every cell, then runs every bench of the channel at tt and prints its figures (`CORNER=ss_cold` for another corner) |
+| `make check` | the tests: pytest on the measurement and rule code, the rule check on every drawn cell, then `signoff run` on each configuration in `signoff/` |
 | `make sim BENCH=slew CORNER=ff_hot` | one bench at one corner |
-| `make layout` | draws the buffer into `build/gds/buffer.gds` with `layout/buffer.py` |
-| `make merged` | extracts the drawn buffer with Magic and writes `build/merged/buffer.spice`, the netlist with its parallel fingers merged that every bench holding the buffer simulates; run it, or any target that simulates, after editing the layout script or the buffer's schematic |
-| `make rules` | the project's own LU.b and wide-metal spacing check on the drawn buffer |
-| `make plot` | redraws `doc/buffer_layout.png` |
+| `make layout` | draws the four blocks and the top into `build/gds/`, each with its script in `layout/` |
+| `make merged` | extracts each drawn cell with Magic and writes `build/merged/CELL.spice`, the netlist with its parallel fingers merged that every bench holding the cell simulates; run it, or any target that simulates, after editing a layout script or a schematic |
+| `make rules` | the project's own LU.b and wide-metal spacing check on every drawn cell and the top |
+| `make plot` | redraws `doc/buffer_layout.png` and `doc/risefalltia_layout.png` |
 | `make bias` | bias currents and headroom from 1.0 to 1.32 V at ss_cold and ss_hot |
 | `make blocks` | the OTA, feedback and buffer benches at the five corners |
 | `make crossings` | the block and channel benches at the corner crossings |
@@ -204,8 +229,8 @@ failed stands in `signoff/pending`, with its reason. On a new machine
 | `make range-records` | long range-switch records and an overload case on the model at the five corners |
 | `make curves` | the datasheet's curves in `doc/` (needs `python3 -m pip install matplotlib`; run `make ripple` first) |
 
-Magic extracts the drawn buffer one finger at a time, about 300 transistors.
-`layout/merge_fingers.py` merges the parallel fingers of each device into one
+Magic extracts the drawn buffer one finger at a time, about 300 transistors,
+and the whole channel about 400. `layout/merge_fingers.py` merges the parallel fingers of each device into one
 instance with the finger count as ng, the total width and the summed junction
 areas and perimeters, adds the other fingers' outer gate fringe as capacitors
 (the kit's model gives a device the fringe of one finger whatever its ng), and
@@ -265,7 +290,7 @@ it falls under 34 dB from 0.53 to 1.0 MHz up (model). Over 48 range switches and
 | Path | Contents |
 |---|---|
 | `circuit/` | the four blocks and the top, hand-written SPICE |
-| `layout/` | the buffer's drawing script, its picture script, the LU.b and wide-metal check, and the script that merges the extracted fingers |
+| `layout/` | a drawing script for each block and the top, the drawing primitives they share (`draw.py`), the picture script, the LU.b and wide-metal check, and the script that merges the extracted fingers |
 | `model/` | the Verilog-A model, its fitting code and the record scripts |
 | `bench/` | ngspice benches, one for each row and one for each block; `bench/post/` reads their raw files; `bench/model/` holds the model bench's block decks and `bench/records/` the records' decks |
 | `measure/` | raw-file reader, bandwidth, THD, slew, settling and per-event measures |
