@@ -513,6 +513,22 @@ Faults on drawn blocks.
    the model's 10 kOhm error is still 15.3 to 77.9% at the five corners
    (``signoff sim signoff/risefalltia.toml model`` on the patched copy).
 
+Fault builds at once.
+   The first full run of ``signoff/risefalltia.toml`` with three faults that
+   redraw layouts failed one of them with "the fault's build failed": the
+   kit's PCell library writes its preprocessed bondpad code to one fixed file
+   name in the temporary folder while it loads and removes it after, so two
+   KLayout runs that start together remove each other's file. Each KLayout run
+   of the Makefile now gets its own folder under ``build/tmp`` (``TMPDIR``),
+   and the three faults build and are caught.
+
+rppd body capacitance.
+   Magic extracts each rppd body's area capacitance to a node of its own,
+   tied to ground through 1 POhm (about 3.6 fF for a 19.2 um unit), so it
+   does not reach the resistor's ends. The kit's rppd model carries its own
+   area and perimeter capacitance to the body terminal, so the extracted
+   netlists count that capacitance once.
+
 Wiring estimates in the model's decks.
    The top's estimated wire loads moved from its schematic, where LVS refuses
    them, to ``bench/wiring.inc``, which ``bench/channel.inc`` includes. The

@@ -22,6 +22,7 @@ from measure import MeasureError, bandwidth, load_plot, slew_rate
 from measure.frequency import HALF_POWER_DB
 
 CONFIG = "signoff/risefalltia.toml"
+BLOCKS = ("bias", "ota", "feedback", "buffer")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SLEW_CORNERS = ("tt", "ss_cold", "ff_cold")
 COLOURS = {
@@ -44,7 +45,7 @@ class CurveError(Exception):
 
 
 def run_file(root, bench, corner, filename):
-    """A raw file from the nominal run of one bench at one corner, with the buffer extracted."""
+    """A raw file from the nominal run of one bench at one corner, with every block it holds extracted."""
     folder = root / bench / "spec" / bench / corner
     path = folder / filename
     if not path.is_file():
@@ -53,14 +54,16 @@ def run_file(root, bench, corner, filename):
             f"--samples 0 --out {root / bench}"
         )
 
-    # the captions say extracted buffer, so a run made with --schematic is refused
+    # the captions say extracted blocks, so a run made with --schematic is refused
     cells = folder / "cells.spice"
     try:
-        extracted = "* buffer, extracted" in cells.read_text()
+        text = cells.read_text()
     except OSError as error:
         raise CurveError(f"{cells}: {error.strerror}") from error
-    if not extracted:
-        raise CurveError(f"{folder} did not simulate the extracted buffer")
+    held = [name for name in BLOCKS if f".subckt {name} " in text]
+    schematic = [name for name in held if f"* {name}, extracted" not in text]
+    if not held or schematic:
+        raise CurveError(f"{folder} did not simulate every block extracted ({', '.join(schematic) or 'no block'})")
     return path
 
 
@@ -120,7 +123,7 @@ def transimpedance(root):
     caption(
         figure,
         f"doc/plots.py from signoff sim {CONFIG} ac --samples 0 at each corner, "
-        "extracted buffer (bias, OTA and feedback from schematics)",
+        "every block extracted",
     )
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     return figure
@@ -156,7 +159,7 @@ def slew(root):
         figure, grid, "time from the input edge (ns)", "OUT change (mV)",
         "Buffer output, 250 mV input steps into 10 kOhm || 5 pF",
         f"doc/plots.py from signoff sim {CONFIG} slew --samples 0 at tt, ss_cold and ff_cold, "
-        "extracted buffer (bias from its schematic); slew from 20 to 80 % of the step",
+        "buffer and bias extracted; slew from 20 to 80 % of the step",
     )
 
 
@@ -180,7 +183,7 @@ def pulse(root):
         figure, grid, "time from the photocurrent edge (ns)", "OUT above its dark level (mV)",
         "Full-scale photocurrent pulse, 1 ns edges (2.5 uA and 25 uA)",
         f"doc/plots.py from signoff sim {CONFIG} pulse --samples 0 at five corners, "
-        "extracted buffer, other blocks from their schematics",
+        "every block extracted",
     )
 
 
@@ -206,7 +209,7 @@ def noise(root):
     caption(
         figure,
         f"doc/plots.py from signoff sim {CONFIG} noise --samples 0 at each corner, "
-        "extracted buffer (bias, OTA and feedback from schematics)",
+        "every block extracted",
     )
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     return figure
@@ -262,7 +265,7 @@ def ripple(records):
     caption(
         figure,
         "doc/plots.py from make ripple: lines from the fitted model (model/ripple.py), dots from signoff sim "
-        f"{CONFIG} psrr --samples 0, extracted buffer; dotted line 34 dB",
+        f"{CONFIG} psrr --samples 0, every block extracted; dotted line 34 dB",
     )
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     return figure
