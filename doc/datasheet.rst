@@ -513,9 +513,9 @@ Curves
    Supply rejection from 10 kHz to 10 MHz, the worst of dark, mid-scale and
    full scale at each frequency (``make ripple``). The lines are the fitted
    model at each corner; the dots are the transistors' own figure at
-   100 kHz (``psrr`` bench, nominal, buffer extracted). The model's rejection
-   falls under 34 dB from 0.53 MHz up at ss_cold and from 4.7 MHz up at
-   ff_cold, and reaches 9 to 25 dB at 10 MHz.
+   100 kHz (``psrr`` bench, nominal, every block extracted). The model's
+   rejection falls under 34 dB from 0.53 MHz up at ss_cold and from 4.5 MHz
+   up at ff_cold, and reaches 9 to 25 dB at 10 MHz.
 
 .. figure:: slew.png
 
@@ -572,8 +572,9 @@ Long records on the model
 -------------------------
 
 ``make ripple`` fits the model at the five corners and runs its supply
-rejection on both ranges at dark, mid-scale and full scale. At 100 kHz the
-worst state agrees with the transistors within 1.7 dB:
+rejection on both ranges at dark, mid-scale and full scale, beside the
+transistors' own at 100 kHz (every block extracted, nominal). At 100 kHz the
+worst state agrees with the transistors within 1.8 dB:
 
 .. list-table::
    :header-rows: 1
@@ -588,71 +589,72 @@ worst state agrees with the transistors within 1.7 dB:
      - 100 kOhm
      - 50.6 (dark)
      - 50.5
-     - +0.0
-     - 18.1
+     - +0.1
+     - 17.9
    * - tt
      - 10 kOhm
      - 50.4 (dark)
      - 50.5
      - -0.1
-     - 19.4
+     - 19.2
    * - ss_cold
      - 100 kOhm
      - 44.3 (full)
      - 46.1
-     - -1.7
-     - 9.0
+     - -1.8
+     - 8.9
    * - ss_cold
      - 10 kOhm
      - 43.8 (full)
-     - 43.4
-     - +0.4
+     - 43.3
+     - +0.5
      - 9.3
    * - ss_hot
      - 100 kOhm
      - 47.5 (full)
-     - 48.7
-     - -1.2
-     - 10.0
+     - 48.8
+     - -1.3
+     - 9.9
    * - ss_hot
      - 10 kOhm
      - 46.4 (full)
-     - 45.5
+     - 45.4
      - +1.0
-     - 10.7
+     - 10.6
    * - ff_cold
      - 100 kOhm
      - 51.5 (dark)
      - 51.3
-     - +0.1
-     - 22.6
+     - +0.2
+     - 22.3
    * - ff_cold
      - 10 kOhm
      - 51.4 (dark)
      - 51.4
      - +0.0
-     - 24.8
+     - 24.5
    * - ff_hot
      - 100 kOhm
      - 44.5 (dark)
      - 44.5
-     - -0.1
-     - 19.0
+     - -0.0
+     - 18.5
    * - ff_hot
      - 10 kOhm
      - 44.5 (dark)
      - 44.4
      - +0.1
-     - 21.4
+     - 21.1
 
 Where the rejection is high (dark and mid-scale at the slow corners, 53 to
 62 dB), the OTA's and the buffer's paths partly cancel, and the model differs
-from the transistors by up to 5.3 dB there (61.1 against 55.8 dB at ss_cold,
+from the transistors by up to 5.9 dB there (61.1 against 55.2 dB at ss_cold,
 100 kOhm, dark).
 
 ``make range-records`` runs 48 range switches (24 each way) and 48
 photocurrent steps between dark, mid-scale and full scale of the 100 kOhm
-range, 5 us apart, on the model at each corner. Photocurrent edges are 1 ns
+range, 5 us apart, on the model at each corner, fitted with every block
+extracted (2026-12-25). Photocurrent edges are 1 ns
 and the range pin's edges 10 ns through its 1 kOhm. Settling is to within
 2.5 mV (1% of full scale) of the next level.
 
@@ -666,35 +668,35 @@ and the range pin's edges 10 ns through its 1 kOhm. Settling is to within
      - Below dark on a switch
      - Overload recovery (us)
    * - tt
-     - 0.408
-     - 0.399
-     - 22.76
-     - none (0.28 mV above the band at full scale)
-     - 0.191
+     - 0.411
+     - 0.402
+     - 22.79
+     - none (0.31 mV above the band at full scale)
+     - 0.193
    * - ss_cold
-     - 0.517
-     - 0.509
-     - 20.63
-     - none (static level 22.62 mV above the band)
-     - 0.208
+     - 0.521
+     - 0.512
+     - 20.56
+     - none (static level 22.64 mV above the band)
+     - 0.209
    * - ss_hot
-     - 0.511
-     - 0.502
-     - 27.49
-     - none (static level 27.89 mV above the band)
-     - 0.226
+     - 0.515
+     - 0.505
+     - 27.45
+     - none (static level 27.92 mV above the band)
+     - 0.227
    * - ff_cold
-     - 0.318
-     - 0.310
-     - 20.47
+     - 0.320
+     - 0.312
+     - 20.60
      - 0.01 mV below dark
-     - 0.186
+     - 0.188
    * - ff_hot
-     - 0.308
-     - 0.299
-     - 28.82
-     - 6.06 mV below dark
-     - 0.219
+     - 0.310
+     - 0.301
+     - 29.22
+     - 6.45 mV below dark
+     - 0.220
 
 Every large excursion comes from switching from 100 kOhm to 10 kOhm at full
 scale, where OUT drops by 225 mV and passes its new level. Switches to
@@ -735,7 +737,7 @@ Load
 Supply
    The rejection is 41 dB or more at 100 kHz with mismatch (``psrr`` row),
    but it falls with frequency: the model puts it under 34 dB from 0.53 to
-   4.7 MHz up, depending on the corner. Decouple VDD locally, or keep the
+   4.5 MHz up, depending on the corner. Decouple VDD locally, or keep the
    logic's clock and its harmonics off this supply above a few MHz.
 
 Overload

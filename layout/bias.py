@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CONTACT_TO_GATE, Canvas, um  # noqa: E402
+from draw import TRACK_WIDTH, TRUNK_WIDTH, Canvas, seg_height, seg_terminals, seg_width, um  # noqa: E402
 
 # Device sizes: finger width and length in um. Every device keeps the single finger of its
 # schematic, so the references match the ota's and buffer's units finger for finger.
@@ -34,35 +34,45 @@ NETS = {
     "MPC4": ("IBUF", "VBPC", "p4"),
 }
 
-# rppd width and length in um, each one straight segment, and its two ends
-RESISTORS = {
-    "XRC": (0.5, 38.0, ("IREF", "VBN")),
-    "XRJ": (2.0, 2.0, ("IREF", "VBNC")),
-    "XRPC": (0.5, 76.0, ("pc2", "VBPC")),
-}
+# XRJ lies flat at the end of the NMOS mirror row, one PCell segment.
+XRJ = {"kind": "rppd", "width": 2.0, "length": 2.0, "count": 1, "ends": ("IREF", "VBNC")}
 
-# cap_cmim, top plate first, each bypass to its own rail
+# XRC and XRPC stand upright side by side, each cut into equal segments in series (rppd width and
+# length in um, segments, ends). Every extra segment adds the resistance of two contact heads
+# (140 Ohm at 0.5 um), which is why XRC keeps two. Its 10 uA then lifts VBNC by about 1.4 mV
+# above the schematic's.
+CHAINS = {
+    "XRC": (0.5, 38.0, 2, ("IREF", "VBN")),
+    "XRPC": (0.5, 76.0, 4, ("pc2", "VBPC")),
+}
+# lower Metal1 head of an upright rppd, and the implant's reach past the body, in um
+HEAD_BOTTOM = (-0.43, -0.13)
+HEAD_REACH = 0.61
+# 0.45 um of SalBlock between neighbours (Sal.b asks 0.42)
+CHAIN_PITCH = 1.35
+
+# cap_cmim side in um; bottom up, top plate first
 MIM_SIDE = 10.0
-CAPACITORS = {"CBN": ("VBN", "VSS"), "CBNC": ("VBNC", "VSS"), "CBP": ("VDD", "VBP"), "CBPC": ("VDD", "VBPC")}
+CAPACITORS = [("CBN", "VBN", "VSS"), ("CBNC", "VBNC", "VSS"), ("CBP", "VDD", "VBP"), ("CBPC", "VDD", "VBPC")]
 
 PORTS = ["VDD", "VSS", "IREF", "VBN", "VBNC", "VBP", "VBPC", "IBUF"]
 # rails outermost, VBN and VBP each beside the rail it is bypassed to
 TRUNK_ORDER = ["VSS", "VBN", "n0", "VBNC", "IREF", "n1", "VBPC", "pc2", "IBUF", "p4", "p1", "VBP", "VDD"]
 
-# Drawing pitches in um
-SEGMENT_GAP = 1.0
+# Drawing pitches in um. Neighbouring PMOS segments must either sit 0.36 um apart or less, where
+# their pSD merges, or 0.67 um apart or more (pSD.b). The rows take 0.3 um.
+SEGMENT_GAP = 0.3
+XRJ_GAP = 1.0
 TRACK_PITCH = 0.8
-TRACK_WIDTH = 0.38
-TRUNK_PITCH = 1.0
-TRUNK_WIDTH = 0.6
+TRUNK_PITCH = 0.85
 ROW_GAP = 0.8
-RESISTOR_END = 0.61
+WELL_GAP = 1.2
 
 canvas = Canvas("bias")
 rect, square, via, stub, pcell = canvas.rect, canvas.square, canvas.via, canvas.stub, canvas.pcell
 
 
-# Segments: one diffusion of fingers, or one rppd
+# Segments
 
 def device(name, flip=False):
     kind, width, length = DEVICES[name]
@@ -85,75 +95,60 @@ def dummy(like, net, count=2):
     return {"kind": kind, "width": width, "length": length, "columns": [net] * (count + 1), "gates": [net] * count}
 
 
-def resistor(name):
-    width, length, ends = RESISTORS[name]
-    return {"kind": "rppd", "width": width, "length": length, "ends": ends}
+def chain_segments():
+    """Upright rppd segments left to right: (width, length, place in its chain), and the chains' ends."""
+    segments, ends = [], []
+    for name, (width, length, count, (first, last)) in CHAINS.items():
+        # both ends must come out at the lower heads
+        if count % 2:
+            raise ValueError(f"{name} needs an even number of segments")
+        start = len(segments)
+        segments += [(width, length / count, step) for step in range(count)]
+        ends += [(first, start), (last, start + count - 1)]
+    return segments, ends
 
 
-def seg_width(seg):
-    if seg["kind"] == "rppd":
-        return seg["length"] + 2 * RESISTOR_END
-    return len(seg["gates"]) * (seg["length"] + CONTACT_TO_GATE) + 0.3
+# Floorplan. The NMOS mirror row runs across the bottom over the substrate tie, and the PMOS
+# mirror row across the top under its well tie. Between them the cascode rows and the upright
+# resistors stand in a narrow column on the left, and the capacitors are stacked between that
+# column and the trunks, over the column's tracks.
 
+MIRROR_N = {"segments": [dummy("MN0", "VSS"), pair("MN0", "MN1"), dummy("MN0", "VSS"), device("MN3"), XRJ]}
+CASCODE_N = {"segments": [dummy("MNC0", "VSS"), device("MNC0", flip=True), device("MNC1"), dummy("MNC0", "VSS")]}
+CASCODE_P = {"segments": [dummy("MPC1", "VDD"), device("MPC1", flip=True), device("MPC4"), dummy("MPC1", "VDD")], "well": "VDD"}
+MIRROR_P = {"segments": [dummy("MP1", "VDD"), pair("MP1", "MP4"), dummy("MP1", "VDD"), device("MP3")], "well": "VDD", "tie": True}
+SEGMENT_ROWS = [MIRROR_N, CASCODE_N, CASCODE_P, MIRROR_P]
 
-def seg_height(seg):
-    return seg["width"] + (0.2 if seg["kind"] == "rppd" else 0.18)
-
-
-def seg_terminals(seg):
-    """(net, x, y, side) in segment coordinates: where a stub leaves for a track above or below."""
-    if seg["kind"] == "rppd":
-        first, last = seg["ends"]
-        middle = seg["width"] / 2
-        return [(first, seg_width(seg) - RESISTOR_END + 0.28, middle, "down"), (last, RESISTOR_END - 0.28, middle, "up")]
-    pitch = seg["length"] + CONTACT_TO_GATE
-    terminals = [(net, 0.15 + index * pitch, seg["width"], "up") for index, net in enumerate(seg["columns"])]
-    terminals += [(net, 0.34 + index * pitch + seg["length"] / 2, -0.35, "down") for index, net in enumerate(seg["gates"])]
-    return terminals
-
-
-# Rows bottom up, each ending at the trunks
-
-ROWS = [
-    {"tap": "VSS"},
-    {"segments": [dummy("MN0", "VSS"), pair("MN0", "MN1"), dummy("MN0", "VSS"), device("MN3")]},
-    {"segments": [dummy("MNC0", "VSS"), device("MNC0", flip=True), device("MNC1"), dummy("MNC0", "VSS")]},
-    {"tap": "VSS"},
-    {"segments": [resistor("XRPC")]},
-    {"segments": [resistor("XRC"), resistor("XRJ")]},
-    {
-        "segments": [
-            dummy("MP1", "VDD"), pair("MP1", "MP4"), dummy("MP1", "VDD"), device("MP3"),
-            dummy("MPC1", "VDD"), device("MPC1", flip=True), device("MPC4"), dummy("MPC1", "VDD"),
-        ],
-        "well": "VDD",
-        "gap": 1.2,
-    },
-]
-
-for row in ROWS:
-    x = 0.0
-    for seg in row.get("segments", []):
+# row offsets keep the well edge and the tracks' starts at x >= 0
+WELL_EDGE = 0.31
+for row in SEGMENT_ROWS:
+    x = row["left"] = WELL_EDGE if "well" in row else 0.15
+    for seg in row["segments"]:
+        x += XRJ_GAP - SEGMENT_GAP if seg["kind"] == "rppd" else 0.0
         seg["x"] = x
         x += seg_width(seg) + SEGMENT_GAP
-    row["width"] = x - SEGMENT_GAP
+    row["right"] = x - SEGMENT_GAP
 
-uses = {}
-for row in ROWS:
-    for seg in row.get("segments", []):
+CHAIN_SEGMENTS, CHAIN_ENDS = chain_segments()
+chain_width = (len(CHAIN_SEGMENTS) - 1) * CHAIN_PITCH + CHAIN_SEGMENTS[-1][0] + 0.4
+column_width = max(CASCODE_N["right"], CASCODE_P["right"], chain_width)
+# plates clear of the well edge
+mim_left = column_width + 0.31
+plate = MIM_SIDE + 1.2
+cell_width = max(mim_left + plate, MIRROR_N["right"], MIRROR_P["right"])
+trunk_x = {net: cell_width + 0.4 + TRUNK_WIDTH / 2 + TRUNK_PITCH * index for index, net in enumerate(TRUNK_ORDER)}
+
+terminal_nets = {}
+for row in SEGMENT_ROWS:
+    for seg in row["segments"]:
         for net, *_ in seg_terminals(seg):
-            uses[net] = uses.get(net, 0) + 1
-routed = {net for net, count in uses.items() if count > 1} | set(PORTS)
-missing = routed - set(TRUNK_ORDER)
+            terminal_nets[net] = terminal_nets.get(net, 0) + 1
+for net, _ in CHAIN_ENDS:
+    terminal_nets[net] = terminal_nets.get(net, 0) + 1
+routed = {net for net, count in terminal_nets.items() if count > 1} | set(PORTS)
+missing = routed - set(trunk_x)
 if missing:
     raise ValueError(f"nets without a trunk: {sorted(missing)}")
-
-cell_width = max(row["width"] for row in ROWS)
-for row in ROWS:
-    row["left"] = cell_width - row["width"] if "segments" in row else 0.0
-    for seg in row.get("segments", []):
-        seg["x"] += row["left"]
-trunk_x = {net: cell_width + 1.5 + TRUNK_PITCH * index for index, net in enumerate(TRUNK_ORDER)}
 tracks = []
 
 
@@ -162,129 +157,142 @@ def plan(row):
     counts = {}
     for seg in row["segments"]:
         for net, _, _, side in seg_terminals(seg):
-            if net in routed:
-                counts[side, net] = counts.get((side, net), 0) + 1
-    well = row.get("well")
+            counts[side, net] = counts.get((side, net), 0) + 1
+    tie = row.get("well") if row.get("tie") else None
     below = sorted((key for key in counts if key[0] == "down"), key=lambda key: (-counts[key], key[1]))
-    above = sorted(key for key in counts if key[0] == "up" and key[1] != well)
-    has_gates = any(seg["kind"] != "rppd" for seg in row["segments"])
+    above = sorted(key for key in counts if key[0] == "up" and key[1] != tie)
     device_top = max(seg_height(seg) for seg in row["segments"])
-    heights = {key: (-0.35 if has_gates else -0.55) - TRACK_PITCH * index for index, key in enumerate(below)}
+    heights = {key: -0.35 - TRACK_PITCH * index for index, key in enumerate(below)}
     heights |= {key: device_top + 0.55 + TRACK_PITCH * index for index, key in enumerate(above)}
-    if well:
-        heights["up", well] = device_top + 0.55 + TRACK_PITCH * (len(above) - 1) + 1.2
+    if tie:
+        heights["up", tie] = device_top + 0.55 + TRACK_PITCH * (len(above) - 1) + 1.2
     low = min([-0.5] + [height - TRACK_WIDTH / 2 for height in heights.values()])
-    high = max([device_top] + [height + (0.74 if key == ("up", well) else TRACK_WIDTH / 2) for key, height in heights.items()])
-    return heights, (min(low, -0.31) if well else low), high
+    high = max([device_top] + [height + (0.74 if key == ("up", tie) else TRACK_WIDTH / 2) for key, height in heights.items()])
+    row.update(heights=heights, low=min(low, -0.31) if row.get("well") else low, high=high, top=device_top)
 
 
-def draw_segment(seg, y):
-    if seg["kind"] == "rppd":
-        pcell("rppd", seg["x"] + RESISTOR_END, y, flip=True, w=um(seg["width"]), l=um(seg["length"]), b="0")
-    else:
-        canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], seg["x"], y)
+for row in SEGMENT_ROWS:
+    plan(row)
+
+# The first track sits 0.9 um under the heads: any closer and the Metal1 between a head and its
+# landing pad is a notch under 0.18 um (M1.b).
+chain_nets = sorted({net for net, _ in CHAIN_ENDS})
+chain_heights = {net: -0.9 - TRACK_PITCH * index for index, net in enumerate(chain_nets)}
+chain_low = min(chain_heights.values()) - TRACK_WIDTH / 2
+chain_high = CHAIN_SEGMENTS[0][1] + HEAD_REACH
 
 
-def draw_tap(kind, net, left, y, width):
-    tracks.append((net, canvas.tap(kind, left, y, width), left + 0.2))
+# Heights. The capacitor stack sets the distance between the two mirror rows, with a 3 um gap
+# under each plate for its taps and 0.5 um to the devices above and below.
+
+MIM_GAP = 3.0
+TIE_HEIGHT = 1.0
+
+tie_y = 0.03
+MIRROR_N["y"] = tie_y + TIE_HEIGHT + ROW_GAP - MIRROR_N["low"]
+CASCODE_N["y"] = MIRROR_N["y"] + MIRROR_N["high"] + ROW_GAP - CASCODE_N["low"]
+chain_y = CASCODE_N["y"] + CASCODE_N["high"] + ROW_GAP - chain_low
+stack_bottom = MIRROR_N["y"] + MIRROR_N["top"] + 0.5
+stack_top = stack_bottom + len(CAPACITORS) * (MIM_GAP + plate)
+
+# The cascode PMOS row sits under the mirror row in the same well and gets a tie strip of its own
+# below it, because the upper tie alone would leave its lowest P+ 20.1 um away (LU.a).
+column_top = chain_y + chain_high + WELL_GAP + 0.31 + TIE_HEIGHT + 0.3
+column_top += -CASCODE_P["low"] + CASCODE_P["high"] + ROW_GAP - MIRROR_P["low"]
+MIRROR_P["y"] = max(stack_top + 0.5, column_top)
+CASCODE_P["y"] = MIRROR_P["y"] + MIRROR_P["low"] - ROW_GAP - CASCODE_P["high"]
+lower_tie_y = CASCODE_P["y"] + CASCODE_P["low"] - 0.3 - TIE_HEIGHT
 
 
-# Rows
+# Segment rows
 
-y_top = 0.0
-for row in ROWS:
-    if "tap" in row:
-        y = y_top + ROW_GAP
-        draw_tap("ptap1", row["tap"], 0.0, y, cell_width)
-        y_top = y + 1.03
-        continue
-    heights, low, high = plan(row)
-    well = row.get("well")
-    y = y_top + row.get("gap", ROW_GAP) - low
-    lefts = {}
+def draw_row(row):
+    y, heights, tie = row["y"], row["heights"], row.get("well") if row.get("tie") else None
+    ends = {}
     for seg in row["segments"]:
-        draw_segment(seg, y)
+        if seg["kind"] == "rppd":
+            canvas.resistor(seg, seg["x"], y)
+        else:
+            canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], seg["x"], y)
         for net, tx, ty, side in seg_terminals(seg):
             x = seg["x"] + tx
-            if (side, net) == ("up", well):
+            if (side, net) == ("up", tie):
                 rect("Metal1", x - 0.08, y + ty, x + 0.08, y + heights[side, net])
-            else:
-                stub(x, y + ty, y + heights[side, net])
-                lefts[side, net] = min(lefts.get((side, net), x), x)
-    for key, left in lefts.items():
-        tracks.append((key[1], y + heights[key], left - 0.3))
-    if well:
-        width = max(row["width"], 4.0)
-        left = cell_width - width
-        draw_tap("ntap1", well, left, y + heights["up", well] - 0.5, width)
-        rect("NWell", left - 0.31, y - 0.31, cell_width + 0.31, y + heights["up", well] + 0.74)
-    y_top = y + high
-
-# Capacitors side by side above the rows. Each is tapped in the gap to its right and rises on
-# Metal4 to a pair of bars above the band; the leftmost takes the highest pair, so no bar
-# crosses another capacitor's riser. Bottom-plate bars sit under their top-plate bars for the
-# same reason.
-
-MIM_GAP = 6.9
-BAR_WIDTH = 1.0
-BAR_PITCH = 1.5
+                continue
+            stub(x, y + ty, y + heights[side, net])
+            ends[side, net] = min(ends.get((side, net), x), x)
+    for (side, net), left in ends.items():
+        if net in routed:
+            tracks.append((net, y + heights[side, net], left - 0.3))
+    if tie:
+        width = max(row["right"] - row["left"], 4.0)
+        tracks.append((tie, canvas.tap("ntap1", row["left"], y + heights["up", tie] - 0.5, width), row["left"] + 0.2))
 
 
-def draw_mim(x, y, top_net, bottom_net, top_bar, bottom_bar):
-    pcell("cmim", x, y, w=um(MIM_SIDE), l=um(MIM_SIDE))
-    edge = x + MIM_SIDE
+# the tie's implant reaches 0.03 um past its diffusion
+tracks.append(("VSS", canvas.tap("ptap1", 0.03, tie_y, cell_width - 0.06), 0.23))
+for row in SEGMENT_ROWS:
+    draw_row(row)
 
-    # top plate: TopMetal1 out to a TopVia1, Metal5 down to Metal4
-    plate = y + 6.0
-    rect("TopMetal1", edge - 1.5, plate, edge + 5.2, plate + 2.0)
-    rect("Metal5", edge + 2.2, plate, edge + 5.2, plate + 2.0)
-    square("TopVia1", edge + 4.4, plate + 1.0, 0.21)
-    for line in range(3):
-        via("Via4", edge + 2.7, plate + 0.55 + 0.45 * line)
-    rect("Metal4", edge + 2.2, plate + 0.25, edge + 3.2, top_bar + BAR_WIDTH / 2)
-
-    # bottom plate: Metal5 straight down to Metal4
-    bottom = y + 0.5
-    rect("Metal5", edge + 0.4, bottom, edge + 3.0, bottom + 1.5)
-    for line in range(3):
-        for column in range(3):
-            via("Via4", edge + 1.3 + 0.45 * column, bottom + 0.3 + 0.45 * line)
-    rect("Metal4", edge + 1.0, bottom, edge + 5.0, bottom + 1.5)
-    rect("Metal4", edge + 4.0, bottom, edge + 5.0, bottom_bar + BAR_WIDTH / 2)
-
-    for net, height, start in ((top_net, top_bar, edge + 2.2), (bottom_net, bottom_bar, edge + 4.0)):
-        rect("Metal4", start, height - BAR_WIDTH / 2, trunk_x[net] + TRUNK_WIDTH / 2, height + BAR_WIDTH / 2)
-        for offset in (-0.23, 0.23):
-            via("Via3", trunk_x[net], height + offset)
-        tracks.append((net, height, None))
+# one well for both PMOS rows, tied at both ends
+tie_width = max(CASCODE_P["right"] - CASCODE_P["left"], 4.0)
+tracks.append(("VDD", canvas.tap("ntap1", WELL_EDGE, lower_tie_y, tie_width), WELL_EDGE + 0.2))
+well_top = MIRROR_P["y"] + MIRROR_P["heights"]["up", "VDD"] + 0.74
+rect("NWell", 0.0, lower_tie_y - 0.31, WELL_EDGE + tie_width + 0.31, MIRROR_P["y"])
+rect("NWell", 0.0, MIRROR_P["y"] - 0.31, MIRROR_P["right"] + 0.31, well_top)
 
 
-floor = y_top + 1.6
-order = list(CAPACITORS)
-for index, name in enumerate(order):
-    level = 2 * (len(order) - 1 - index)
-    bottom_bar = floor + MIM_SIDE + 1.2 + BAR_PITCH * level
-    draw_mim(0.6 + index * (MIM_SIDE + MIM_GAP), floor, *CAPACITORS[name], bottom_bar + BAR_PITCH, bottom_bar)
+# Upright resistors, each chain joined by Metal1 at alternate ends
 
-# Tracks on Metal2 and trunks on Metal3. Every port trunk reaches down to the lowest Metal3,
-# since the top extends it straight down out of the cell.
+lefts = [0.2 + CHAIN_PITCH * index for index in range(len(CHAIN_SEGMENTS))]
+for index, (width, length, step) in enumerate(CHAIN_SEGMENTS):
+    pcell("rppd", lefts[index], chain_y, w=um(width), l=um(length), b="0")
+    if step:
+        low, high = (length + 0.13, length + 0.43) if step % 2 else HEAD_BOTTOM
+        rect("Metal1", lefts[index - 1] + 0.02, chain_y + low, lefts[index] + width - 0.02, chain_y + high)
 
-spans = {}
-for net, height, left in tracks:
-    spans.setdefault(net, []).append(height)
-    if left is None:
-        continue
-    rect("Metal2", left, height - TRACK_WIDTH / 2, trunk_x[net] + TRUNK_WIDTH / 2, height + TRACK_WIDTH / 2)
-    via("Via2", trunk_x[net], height)
-for net in PORTS:
-    if net not in spans:
-        raise ValueError(f"port {net} has no wiring")
-bottom = min(min(heights) for heights in spans.values())
-for net, heights in spans.items():
-    x = trunk_x[net]
-    low = bottom if net in PORTS else min(heights)
-    rect("Metal3", x - TRUNK_WIDTH / 2, low - 0.45, x + TRUNK_WIDTH / 2, max(heights) + 0.45)
-for net in PORTS:
-    canvas.label("Metal3.label", net, trunk_x[net], (bottom + max(spans[net])) / 2)
+chain_lefts = {}
+for net, index in CHAIN_ENDS:
+    x = lefts[index] + CHAIN_SEGMENTS[index][0] / 2
+    stub(x, chain_y + sum(HEAD_BOTTOM) / 2, chain_y + chain_heights[net])
+    chain_lefts[net] = min(chain_lefts.get(net, x), x)
+for net, left in chain_lefts.items():
+    tracks.append((net, chain_y + chain_heights[net], left - 0.3))
 
+
+# Capacitors stacked left of the trunks. Both taps of a plate sit in the gap under it. The bottom
+# plate drops a Metal5 tab, the top plate runs TopMetal1 down to a Metal5 island, and each lands
+# on a Metal4 bar that runs right to its trunk. The gap is set by TopMetal1, which must keep
+# 1.64 um off the capacitor below (TM1.b).
+
+def draw_mim(bottom, top_net, bottom_net):
+    gap = bottom - MIM_GAP
+    pcell("cmim", mim_left + 0.6, bottom + 0.6, w=um(MIM_SIDE), l=um(MIM_SIDE))
+    # A TopMetal1 tab that reached past the PCell's own, which ends 0.04 um beyond the MIM, would
+    # leave a sliver under 1.64 um (TM1.a).
+    island_x = mim_left + plate - 1.6
+    tab_x = island_x - 2.0
+
+    # top plate
+    rect("TopMetal1", island_x - 0.82, gap + 1.32, island_x + 0.82, bottom + 1.2)
+    square("TopVia1", island_x, gap + 1.95, 0.21)
+    rect("Metal5", island_x - 0.4, gap + 0.45, island_x + 0.4, gap + 2.4)
+
+    # bottom plate
+    rect("Metal5", tab_x - 0.4, gap + 1.45, tab_x + 0.4, bottom + 0.3)
+
+    for net, x, level in ((top_net, island_x, gap + 0.8), (bottom_net, tab_x, gap + 1.8)):
+        rect("Metal4", x - 0.4, level - 0.35, trunk_x[net] + TRUNK_WIDTH / 2, level + 0.35)
+        for offset in (-0.205, 0.205):
+            via("Via4", x + offset, level)
+            via("Via3", trunk_x[net], level + offset)
+            tracks.append((net, level + offset, None))
+
+
+for index, (_, top_net, bottom_net) in enumerate(CAPACITORS):
+    draw_mim(stack_bottom + MIM_GAP + index * (MIM_GAP + plate), top_net, bottom_net)
+
+# Tracks on Metal2 and trunks on Metal3
+
+canvas.trunks(tracks, trunk_x, PORTS)
 canvas.write()

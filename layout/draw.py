@@ -138,8 +138,8 @@ class Canvas:
         self.pcell("cmim", x, y, w=um(side), l=um(side))
         edge = x + side
 
-        # The PCell's own TopMetal1 sits 0.16 to 0.51 um inside the MIM edge, depending on the
-        # side, so the pad starts well inside it.
+        # The PCell's own TopMetal1 edge sits from 0.04 um outside to 0.51 um inside the MIM edge,
+        # depending on the side, so the pad starts well inside it.
         plate = (plate_y, plate_y + 2.0)
         self.rect("TopMetal1", edge - 1.5, plate[0], edge + PAD_WIDTH, plate[1])
         self.rect("Metal5", edge + 2.2, plate[0], edge + PAD_WIDTH, plate[1])

@@ -129,7 +129,7 @@ def summary_rows(sweeps, points):
 def print_summary(sweeps, points, rows, output):
     print(f"Supply rejection -20 log10 |OUT / VDD| from {SCRIPT} (rows in {shown(output)})")
     print(f"Model: fitted Verilog-A model from {FIT_COMMAND}")
-    print(f"Transistors: extracted buffer, nominal, from {PSRR_COMMAND}")
+    print(f"Transistors: every block extracted, nominal, from {PSRR_COMMAND}")
     print()
     header = ("corner", "range", "model lowest (dB)", "at", "model 100 kHz (dB)", "transistors 100 kHz (dB)", "difference (dB)")
     print(f"{header[0]:8} {header[1]:5} {header[2]:>17} {header[3]:>16} {header[4]:>18} {header[5]:>24} {header[6]:>15}")

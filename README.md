@@ -279,11 +279,11 @@ the same AC bench. It prints the fitted parameters beside the two errors.
 
 `make ripple` and `make range-records` use the fitted model for the records
 too long for CI, and `doc/datasheet.rst` gives their results. Both ran on
-2026-12-25 at the five corners and exited 0. At 100 kHz the model's worst
-rejection agrees with the transistors' within 1.7 dB, and at the slow corners
-it falls under 34 dB from 0.53 to 1.0 MHz up (model). Over 48 range switches and
-48 photocurrent steps a corner, every event settles to 2.5 mV within 0.52 us
-(model).
+2026-12-25 at the five corners with every block extracted, and exited 0. At
+100 kHz the model's worst rejection agrees with the transistors' within
+1.8 dB, and at the slow corners it falls under 34 dB from 0.53 to 1.0 MHz up
+(model). Over 48 range switches and 48 photocurrent steps a corner, every
+event settles to 2.5 mV within 0.52 us (model).
 
 ## Files
 
