@@ -477,7 +477,7 @@ run:
      - -4.4
 
 Figures without a limit, from ``signoff sim signoff/risefalltia.toml
-overload`` (nominal, five corners, transistors with the buffer extracted):
+overload`` (nominal, five corners, transistors with every block extracted):
 
 .. list-table::
    :header-rows: 1
@@ -495,8 +495,8 @@ overload`` (nominal, five corners, transistors with the buffer extracted):
      - -0.16 V
      - ss_cold (lowest)
    * - Recovery to within 2.5 mV after switching back to 10 kOhm
-     - 0.16 us
-     - 0.25 us
+     - 0.17 us
+     - 0.26 us
      - ss_hot
 
 Curves
@@ -561,7 +561,31 @@ plates) and leaves TopMetal2 free for the chip's supply.
    The whole channel: bias, OTA, feedback network (mirrored) and buffer from
    left to right, with the routing channel below (``make plot``).
 
-CELL_AREAS
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - bias
+     - 30.40 x 73.24
+     - 2,227
+   * - ota
+     - 46.61 x 77.88
+     - 3,630
+   * - feedback
+     - 83.90 x 91.55
+     - 7,681
+   * - buffer
+     - 101.41 x 92.28
+     - 9,358
+   * - risefalltia (top)
+     - 285.05 x 129.11
+     - 36,803
+
+The areas are the bounding boxes that signoff's LVS reports for each cell
+(``CELL.area_um2``, ``.ci/run``). The blocks fill 62% of the top; the rest is
+the routing channel, about 37 um high, and the room above the shorter blocks.
 
 .. figure:: buffer_layout.png
 
@@ -745,7 +769,7 @@ Overload
    and IN leaves VREF and falls to between -0.16 and -0.37 V with the
    benches' ideal photocurrent. A real photodiode, its anode on VSS, is
    forward-biased there and carries the excess. The channel comes back
-   within 2.5 mV of its level 0.16 to 0.25 us after the overload ends (here,
+   within 2.5 mV of its level 0.17 to 0.26 us after the overload ends (here,
    after switching back to 10 kOhm with 20 uA flowing).
 
 Model

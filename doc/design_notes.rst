@@ -501,6 +501,22 @@ Via ends on MIM bars.
    one of its substrate ties fell 0.18 um from a VSS drop's via, and ties
    now keep 2 um from every drop.
 
+Bias block area.
+   The first bias layout was 91.05 x 65.68 um (5,980 um2), mostly empty: the
+   straight 76 um XRPC set its width and the four MIMs sat in a band above
+   the rows. It is now 30.40 x 73.24 um (2,227 um2, a gating row of the
+   block's own configuration), with XRC and XRPC upright in two and four
+   series segments and the MIMs stacked beside them. Each extra segment adds
+   two contact heads, about 140 Ohm, which raises VBPC by 1.3 mV and VBNC by
+   1.4 mV. Every bias current stays within 0.02% of the schematic's and every
+   margin within 1.9 mV (``bias_sweep`` at ss_cold and ss_hot, extracted and
+   schematic). Three rule failures on the way: a Metal1 notch of 0.175 um
+   between a resistor head and the first track under it (M1.b, the track now
+   0.9 um down), TopMetal1 tabs that left slivers beside the 10 um MIMs'
+   own TopMetal1 (TM1.a, the tabs now stay inside it), and the lowest P+ of
+   the cascode row 20.1 um from the well's only tie (LU.a, a second ntap
+   strip below that row).
+
 Faults on drawn blocks.
    Once the channel configuration simulates every block from its extraction,
    a planted fault that patches only a schematic no longer changes what is

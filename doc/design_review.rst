@@ -288,7 +288,7 @@ another command is named.
      - high
      - No integrating loop on M4's drive.
      - ``overload`` bench at five corners; psrr rows at full scale
-     - recovery within 2.5 mV in 0.16 to 0.25 us after a 20 uA overload
+     - recovery within 2.5 mV in 0.17 to 0.26 us after a 20 uA overload (every block extracted)
    * - 29
      - A flat idle would not cure the overshoot: ss_hot already idles inside
        the band and overshoots 20%, and SENSE alone overshoots 18% at ff_hot.

@@ -50,11 +50,11 @@ each device merged.
 
 | Cell | Script | Size (um) | Area (um2) | Matching |
 |---|---|---|---|---|
-| bias | `layout/bias.py` | 91.05 x 65.68 | 5,980 | NMOS and PMOS mirror units sharing source diffusions between dummies, rppd references as straight segments, four 10 um bypass MIMs |
+| bias | `layout/bias.py` | 30.40 x 73.24 | 2,227 | NMOS and PMOS mirror units sharing source diffusions between dummies, the cascodes between dummies, rppd references as upright segments in series, four 10 um bypass MIMs stacked beside them |
 | ota | `layout/ota.py` | 46.61 x 77.88 | 3,630 | input pair ABBA twice in two-finger units with dummies, in an n-well tied to TAIL; folding sinks and the mirror each around a shared source between dummies; Miller MIM and nulling rppd above the output device |
 | feedback | `layout/feedback.py` | 83.90 x 91.55 | 7,681 | 20 units of R100 and 2 of R10 in one array of identical upright rppd segments, R10 in the middle, a dummy at each end; C100 and C10 MIMs; gates and range inverters above the array |
 | buffer | `layout/buffer.py` | 101.41 x 92.28 | 9,358 | M1 and M3 unit fingers in one common-centroid row with dummies, mirrors interdigitated with dummies, cascodes interdigitated |
-| risefalltia | `layout/risefalltia.py` | 345.70 x 129.11 | 44,633 | the four cells, the routing channel and the supply straps |
+| risefalltia | `layout/risefalltia.py` | 285.05 x 129.11 | 36,803 | the four cells, the routing channel and the supply straps |
 
 The areas are the bounding boxes that signoff's LVS reports
 (`CELL.area_um2`). Each cell is DRC clean in the kit's deck and matches its
