@@ -81,11 +81,11 @@ DESIGN_SIM = out=$$(signoff sim bench/design.toml $$bench --corner $$corner -j 2
 	echo "$$out"; case "$$out" in *"; see "*) status=1;; esac
 
 # bias currents and headroom against supply, slow corners
-bias:
+bias: merged
 	@status=0; for corner in ss_cold ss_hot; do bench=bias_sweep; $(DESIGN_SIM); done; exit $$status
 
 # block benches at the five corners
-blocks:
+blocks: merged
 	@status=0; \
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  for bench in $(BLOCK_BENCHES); do $(DESIGN_SIM); done; \
@@ -93,7 +93,7 @@ blocks:
 	exit $$status
 
 # block and channel benches at the corner crossings
-crossings:
+crossings: merged
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(BLOCK_BENCHES) $(CHANNEL_BENCHES); do $(DESIGN_SIM); done; \

@@ -286,19 +286,22 @@ named). They are kept here because each one narrows a margin.
 
 - The OTA's effective second pole is 2.84 times its gain-bandwidth at
   ff_hot and 2.99 times at ff_cold on the 10 kOhm range at full scale,
-  against 3 times (``make blocks``, schematic). The loop keeps 63.3 deg
-  there.
+  against 3 times (``make blocks``, schematic), and 2.67 and 2.85 times with
+  every block extracted (``make blocks``). The loop keeps 63.3 deg there.
 - The OTA's DC gain falls to 64.4 dB at ff 85 C 1.08 V on the 10 kOhm range
   at full scale, where its output-side cascode leaves saturation
-  (``make crossings``, schematic). The gain ratio there is 10.007.
+  (``make crossings``, schematic), and to 64.2 dB with every block
+  extracted. The gain ratio there is 10.007.
 - VDD - OUT at ss_cold's own full scale is 0.074 V in 16 samples against
   0.12 V (the headroom row, see the full-scale pulse notes). The rejection
   there is 41 dB at least.
 - The rise-to-fall ratio reaches 1.26 at ss 85 C 1.32 V, against the 1.25
-  aimed at (``make crossings``, schematic).
+  aimed at (``make crossings``, schematic). With every block extracted it
+  is 0.93 to 1.07 at the four crossings.
 - At ss 85 C 1.08 V with bcs passives the 10 kOhm loop keeps 58.4 deg and
   the 10 kOhm pulse overshoots by 10.3% (``make crossings``, schematic),
-  against the project's 60 deg and 10%. The buffer's 10 mV step overshot by
+  against the project's 60 deg and 10%, and 57.8 deg and 10.4% with every
+  block extracted. The buffer's 10 mV step overshot by
   21.7% there with the shorter boost recovery, whose high-pass now reaches
   down to 4.5 MHz, against 16.7% before. With 56 and 75 kOhm in RBT it came
   back to 19.5 and 18.6% but the 10 kOhm pulse at ff_hot rose to 11.9 and

@@ -174,12 +174,13 @@ another command is named.
      - medium
      - Block benches for the OTA, the feedback network and the buffer;
        every block and channel bench at the four crossings.
-     - ``make blocks``, ``make crossings``, ``make bias`` (schematic)
-     - at the crossings the ratio is 1.10 to 1.26, the rejection 42.3 dB
-       at least and the buffer overshoot 17.4% at most; ss_bcs misses the
-       project's 10 kOhm margin (58.4 deg) and pulse (10.3%), listed in
+     - ``make blocks``, ``make crossings``, ``make bias`` (every block
+       extracted)
+     - at the crossings the ratio is 0.93 to 1.07, the rejection 42.4 dB
+       at least and the buffer overshoot 17.7% at most; ss_bcs misses the
+       project's 10 kOhm margin (57.8 deg) and pulse (10.4%), listed in
        ``signoff/pending``;
-       OTA gain 64.4 dB at ff_hot_low on the 10 kOhm range at full scale,
+       OTA gain 64.2 dB at ff_hot_low on the 10 kOhm range at full scale,
        where its output cascode leaves saturation; bias within 1.9%
    * - 20
      - The halved OTA output bias does not fail model_bandwidth_10k. The

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Prints the README's per-corner table from the spec/values.csv of a run's configurations."""
+
+import sys
+from pathlib import Path
+
+from datasheet_table import rows_of
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+# label, then (configuration, row) for each figure shown in a cell
+FIGURES = [
+    ("bw, 100 kOhm (MHz)", [("risefalltia", "bandwidth_100k")]),
+    ("bw, 10 kOhm (MHz)", [("risefalltia", "bandwidth_10k")]),
+    ("rise (V/us)", [("risefalltia", "slew_rise")]),
+    ("fall (V/us)", [("risefalltia", "slew_fall")]),
+    ("rise / fall", [("risefalltia", "slew_ratio")]),
+    ("psrr, 100k (dB)", [("risefalltia", "psrr_100k")]),
+    ("psrr, 10k (dB)", [("risefalltia", "psrr_10k")]),
+    ("psrr, 100k, whole channel extracted flat (dB)", [("channel", "psrr_100k")]),
+    ("phase margin, 100k / 10k (deg)", [("risefalltia", "stability_100k"), ("risefalltia", "stability_10k")]),
+    ("phase margin, 10k, OTA configuration (deg)", [("ota", "stability_10k")]),
+    ("gain ratio, feedback configuration", [("feedback", "gain_ratio")]),
+    ("model bandwidth error, 100k / 10k (%)", [("risefalltia", "model_bandwidth_100k"), ("risefalltia", "model_bandwidth_10k")]),
+    ("buffer 10 mV step overshoot (%)", [("risefalltia", "stability_buffer")]),
+    ("pulse overshoot, 10k (%)", [("risefalltia", "pulse_overshoot_10k")]),
+    ("pulse settling, 100k / 10k (us)", [("risefalltia", "pulse_settling_100k"), ("risefalltia", "pulse_settling_10k")]),
+    ("gain error (%)", [("risefalltia", "function_corners")]),
+    ("gain error, bias configuration (%)", [("bias", "function_corners")]),
+    ("buffer 250 mV step overshoot (%)", [("buffer", "step_overshoot")]),
+    ("VDD - OUT at the corner's full scale (V)", [("buffer", "headroom_full_scale")]),
+]
+
+
+def cell(entries, corner):
+    values = [value for where, value, _ in entries if where == corner or where.startswith(corner + " sample ")]
+    if not values:
+        return "-"
+    low, high = min(values), max(values)
+    return f"{low:.3g}" if f"{low:.3g}" == f"{high:.3g}" else f"{low:.3g}-{high:.3g}"
+
+
+def main(folder):
+    tables = {}
+    print("| Figure | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for label, figures in FIGURES:
+        columns = []
+        for config, row in figures:
+            if config not in tables:
+                tables[config] = rows_of(Path(folder) / config / "spec" / "values.csv")
+            if row not in tables[config]:
+                sys.exit(f"{folder}/{config}: row {row} has no figure")
+            columns.append([cell(tables[config][row], corner) for corner in CORNERS])
+        print(f"| {label} | " + " | ".join(" / ".join(parts) for parts in zip(*columns)) + " |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: corner_table.py build/signoff")
+    main(sys.argv[1])

@@ -69,16 +69,17 @@ and usage notes.
 ## Results
 
 Every figure below is from `bash .ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, on 2026-12-25, which took 8 min 31 s on 8
+beside it and an empty HOME, on 2026-12-25, which took CI_TIME on 8
 cores. It runs `make check`: the pytest tests, the model's compilation,
-the rule check, and `signoff run` on `signoff/buffer.toml` and
-`signoff/risefalltia.toml` at the five corners, tt (1.2 V, 27 C), ss_cold and
-ss_hot (1.08 V, -20 and 85 C, wcs passives), ff_cold and ff_hot (1.32 V, -20
-and 85 C, bcs passives). The buffer is simulated from its extracted layout
-(capacitance only, parallel fingers merged) and the bias, OTA and feedback
-blocks from their schematics, with junction areas and estimated wire loads.
-The rows marked with samples ran 16 fixed-seed mismatch samples at each
-corner. Worst is the worst figure over the corners and samples, and Where
+the rule check on every drawn cell, and `signoff run` on each configuration
+in `signoff/` at the five corners, tt (1.2 V, 27 C), ss_cold and ss_hot
+(1.08 V, -20 and 85 C, wcs passives), ff_cold and ff_hot (1.32 V, -20 and
+85 C, bcs passives). The channel's configuration, `signoff/risefalltia.toml`,
+simulates all four blocks from their extracted layouts (capacitance only,
+parallel fingers merged) with the wiring between them estimated
+(`bench/wiring.inc`), and `signoff/channel.toml` simulates the whole channel
+extracted flat from its top layout. The rows marked with samples ran 16
+fixed-seed mismatch samples at each corner. Worst is the worst figure over the corners and samples, and Where
 says where it fell. The model rows compare the fitted Verilog-A model's
 bandwidth with the transistors'. The rows after range_switch_settling are the
 project's own targets past the specification. The tables are printed by
@@ -169,26 +170,25 @@ scale on each range. The gain error at the slow and fast corners is mostly the
 rppd sheet resistance (wcs +10%, bcs -10%). The power counts IREF's 10 uA,
 which the bench draws from the same supply.
 
-Design runs outside CI (schematic, `bench/design.toml`): `make bias` holds
-every bias current within 1.9% of IREF and every mirror 0.157 V or more above
-its source rail from 1.0 to 1.32 V at ss_cold and ss_hot (an earlier run; the
-bias block has not changed since). After the last circuit change on
-2026-12-25, `make blocks` runs the OTA, feedback and buffer benches at the five corners,
-and `make crossings` runs them with ac, thd, noise, function, slew,
-stability, psrr and pulse at ss 85 C 1.32 V, ff 85 C 1.08 V, ff with wcs
-passives and ss with bcs passives. At the crossings the bandwidth is 1.46
-and 6.25 MHz or more, THD -63.7 dBc or better, rejection 42.3 dB or more,
-rise over fall 1.10 to 1.26 and the buffer's 10 mV step overshoot 17.4% at
-most. One crossing misses two of the project's own figures and is listed in
-`signoff/pending`: at ss 85 C 1.08 V with bcs passives the 10 kOhm loop keeps
-58.4 deg (against 60) and the 10 kOhm pulse overshoots by 10.3% (against 10%).
-Two OTA budgets are missed with no row missed: its DC gain falls to 64.4 dB
-at ff 85 C 1.08 V on the 10 kOhm range at full scale, where its output-side
-cascode leaves saturation, and its effective second pole is 2.84 and 2.99
-times its gain-bandwidth at ff_hot and ff_cold on that range at full scale,
-against 3. With OUT held at mid-scale and the input 150 mV off balance, the
-buffer sources 1.35 to 1.49 times its idle current and sinks 2.27 to 3.68
-times it.
+Design runs outside CI (`bench/design.toml`, every block extracted, nominal,
+2026-12-25): `make bias` holds every bias current within 1.9% of IREF and
+every mirror 0.158 V or more above its source rail from 1.0 to 1.32 V at
+ss_cold and ss_hot. `make blocks` runs the OTA, feedback and buffer benches at
+the five corners, and `make crossings` runs them with ac, thd, noise,
+function, slew, stability, psrr and pulse at ss 85 C 1.32 V, ff 85 C 1.08 V,
+ff with wcs passives and ss with bcs passives. At the crossings the bandwidth
+is 1.45 and 6.25 MHz or more, THD -63.5 dBc or better, rejection 42.4 dB or
+more, rise over fall 0.93 to 1.07 and the buffer's 10 mV step overshoot 17.7%
+at most. One crossing misses two of the project's own figures and is listed
+in `signoff/pending`: at ss 85 C 1.08 V with bcs passives the 10 kOhm loop
+keeps 57.8 deg (against 60) and the 10 kOhm pulse overshoots by 10.4%
+(against 10%). Two OTA budgets are missed with no row missed: its DC gain
+falls to 64.2 dB at ff 85 C 1.08 V on the 10 kOhm range at full scale, where
+its output-side cascode leaves saturation, and its effective second pole is
+2.67 and 2.85 times its gain-bandwidth at ff_hot and ff_cold on that range at
+full scale, against 3 (2.84 and 2.99 on the schematic). With OUT held at
+mid-scale and the input 150 mV off balance, the buffer sources 1.35 to 1.53
+times its idle current and sinks 2.27 to 3.68 times it.
 
 ## Ports
 
