@@ -8,19 +8,19 @@ from datasheet_table import rows_of
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
-# label, then (configuration, row) for each figure shown in a cell
+# label, then (configuration, row) for each figure shown in a cell, and the significant digits
 FIGURES = [
     ("bw, 100 kOhm (MHz)", [("risefalltia", "bandwidth_100k")]),
     ("bw, 10 kOhm (MHz)", [("risefalltia", "bandwidth_10k")]),
     ("rise (V/us)", [("risefalltia", "slew_rise")]),
     ("fall (V/us)", [("risefalltia", "slew_fall")]),
-    ("rise / fall", [("risefalltia", "slew_ratio")]),
+    ("rise / fall", [("risefalltia", "slew_ratio")], 4),
     ("psrr, 100k (dB)", [("risefalltia", "psrr_100k")]),
     ("psrr, 10k (dB)", [("risefalltia", "psrr_10k")]),
     ("psrr, 100k, whole channel extracted flat (dB)", [("channel", "psrr_100k")]),
     ("phase margin, 100k / 10k (deg)", [("risefalltia", "stability_100k"), ("risefalltia", "stability_10k")]),
     ("phase margin, 10k, OTA configuration (deg)", [("ota", "stability_10k")]),
-    ("gain ratio, feedback configuration", [("feedback", "gain_ratio")]),
+    ("gain ratio, feedback configuration", [("feedback", "gain_ratio")], 5),
     ("model bandwidth error, 100k / 10k (%)", [("risefalltia", "model_bandwidth_100k"), ("risefalltia", "model_bandwidth_10k")]),
     ("buffer 10 mV step overshoot (%)", [("risefalltia", "stability_buffer")]),
     ("pulse overshoot, 10k (%)", [("risefalltia", "pulse_overshoot_10k")]),
@@ -32,26 +32,26 @@ FIGURES = [
 ]
 
 
-def cell(entries, corner):
+def cell(entries, corner, digits):
     values = [value for where, value, _ in entries if where == corner or where.startswith(corner + " sample ")]
     if not values:
         return "-"
-    low, high = min(values), max(values)
-    return f"{low:.3g}" if f"{low:.3g}" == f"{high:.3g}" else f"{low:.3g}-{high:.3g}"
+    low, high = (f"{value:.{digits}g}" for value in (min(values), max(values)))
+    return low if low == high else f"{low}-{high}"
 
 
 def main(folder):
     tables = {}
     print("| Figure | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
-    for label, figures in FIGURES:
+    for label, figures, *digits in FIGURES:
         columns = []
         for config, row in figures:
             if config not in tables:
                 tables[config] = rows_of(Path(folder) / config / "spec" / "values.csv")
             if row not in tables[config]:
                 sys.exit(f"{folder}/{config}: row {row} has no figure")
-            columns.append([cell(tables[config][row], corner) for corner in CORNERS])
+            columns.append([cell(tables[config][row], corner, (digits or [3])[0]) for corner in CORNERS])
         print(f"| {label} | " + " | ".join(" / ".join(parts) for parts in zip(*columns)) + " |")
 
 

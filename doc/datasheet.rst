@@ -118,7 +118,7 @@ Electrical characteristics
 
 From ``bash .ci/run`` on a clean clone, which runs ``make check``:
 ``signoff run signoff/risefalltia.toml`` at the five corners, transistors with
-the buffer extracted from its layout, and 16 fixed-seed mismatch samples a
+every block extracted from its layout, and 16 fixed-seed mismatch samples a
 corner on the rows that name samples. Min and max are over the corners and
 samples, and typ is tt (the mean of its 16 samples where the row ran samples).
 ``doc/datasheet_table.py`` prints the table from that run's
@@ -136,101 +136,101 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - Runs
      - Netlist
    * - -3 dB bandwidth, 100 kOhm range
-     - 1.492
-     - 1.853
-     - 2.383
+     - 1.482
+     - 1.841
+     - 2.366
      - MHz
      - >= 1
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - -3 dB bandwidth, 10 kOhm range
-     - 6.189
-     - 8.027
-     - 10.71
+     - 6.156
+     - 8.005
+     - 10.73
      - MHz
      - >= 5
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - transimpedance of the 100 kOhm range over the 10 kOhm range, with mismatch
-     - 9.94
-     - 10
-     - 10.04
+     - 9.913
+     - 10.01
+     - 10.06
      - 
      - >= 9.7 and <= 10.3
      - 80 (80 samples)
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - buffer rising slew into the load
-     - 11.08
-     - 24.18
-     - 42.15
+     - 11.05
+     - 24.15
+     - 42.96
      - V/us
      - >= 10
      - 80 (80 samples)
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - buffer falling slew into the load
-     - 14.26
-     - 25.25
-     - 39.35
+     - 14.3
+     - 25.48
+     - 39.44
      - V/us
      - >= 10
      - 80 (80 samples)
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - buffer rising slew over falling slew
-     - 0.7687
-     - 0.9571
-     - 1.205
+     - 0.7426
+     - 0.9475
+     - 1.206
      - 
      - >= 0.7 and <= 1.4
      - 80 (80 samples)
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - THD, 100 kOhm range
-     - -65.96
-     - -65.96
-     - -58.72
+     - -65.95
+     - -65.95
+     - -58.65
      - dBc
      - <= -40
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - THD, 10 kOhm range
-     - -65.59
-     - -65.59
-     - -57.81
+     - -65.58
+     - -65.58
+     - -57.77
      - dBc
      - <= -40
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - supply rejection to the output at 100 kHz, 100 kOhm range
-     - 42.96
-     - 50.37
-     - 53.4
+     - 44.09
+     - 50.7
+     - 53.31
      - dB
      - >= 34
      - 80 (80 samples)
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - supply rejection to the output at 100 kHz, 10 kOhm range
-     - 41.57
-     - 50.31
-     - 53.39
+     - 42.09
+     - 50.72
+     - 53.56
      - dB
      - >= 34
      - 80 (80 samples)
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - input-referred noise from 1 kHz to 1 MHz, 100 kOhm range (.noise)
-     - 0.6497
-     - 0.7155
-     - 0.7846
+     - 0.651
+     - 0.7174
+     - 0.7869
      - nA rms
      - <= 1.5
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - supply power, dark, from a transient
-     - 352.8
-     - 352.8
-     - 352.8
+     - 352.5
+     - 352.5
+     - 352.5
      - uW
      - <= 400
      - 1
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - worst settled transimpedance error against 100 kOhm and 10 kOhm, typical
      - 0.8542
      - 0.8542
@@ -238,7 +238,7 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - %
      - <= 5
      - 1
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - worst settled transimpedance error against 100 kOhm and 10 kOhm, every corner
      - 0.8542
      - 0.8542
@@ -246,111 +246,111 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - %
      - <= 15
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - phase margin of the transimpedance loop, 100 kOhm range
-     - 72.73
-     - 79.13
-     - 81.29
+     - 72.63
+     - 79.15
+     - 81.19
      - deg
      - >= 45
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - phase margin of the transimpedance loop, 10 kOhm range
-     - 63.38
-     - 73.89
-     - 79.1
+     - 62.94
+     - 73.7
+     - 79.13
      - deg
      - >= 45
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - buffer overshoot on a 10 mV input step into the load
-     - 4.666
-     - 6.749
-     - 13.17
+     - 4.567
+     - 6.852
+     - 13.41
      - %
      - <= 20
      - 80 (80 samples)
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - Verilog-A model against the transistors, -3 dB bandwidth, 100 kOhm range
-     - 0.147
-     - 0.147
-     - 0.79
+     - 0.1208
+     - 0.1208
+     - 0.8146
      - %
      - <= 10
      - 5
      - model against transistors
    * - Verilog-A model against the transistors, -3 dB bandwidth, 10 kOhm range
-     - 2.083
-     - 2.083
-     - 4.48
+     - 2.044
+     - 2.044
+     - 4.466
      - %
      - <= 10
      - 5
      - model against transistors
    * - output within 5 mV after a 50 mV supply step with a 1 ns edge
-     - 0.006816
-     - 0.0094
-     - 0.01467
+     - 0.006995
+     - 0.009674
+     - 0.01494
      - us
      - <= 1 (stretch)
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - output within 1% after a range change
-     - 0.2792
-     - 0.3961
-     - 0.5141
+     - 0.2693
+     - 0.3929
+     - 0.5143
      - us
      - <= 2 (stretch)
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - full-scale photocurrent pulse with 1 ns edges, 100 kOhm range, overshoot or undershoot at OUT, worse edge
      - 0
-     - 2.426e-08
-     - 7.196e-08
+     - 2.337e-08
+     - 5.634e-08
      - %
      - <= 10
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - full-scale photocurrent pulse with 1 ns edges, 10 kOhm range, overshoot or undershoot at OUT, worse edge
-     - 1.334
+     - 1.331
      - 2.985
-     - 8.803
+     - 9.086
      - %
      - <= 10
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - full-scale photocurrent pulse, 100 kOhm range, settling to 1% of the step, slower edge
-     - 0.3027
-     - 0.4012
-     - 0.5117
+     - 0.3049
+     - 0.404
+     - 0.5151
      - us
      - <= 0.75
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - full-scale photocurrent pulse, 10 kOhm range, settling to 1% of the step, slower edge
-     - 0.1081
-     - 0.1325
-     - 0.1654
+     - 0.1089
+     - 0.1335
+     - 0.1665
      - us
      - <= 0.25
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - 10 kOhm loop phase margin, lowest of dark, mid-scale and full scale
-     - 63.38
-     - 73.89
-     - 79.1
+     - 62.94
+     - 73.7
+     - 79.13
      - deg
      - >= 60
      - 5
-     - transistors, buffer extracted
+     - transistors, blocks extracted
    * - dark, at typical
-     - 352.8
-     - 352.8
-     - 352.8
+     - 352.5
+     - 352.5
+     - 352.5
      - uW
      - <= 353.5
      - 1
-     - transistors, buffer extracted
+     - transistors, blocks extracted
 
 The drawn buffer's own configuration, ``signoff/buffer.toml``, holds the
 slew rows and the project's rows on the buffer alone, with the bias block from
@@ -370,33 +370,33 @@ notes and ``signoff/pending``):
      - Runs
      - Netlist
    * - extracted buffer, rising slew into the load
-     - 11.08
-     - 24.18
-     - 42.15
+     - 11.1
+     - 24.23
+     - 42.22
      - V/us
      - >= 10
      - 80 (80 samples)
      - buffer extracted, bias schematic
    * - extracted buffer, falling slew into the load
-     - 14.26
-     - 25.25
-     - 39.35
+     - 14.25
+     - 25.24
+     - 39.33
      - V/us
      - >= 10
      - 80 (80 samples)
      - buffer extracted, bias schematic
    * - extracted buffer, rising slew over falling slew
-     - 0.7687
-     - 0.9571
+     - 0.7708
+     - 0.9594
      - 1.205
      - 
      - >= 0.7 and <= 1.4
      - 80 (80 samples)
      - buffer extracted, bias schematic
    * - extracted buffer, 250 mV steps with 1 ns edges, overshoot of either edge
-     - 29.05
-     - 33.82
-     - 46.82
+     - 29.47
+     - 34.2
+     - 47.12
      - %
      - <= 10 (stretch)
      - 80 (80 samples)
@@ -441,37 +441,37 @@ run:
      - model (MHz)
      - error (%)
    * - tt
-     - 1.85
-     - 1.85
+     - 1.84
+     - 1.84
      - -0.1
-     - 8.03
-     - 7.86
-     - -2.1
+     - 7.99
+     - 7.83
+     - -2.0
    * - ss_cold
+     - 1.48
      - 1.49
-     - 1.5
      - +0.8
-     - 6.19
-     - 6.44
-     - +4.1
-   * - ss_hot
-     - 1.53
-     - 1.54
-     - +0.4
+     - 6.15
      - 6.41
-     - 6.63
-     - +3.4
+     - +4.3
+   * - ss_hot
+     - 1.52
+     - 1.53
+     - +0.4
+     - 6.37
+     - 6.6
+     - +3.6
    * - ff_cold
-     - 2.31
-     - 2.31
+     - 2.3
+     - 2.29
      - -0.4
      - 10.2
-     - 9.78
+     - 9.75
      - -4.5
    * - ff_hot
-     - 2.38
      - 2.37
-     - -0.4
+     - 2.36
+     - -0.3
      - 10.7
      - 10.2
      - -4.4
@@ -506,7 +506,7 @@ Curves
 
    Transimpedance of both ranges at the five corners, with the -3 dB points
    marked (``make curves``: ``signoff sim signoff/risefalltia.toml ac
-   --samples 0``, transistors with the buffer extracted).
+   --samples 0``, transistors with every block extracted).
 
 .. figure:: ripple.png
 
@@ -521,9 +521,9 @@ Curves
 
    The buffer's output for 250 mV input steps with 1 ns edges into
    10 kOhm || 5 pF at tt, ss_cold and ff_cold (``make curves``: ``slew``
-   bench, nominal, buffer extracted). The rise passes its level by up to
-   about 12% (ff_cold) and the fall by 30 to 42% of the step (the slew
-   bench's overshoot figure, worst edge), because the follower's drain node
+   bench, nominal, buffer and bias extracted). The rise passes its level by
+   up to 13% (ff_cold) and the fall by 31 to 42% of the step (read from the
+   same runs with the slew bench's overshoot measure, each edge), because the follower's drain node
    winds up against the pull-down limit on a falling step; see the design
    notes. The channel's own edges are slower, so the photocurrent pulses
    below pass their level by far less.
@@ -532,17 +532,17 @@ Curves
 
    Full-scale photocurrent pulses with 1 ns edges on both ranges at the five
    corners, rising and falling edge (``make curves``: ``pulse`` bench,
-   nominal, transistors with the buffer extracted). The 10 kOhm range
+   nominal, transistors with every block extracted). The 10 kOhm range
    overshoots most at ff_hot, where the loop has its lowest phase margin.
-   Each 10 kOhm edge first kicks OUT the wrong way by 3 to 8 mV (the same
-   runs), through C10 before the loop responds.
+   Each 10 kOhm edge first kicks OUT the wrong way by a few mV, through C10
+   before the loop responds.
 
 .. figure:: noise.png
 
    Input-referred noise current density on the 100 kOhm range in the dark
-   (``make curves``: ``noise`` bench, transistors with the buffer extracted).
-   The integrated noise from 1 kHz to 1 MHz is 0.65 to 0.78 nA rms
-   (``.ci/run``).
+   (``make curves``: ``noise`` bench, transistors with every block
+   extracted). The integrated noise from 1 kHz to 1 MHz is 0.65 to 0.79 nA
+   rms (``.ci/run``).
 
 Layout
 ------
@@ -759,7 +759,7 @@ Load
    takes headroom from M4 at full scale.
 
 Supply
-   The rejection is 41 dB or more at 100 kHz with mismatch (``psrr`` row),
+   The rejection is 42 dB or more at 100 kHz with mismatch (``psrr`` row),
    but it falls with frequency: the model puts it under 34 dB from 0.53 to
    4.5 MHz up, depending on the corner. Decouple VDD locally, or keep the
    logic's clock and its harmonics off this supply above a few MHz.

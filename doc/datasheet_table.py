@@ -21,6 +21,8 @@ def netlist_text(spec, config):
         return "transistors, blocks extracted"
     if config == "channel":
         return "top extracted"
+    if config == "buffer":
+        return "buffer extracted, bias schematic"
     return f"{config} extracted, other blocks schematic"
 
 

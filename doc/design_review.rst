@@ -9,7 +9,7 @@ samples at every corner added cases 15 to 19, and the model's first runs added
 case 20. Full-scale pulses run on the drawn buffer and the model added cases
 21 to 25, and a reading of the plan for the pulse work added cases 26 to 30.
 Drawing the OTA, the feedback network, the bias block and the top added cases
-31 to 35. The last two columns name the run that covers each fix and its
+31 to 36. The last two columns name the run that covers each fix and its
 result, from ``make check`` (``signoff run`` on every configuration in
 ``signoff/``, five corners, every block extracted from its layout) unless
 another command is named.
@@ -30,21 +30,21 @@ another command is named.
      - high
      - Two stages, so the loop's output resistance is a few ohms.
      - ``ac`` gain_ratio, 16 mismatch samples a corner; ``function``
-     - 9.940 to 10.045 in 80 samples; gain error 0.85% at tt
+     - 9.913 to 10.060 in 80 samples; gain error 0.85% at tt
    * - 2
      - A PMOS output device with Miller compensation passes supply ripple at
        (f/GBW)/beta, which leaves 33.8 dB with the buffer's share at ss_hot.
      - high
      - NMOS output device with a VDD-referenced PMOS current-source load.
      - ``psrr``, rejection at SENSE printed beside OUT
-     - 41.6 dB or more in 80 samples; 40.7 dB or more at SENSE
+     - 42.1 dB or more in 80 samples; 40.2 dB or more at SENSE
    * - 3
      - Two stacked PMOS diodes need 1.14 V at ss_cold before the NMOS mirror
        saturates.
      - high
      - Wide-swing bias, never more than one gate-source voltage in a branch.
      - ``make bias`` (1.0 to 1.32 V at ss_cold and ss_hot); ``function``
-     - currents within 1.9%, margins 0.157 V or more
+     - currents within 1.9%, margins 0.158 V or more (every block extracted)
    * - 4
      - A weak-inversion M2 loses up to 0.25 V of VSG2 at ff_hot and ss_hot,
        leaving OUT - X near zero at dark.
@@ -52,21 +52,21 @@ another command is named.
      - M2 in moderate inversion, M1 near weak inversion, Y from the M1:M3
        current-density ratio.
      - ``slew`` window figures at every corner; ``thd``
-     - OUT - X 0.198 V or more; THD -57.8 dBc or better
+     - OUT - X 0.199 V or more; THD -57.8 dBc or better
    * - 5
      - M4 is in triode at the 80% point of a rising step at 1.08 V, so the
        rise is 6 to 9 V/us.
      - high
      - M4 sized on its triode current at the slow corners.
      - ``slew`` at ss_cold and ss_hot; ``power``
-     - rise 11.1 V/us or more in 80 samples; 352.85 uW
+     - rise 11.0 V/us or more in 80 samples; 352.54 uW
    * - 6
      - A 250 mV falling step drives X towards OUT and M1 sinks several
        hundred uA, so the rise-to-fall ratio is 0.06 to 0.5.
      - high
      - Pull-down current limit set by a PMOS replica of M4.
      - ``slew`` in both step orders; ``stability`` buffer overshoot
-     - ratio 0.769 to 1.205 in 80 samples; overshoot 13.2% or less
+     - ratio 0.743 to 1.206 in 80 samples; overshoot 13.4% or less
    * - 7
      - The 10 kOhm loop crosses over near its -3 dB point, so bandwidth and
        model agreement depend on the OTA's second pole and the buffer's pole.
@@ -74,7 +74,7 @@ another command is named.
      - OTA GBW of 15 MHz or more at ss_hot with its second pole at 3 x GBW;
        the model carries both poles.
      - ``ac``, ``stability``, ``model``
-     - 10 kOhm range 6.12 MHz or more, 63.4 deg or more; model within 4.5%
+     - 10 kOhm range 6.16 MHz or more, 62.9 deg or more; model within 4.5%
        on the 10 kOhm range (ff_cold) and 0.8% on the 100 kOhm range (ss_cold)
    * - 8
      - One supply-sensitivity number cannot model a supply gain that rises
@@ -84,8 +84,7 @@ another command is named.
        referred to its input, and the buffer's at dark, mid-scale and full
        scale.
      - ``make ripple`` against ``psrr`` at 100 kHz (transistors, nominal)
-     - the worst state agrees within 1.7 dB at every corner; the model's
-       rejection falls under 34 dB from 0.53 to 4.7 MHz up (model)
+     - the worst state agrees within 1.8 dB at every corner; the model's rejection falls under 34 dB from 0.53 to 4.5 MHz up (model; every block extracted)
    * - 9
      - A swapped M1/M3 finger leaves the same parallel devices, so LVS cannot
        catch it.
@@ -106,7 +105,7 @@ another command is named.
      - low
      - Budget corrected.
      - ``noise`` at every corner
-     - 0.785 nA at ff_hot, the worst
+     - 0.787 nA at ff_hot, the worst
    * - 12
      - Supply rejection judged at mid-scale only: at full scale M4 is deep in
        triode and M1 keeps little gm, so the buffer loses about 12 dB there.
@@ -114,7 +113,7 @@ another command is named.
      - ``psrr`` runs dark, mid-scale and full scale on both ranges and
        reports the lowest.
      - ``psrr`` (levels printed in the run log)
-     - 41.6 dB at ss_cold (5.7 dB at full scale before the first buffer rework)
+     - 42.1 dB at ss_cold (5.7 dB at full scale before the first buffer rework)
    * - 13
      - Loop stability with no stated photocurrent: at full scale on the
        10 kOhm range the OTA's output device loses up to 2.5 times its gm.
@@ -123,7 +122,7 @@ another command is named.
        ranges and the buffer's 10 mV steps at the same levels, and reports
        the worst.
      - ``stability`` (levels printed in the run log)
-     - 63.4 deg at ff_hot; overshoot 13.2% or less
+     - 62.9 deg at ff_hot; overshoot 13.4% or less
    * - 14
      - The slew rows are held on the schematic in a configuration of kind
        models, and the drawn parts omit the limiter and its replica.
@@ -142,7 +141,7 @@ another command is named.
        sets the rise and its replica's limiter the fall. Long mirror
        fingers, Rc 3.9 kOhm, limiter 120 units.
      - ``slew`` in both configurations, 16 samples a corner
-     - 0.769 to 1.205 over 80 samples on the extracted buffer (0.92 to 1.00 at tt); rise 11.1 V/us and fall 14.3 V/us at least
+     - 0.743 to 1.206 over 80 samples with every block extracted (0.906 to 1.012 at tt) and 0.771 at least in the buffer's own configuration; rise 11.0 V/us and fall 14.3 V/us at least
    * - 16
      - Supply rejection with 16 samples at ss_cold, full scale: 31.8 dB
        (1 of 80 under 34 dB on each range), M4 with 81 mV across it.
@@ -150,7 +149,7 @@ another command is named.
      - Ib1 from 18 to 13 uA, which lowers VSG2 and what M4 must source at
        full scale; the boost keeps the rise.
      - ``psrr``, 16 samples a corner
-     - 41.6 dB at least (ss_cold sample 16); 43.0 dB on the 100 kOhm range
+     - 42.1 dB at least (ss_cold sample 4); 44.1 dB on the 100 kOhm range
    * - 17
      - Buffer overshoot with 16 samples: 21.9% at ss_cold sample 12, 4 of 80
        over 20%; ff_wcs 21.9% nominal.
@@ -158,8 +157,7 @@ another command is named.
      - Rc from 7.2 to 3.9 kOhm, which the boost allows, since the rise no
        longer needs x to drop by Ib1 times Rc.
      - ``stability``, 16 samples a corner; ``make crossings``
-     - 13.2% at most (ff_hot sample 9, extracted); 17.4% at ss_bcs and 5.0%
-       at ff_wcs (schematic)
+     - 13.4% at most (ff_hot sample 12); 17.7% at ss_bcs and 8.3% at ff_wcs (``make crossings``, every block extracted)
    * - 18
      - Buffer idle 185 uA at tt, half the channel's power, with peak drive
        only 1.2 to 1.7 times the idle current.
@@ -167,7 +165,7 @@ another command is named.
      - M4 from 4.6 to 3.4 um, with the edges set by M4 at full drive and the
        limiter instead of by idle current.
      - ``power`` at tt; ``make blocks`` (buffer drive with OUT held)
-     - 352.85 uW at tt, buffer idle 146 to 149 uA there; with OUT held it sources 1.35 to 1.49 times and sinks 2.27 to 3.68 times its idle current (schematic)
+     - 352.54 uW at tt, buffer idle 148 uA there (``make blocks``, nominal); with OUT held it sources 1.35 to 1.53 times and sinks 2.27 to 3.68 times its idle current (``make blocks`` and ``make crossings``, every block extracted)
    * - 19
      - Runs not made: ac, thd, noise and function at the crossings, and the
        OTA's own bench.
@@ -204,9 +202,7 @@ another command is named.
        45 (``stability``, buffer extracted). Minimum sense gate: its fitted
        resistance goes from 2.9 to 38.4 kOhm at tt and the model error from
        0.4 to 17.7% (80% at ss_cold, 244% at ss_hot, 6.4 and 6.8% at ff_cold
-       and ff_hot). With C10 at 2.2 pF the halved bias leaves 39.6 to
-       47.4 deg and is caught by stability_10k_margin at all five corners,
-       and the minimum sense gate gives a model error of 33 to 129% at all five (``.ci/run``)
+       and ff_hot). With C10 at 2.2 pF the halved bias leaves 39.1 to 47.4 deg and is caught by stability_10k_margin at all five corners, and the sense gate at one 0.3 um finger, drawn in the layout too, gives a model error of 15.5 to 78.3% at all five (``.ci/run``, every block extracted)
    * - 21
      - A full-scale photocurrent pulse with 1 ns edges on the 10 kOhm range
        overshoots at OUT by 55 to 58% at ff_hot and 23 to 24% at tt, with
@@ -218,9 +214,7 @@ another command is named.
        63 deg or more.
      - ``pulse`` rows pulse_overshoot_100k, pulse_overshoot_10k,
        pulse_settling_100k and pulse_settling_10k at five corners
-     - OUT overshoot at most 8.8% (ff_hot, 10 kOhm) and none on
-       100 kOhm; settling within 0.165 and 0.512 us (``signoff sim ... pulse``,
-       buffer extracted)
+     - OUT overshoot at most 9.1% (ff_hot, 10 kOhm) and none on 100 kOhm; settling within 0.167 and 0.515 us (every block extracted)
    * - 22
      - The buffer's own 250 mV steps with 1 ns edges overshoot by 30 to 40%
        at tt and ff_cold, with a tail of about 100 ns.
@@ -232,7 +226,7 @@ another command is named.
        rise-to-fall ratio to 0.73 at ss_cold (schematic).
      - step_overshoot, a stretch row of ``signoff/buffer.toml`` with 16
        samples a corner
-     - 29.0 to 46.8% over 80 samples, the fall at ss_cold the worst
+     - 29.5 to 47.1% over 80 samples, the fall at ss_cold the worst
        (unmet, listed in ``signoff/pending``)
    * - 23
      - The buffer's idle current follows VDD through M4's gate drive, 79 to
@@ -242,8 +236,7 @@ another command is named.
      - Left as it is in this step, since the servo planned for it fails
        (cases 26 to 28). The idle is printed at every corner as a margin item.
      - ``slew`` idle_ua at five corners with 16 samples; power_held row
-     - buffer idle 79 to 260 uA over the corners; channel 352.85 uW at
-       tt against 353.47 before
+     - buffer idle 80 to 258 uA over the corners (``make blocks``, nominal, every block extracted); channel 352.54 uW at tt against 353.47 before
    * - 24
      - VDD - OUT at ss_cold is 75 mV at that corner's own full scale, where
        the window figure read at SENSE = 0.55 V showed 97 mV.
@@ -263,7 +256,7 @@ another command is named.
        ``layout/merge_fingers.py``, with their gate fringe kept; the buffer
        redrawn in 9,338 um2 from 19,020 um2.
      - ``.ci/run`` on a clean clone; area row of ``signoff/buffer.toml``
-     - area 9,338 um2; slew bench 7 times faster on the merged netlist;
+     - area 9,358 um2; slew bench 7 times faster on the merged netlist;
        CI time in the README
    * - 26
      - A slow servo on Ib2 for a flat 110 uA idle must move y by 0.2 V at
@@ -273,7 +266,7 @@ another command is named.
      - high
      - No servo; the idle spread stays a recorded margin item.
      - slew_ratio rows with 16 samples; idle printed at every corner
-     - rise over fall 0.77 to 1.21 in 80 samples
+     - rise over fall 0.74 to 1.21 in 80 samples
    * - 27
      - With M4's idle flattened, the limiter's replica still follows M4 at
        full drive, so the rise-to-fall ratio would drop to 0.45 to 0.57.
@@ -297,7 +290,7 @@ another command is named.
      - The targets were aimed at the causes: the boost's recovery and the
        10 kOhm loop's margin, 60 deg or more at every level and corner.
      - stability_10k_margin and the pulse rows at five corners
-     - lowest margin 63.4 deg (ff_hot, full scale); pulse rows met
+     - lowest margin 62.9 deg (ff_hot); pulse rows met
    * - 30
      - With three more blocks extracted finger by finger, CI would reach about
        43 minutes against its 30-minute aim.
@@ -314,7 +307,8 @@ another command is named.
      - NMOS row next to the pair, a VSS track between the fold nodes, no two
        of FN, FP, DN and X1 on neighbouring trunks.
      - stability_10k in ``signoff/ota.toml``; stability_10k_margin
-     - OTA_MARGIN
+     - 63.6 deg at ff_hot with the OTA extracted alone; 62.9 deg with every
+       block extracted
    * - 32
      - The first feedback layout lost 2.1 to 2.3% of the 100 kOhm bandwidth
        at ss_cold: the idle range's force node follows IN, and its wiring to
@@ -324,14 +318,16 @@ another command is named.
      - The RANGE trunk between the F100 and F10 trunks and the tracks
        reordered (2.8 fF).
      - bandwidth rows; gain_ratio in ``signoff/feedback.toml``
-     - BANDWIDTH
+     - 1.48 MHz at ss_cold with every block extracted, against 1.49 MHz
+       with the buffer alone; gain ratio 9.955 to 10.038 in 80 samples
    * - 33
      - On the 100 kOhm range F10 carried 6.3 fF to RANGEB, which sits at VDD
        then, so supply reached IN through R10.
      - medium
      - F10's track beside the devices with RANGEI next to it (2.2 fF).
      - psrr_100k in ``signoff/channel.toml`` on the flat extraction
-     - PSRR_CHANNEL
+     - 0.25 fF from VDD into IN in the top's flat extraction; 44.6 dB at
+       least (ff_hot)
    * - 34
      - Once every block is simulated from its extraction, a planted fault that
        patches only a schematic changes nothing that is simulated, or makes
@@ -341,7 +337,7 @@ another command is named.
        layout script too; the sense gate is one contacted 0.3 um finger,
        since the kit's PCell moves its gate at 0.15 um.
      - faults of ``signoff/risefalltia.toml``
-     - FAULTS
+     - model error 15.5 to 78.3%; 10 kOhm margin 39.1 to 47.4 deg
    * - 35
      - The kit's PCell library writes one fixed file in the temporary folder
        while it loads, so the fault copies' layout builds, which run at once,
@@ -350,3 +346,12 @@ another command is named.
      - Each KLayout run of the Makefile gets its own temporary folder.
      - faults of ``signoff/risefalltia.toml``
      - all three faults built and caught
+   * - 36
+     - The first bias layout was 5,980 um2 and mostly empty, because its
+       straight 76 um XRPC set the width, and the first drawn channel was
+       345.7 x 129.1 um.
+     - low
+     - XRC and XRPC upright in series segments, the MIMs stacked beside
+       them; an area row of 2,800 um2 in ``signoff/bias.toml``.
+     - area row of ``signoff/bias.toml``; LVS area of the top
+     - bias 2,227 um2; the top 285.1 x 129.1 um

@@ -69,7 +69,7 @@ and usage notes.
 ## Results
 
 Every figure below is from `bash .ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, on 2026-12-25, which took CI_TIME on 8
+beside it and an empty HOME, on 2026-12-25, which took 6 min 42 s on 8
 cores. It runs `make check`: the pytest tests, the model's compilation,
 the rule check on every drawn cell, and `signoff run` on each configuration
 in `signoff/` at the five corners, tt (1.2 V, 27 C), ss_cold and ss_hot
@@ -79,91 +79,126 @@ simulates all four blocks from their extracted layouts (capacitance only,
 parallel fingers merged) with the wiring between them estimated
 (`bench/wiring.inc`), and `signoff/channel.toml` simulates the whole channel
 extracted flat from its top layout. The rows marked with samples ran 16
-fixed-seed mismatch samples at each corner. Worst is the worst figure over the corners and samples, and Where
-says where it fell. The model rows compare the fitted Verilog-A model's
-bandwidth with the transistors'. The rows after range_switch_settling are the
-project's own targets past the specification. The tables are printed by
+fixed-seed mismatch samples at each corner. Worst is the worst figure over the corners and samples, and Where says where
+it fell. The model rows compare the fitted Verilog-A model's bandwidth with
+the transistors'. The rows after range_switch_settling are the project's own
+targets past the specification. The tables are printed by
 `doc/results_table.py` from each run's `spec/table.md`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| bandwidth_100k | >= 1 MHz | 1.49 MHz | ss_cold | buffer extracted | met |
-| bandwidth_10k | >= 5 MHz | 6.19 MHz | ss_cold | buffer extracted | met |
-| gain_ratio | >= 9.7 and <= 10.3 | 9.94 | ff_cold sample 7 | buffer extracted | met |
-| slew_rise | >= 10 V/us | 11.1 V/us | ss_cold sample 16 | buffer extracted | met |
-| slew_fall | >= 10 V/us | 14.3 V/us | ss_hot sample 10 | buffer extracted | met |
-| slew_ratio | >= 0.7 and <= 1.4 | 0.769 | ss_cold sample 16 | buffer extracted | met |
-| thd_100k | <= -40 dBc | -58.7 dBc | ss_cold | buffer extracted | met |
-| thd_10k | <= -40 dBc | -57.8 dBc | ss_cold | buffer extracted | met |
-| psrr_100k | >= 34 dB | 43 dB | ss_cold sample 16 | buffer extracted | met |
-| psrr_10k | >= 34 dB | 41.6 dB | ss_cold sample 16 | buffer extracted | met |
-| noise_100k | <= 1.5 nA rms | 0.785 nA rms | ff_hot | buffer extracted | met |
-| power | <= 400 uW | 353 uW | tt | buffer extracted | met |
-| function_typical | <= 5 % | 0.854 % | tt | buffer extracted | met |
-| function_corners | <= 15 % | 11.3 % | ff_cold | buffer extracted | met |
-| stability_100k | >= 45 deg | 72.7 deg | ff_hot | buffer extracted | met |
-| stability_10k | >= 45 deg | 63.4 deg | ff_hot | buffer extracted | met |
-| stability_buffer | <= 20 % | 13.2 % | ff_hot sample 9 | buffer extracted | met |
-| model_bandwidth_100k | <= 10 % | 0.79 % | ss_cold | model | met |
-| model_bandwidth_10k | <= 10 % | 4.48 % | ff_cold | model | met |
-| supply_step_settling | <= 1 us | 0.0147 us | ss_hot | buffer extracted | met (stretch) |
-| range_switch_settling | <= 2 us | 0.514 us | ss_cold | buffer extracted | met (stretch) |
-| pulse_overshoot_100k | <= 10 % | 7.2e-08 % | ff_cold | buffer extracted | met |
-| pulse_overshoot_10k | <= 10 % | 8.8 % | ff_hot | buffer extracted | met |
-| pulse_settling_100k | <= 0.75 us | 0.512 us | ss_cold | buffer extracted | met |
-| pulse_settling_10k | <= 0.25 us | 0.165 us | ss_hot | buffer extracted | met |
-| stability_10k_margin | >= 60 deg | 63.4 deg | ff_hot | buffer extracted | met |
-| power_held | <= 353.5 uW | 353 uW | tt | buffer extracted | met |
+| bandwidth_100k | >= 1 MHz | 1.48 MHz | ss_cold | blocks extracted | met |
+| bandwidth_10k | >= 5 MHz | 6.16 MHz | ss_cold | blocks extracted | met |
+| gain_ratio | >= 9.7 and <= 10.3 | 9.91 | ff_cold sample 4 | blocks extracted | met |
+| slew_rise | >= 10 V/us | 11 V/us | ss_cold sample 4 | blocks extracted | met |
+| slew_fall | >= 10 V/us | 14.3 V/us | ss_hot sample 2 | blocks extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.743 | ss_cold sample 3 | blocks extracted | met |
+| thd_100k | <= -40 dBc | -58.7 dBc | ss_cold | blocks extracted | met |
+| thd_10k | <= -40 dBc | -57.8 dBc | ss_cold | blocks extracted | met |
+| psrr_100k | >= 34 dB | 44.1 dB | ff_hot sample 4 | blocks extracted | met |
+| psrr_10k | >= 34 dB | 42.1 dB | ss_cold sample 4 | blocks extracted | met |
+| noise_100k | <= 1.5 nA rms | 0.787 nA rms | ff_hot | blocks extracted | met |
+| power | <= 400 uW | 353 uW | tt | blocks extracted | met |
+| function_typical | <= 5 % | 0.854 % | tt | blocks extracted | met |
+| function_corners | <= 15 % | 11.3 % | ff_cold | blocks extracted | met |
+| stability_100k | >= 45 deg | 72.6 deg | ff_hot | blocks extracted | met |
+| stability_10k | >= 45 deg | 62.9 deg | ff_hot | blocks extracted | met |
+| stability_buffer | <= 20 % | 13.4 % | ff_hot sample 12 | blocks extracted | met |
+| model_bandwidth_100k | <= 10 % | 0.815 % | ss_cold | model | met |
+| model_bandwidth_10k | <= 10 % | 4.47 % | ff_cold | model | met |
+| supply_step_settling | <= 1 us | 0.0149 us | ss_hot | blocks extracted | met (stretch) |
+| range_switch_settling | <= 2 us | 0.514 us | ss_cold | blocks extracted | met (stretch) |
+| pulse_overshoot_100k | <= 10 % | 5.63e-08 % | ff_hot | blocks extracted | met |
+| pulse_overshoot_10k | <= 10 % | 9.09 % | ff_hot | blocks extracted | met |
+| pulse_settling_100k | <= 0.75 us | 0.515 us | ss_cold | blocks extracted | met |
+| pulse_settling_10k | <= 0.25 us | 0.167 us | ss_hot | blocks extracted | met |
+| stability_10k_margin | >= 60 deg | 62.9 deg | ff_hot | blocks extracted | met |
+| power_held | <= 353.5 uW | 353 uW | tt | blocks extracted | met |
 
-The drawn buffer's own configuration, `signoff/buffer.toml` (DRC clean, LVS
-match with 29 devices, 16 samples a corner; the rows after slew_ratio are the
+Each drawn cell's own configuration holds its locked row on that cell
+extracted, with the blocks it does not list from their schematics, and the
+channel's holds the whole channel extracted flat from its top layout. Every
+one is DRC clean in the kit's deck and matches its schematic in LVS.
+
+| Configuration | Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| `signoff/ota.toml` | stability_10k | >= 45 deg | 63.6 deg | ff_hot | met |
+| `signoff/feedback.toml` | gain_ratio | >= 9.7 and <= 10.3 | 9.96 | ff_cold sample 7 | met |
+| `signoff/bias.toml` | function_corners | <= 15 % | 11.3 % | ff_cold | met |
+| `signoff/bias.toml` | area (the project's own) | <= 2800 um2 | 2,226 um2 | the bounding box of bias | met |
+| `signoff/channel.toml` | function_typical | <= 5 % | 0.854 % | tt | met |
+| `signoff/channel.toml` | psrr_100k | >= 34 dB | 44.6 dB | ff_hot | met |
+
+The drawn buffer's own configuration, `signoff/buffer.toml` (16 samples a
+corner, bias block from its schematic; the rows after slew_ratio are the
 project's own):
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | slew_rise | >= 10 V/us | 11.1 V/us | ss_cold sample 16 | extracted | met |
 | slew_fall | >= 10 V/us | 14.3 V/us | ss_hot sample 10 | extracted | met |
-| slew_ratio | >= 0.7 and <= 1.4 | 0.769 | ss_cold sample 16 | extracted | met |
-| step_overshoot | <= 10 % | 46.8 % | ss_cold sample 6 | extracted | missed (stretch) |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.771 | ss_cold sample 16 | extracted | met |
+| step_overshoot | <= 10 % | 47.1 % | ss_cold sample 6 | extracted | missed (stretch) |
 | headroom_full_scale | >= 0.12 V | 0.0743 V | ss_cold sample 7 | extracted | missed (stretch) |
 | window_dark | >= 0.15 V | 0.199 V | ff_hot sample 6 | extracted | met |
 | area | <= 10000 um2 | 9.36e+03 um2 | the bounding box of buffer | extracted | met |
 
-Both configurations end SIGNOFF PASS, and each planted fault is caught (see
-below). Two of the project's own stretch rows are missed and stand in
+All six configurations end SIGNOFF PASS, and each planted fault is caught
+(see below). Two of the project's own stretch rows are missed and stand in
 `signoff/pending` with their reasons: the buffer's 250 mV step overshoot,
 where the fall undershoots because the follower's drain node winds up against
 the pull-down limit, and the headroom at ss_cold's own full scale. The list
 also holds the crossing at ss 85 C 1.08 V with bcs passives (below), the tool
 row for the kit's LU.b and wide-metal deck code, for which the project's own
-rule check (`make rules`) stands in (it finds the farthest N+ area 10.3 um
-from a substrate tie and no wide-metal space under its rule), and the OTA,
-feedback, bias and top cells, which are not drawn yet. The merged-finger
-netlist is what brought `.ci/run` down from 36 minutes to the time above.
+rule check (`make rules`) stands in (it finds the farthest N+ area 13.2 um
+from a substrate tie, in the bias block and so in the top, and no wide-metal
+space under its rule), and the fully differential channel, which is not built
+yet. Of the CI run's 6 min 42 s, the channel's rows took 3 min 12 s and its
+three faults 1 min 51 s, the five drawn configurations about 1.5 min
+together, and the installs, tests, drawing, extraction and rule check the
+rest.
 
-Per corner, from the same run (extracted buffer; ranges are over the 16
-samples where the bench ran samples):
+With every block extracted, against the run before the blocks were drawn
+(only the buffer extracted), the 10 kOhm loop's lowest margin went from 63.4
+to 62.9 deg, the 10 kOhm pulse overshoot from 8.8 to 9.1%, the lowest
+rejection from 43.0 to 44.1 dB on 100 kOhm and from 41.6 to 42.1 dB on
+10 kOhm, and the lowest rise-to-fall ratio from 0.769 to 0.743 (ss_cold). The
+ratio's move comes from the mismatch draws, not from the layout: without
+mismatch it is 0.797 with the bias block extracted and 0.799 with its
+schematic (`signoff sim` of `slew` at ss_cold with `--samples 0` in
+`signoff/risefalltia.toml` and `signoff/buffer.toml`), but the extracted
+block's devices carry other names, so each sample draws other values for
+them. The buffer's own configuration, with the bias schematic, gives 0.771.
+
+Per corner, from the same run (ranges are over the 16 samples where the
+bench ran samples; `doc/corner_table.py` prints the table from each
+configuration's `spec/values.csv`):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bw, 100 kOhm (MHz) | 1.83-1.87 | 1.48-1.51 | 1.52-1.55 | 2.29-2.34 | 2.36-2.4 |
-| bw, 10 kOhm (MHz) | 7.89-8.14 | 6.12-6.24 | 6.31-6.49 | 10.1-10.4 | 10.5-10.8 |
-| rise (V/us) | 22.9-25 | 11.1-12.5 | 12.8-13.5 | 37.6-42.2 | 35.9-36.8 |
-| fall (V/us) | 24.7-25.9 | 14.4-15.3 | 14.3-14.9 | 37.3-39.4 | 30.3-31.7 |
-| rise / fall | 0.92-1.00 | 0.77-0.83 | 0.89-0.94 | 0.99-1.11 | 1.16-1.21 |
-| psrr, 100k (dB) | 48.2-53.2 | 43.0-50.5 | 43.7-53.4 | 49.6-53.3 | 43.9-45.3 |
-| psrr, 10k (dB) | 48.1-53.3 | 41.6-45.3 | 42.3-48.9 | 49.6-53.4 | 43.8-45.1 |
-| phase margin, 100k / 10k (deg) | 77.8-80.0 / 70.9-76.3 | 75.7-78.1 / 75.9-81.4 | 72.0-73.7 / 69.5-73.8 | 79.6-82.4 / 68.7-74.8 | 72.0-73.0 / 61.8-64.5 |
-| model bandwidth error, 100k / 10k (%) | -0.1 / -2.1 | +0.8 / +4.1 | +0.4 / +3.4 | -0.4 / -4.5 | -0.4 / -4.4 |
-| buffer 10 mV step overshoot (%) | 5.7-8.2 | 4.7-9.0 | 5.8-6.7 | 6.3-11.0 | 11.4-13.2 |
-| pulse overshoot, 10k (%) | 3.0 | 1.3 | 2.7 | 3.8 | 8.8 |
-| pulse settling, 100k / 10k (us) | 0.401 / 0.132 | 0.512 / 0.143 | 0.503 / 0.165 | 0.316 / 0.108 | 0.303 / 0.116 |
+| bw, 100 kOhm (MHz) | 1.84 | 1.48 | 1.52 | 2.3 | 2.37 |
+| bw, 10 kOhm (MHz) | 8 | 6.16 | 6.38 | 10.2 | 10.7 |
+| rise (V/us) | 23.2-25.4 | 11-12.8 | 12.9-13.7 | 37.5-43 | 35.9-37.1 |
+| fall (V/us) | 24.8-25.9 | 14.3-15.2 | 14.3-14.9 | 37.6-39.4 | 30.5-31.8 |
+| rise / fall | 0.9055-1.012 | 0.7426-0.8651 | 0.8759-0.9427 | 0.9699-1.131 | 1.149-1.206 |
+| psrr, 100k (dB) | 49.4-53 | 44.2-51.1 | 45.6-53.3 | 50.3-53.3 | 44.1-45.2 |
+| psrr, 10k (dB) | 49.3-53.2 | 42.1-45.2 | 43.7-48.5 | 50.4-53.6 | 44-45.1 |
+| psrr, 100k, whole channel extracted flat (dB) | 50.6 | 46.2 | 49.2 | 51.4 | 44.6 |
+| phase margin, 100k / 10k (deg) | 79.1 / 73.7 | 77.2 / 79.1 | 73.1 / 71.9 | 81.2 / 71.8 | 72.6 / 62.9 |
+| phase margin, 10k, OTA configuration (deg) | 74.6 | 80.2 | 72.9 | 72.7 | 63.6 |
+| gain ratio, feedback configuration | 9.9556-10.037 | 9.9556-10.037 | 9.9566-10.038 | 9.9553-10.036 | 9.957-10.037 |
+| model bandwidth error, 100k / 10k (%) | 0.121 / 2.04 | 0.815 / 4.33 | 0.42 / 3.62 | 0.364 / 4.47 | 0.332 / 4.39 |
+| buffer 10 mV step overshoot (%) | 5.6-8.04 | 4.57-9.34 | 5.8-7.05 | 6.2-11.2 | 11.7-13.4 |
+| pulse overshoot, 10k (%) | 2.99 | 1.33 | 2.66 | 3.82 | 9.09 |
+| pulse settling, 100k / 10k (us) | 0.404 / 0.133 | 0.515 / 0.143 | 0.506 / 0.167 | 0.318 / 0.109 | 0.305 / 0.116 |
 | gain error (%) | 0.854 | 8.29 | 10.2 | 11.3 | 9.93 |
-| buffer 250 mV step overshoot (%) | 32.3-35.7 | 39.6-46.8 | 34.8-38.2 | 29.0-32.2 | 31.5-35.8 |
-| buffer idle at its VDD pin (uA) | 146-149 | 87-89 | 79-81 | 254-260 | 211-216 |
-| OUT - X at dark (V) | 0.226-0.234 | 0.248-0.258 | 0.249-0.258 | 0.198-0.207 | 0.199-0.206 |
-| VDD - OUT at the corner's full scale (V) | 0.292-0.298 | 0.074-0.081 | 0.142-0.148 | 0.455-0.461 | 0.518-0.524 |
-| Y at dark (V) | 0.226-0.232 | 0.175-0.181 | 0.214-0.220 | 0.236-0.242 | 0.279-0.285 |
+| gain error, bias configuration (%) | 0.854 | 8.29 | 10.2 | 11.3 | 9.93 |
+| buffer 250 mV step overshoot (%) | 32.6-36.1 | 39.8-47.1 | 35-38.3 | 29.5-32.7 | 32-36.3 |
+| VDD - OUT at the corner's full scale (V) | 0.292-0.298 | 0.0743-0.0807 | 0.142-0.148 | 0.455-0.461 | 0.518-0.524 |
+
+The buffer idles at 148 uA at tt, 88 and 80 uA at ss_cold and ss_hot and 258
+and 214 uA at ff_cold and ff_hot (`make blocks`, nominal, every block
+extracted).
 
 Supply rejection and phase margin are the lowest of dark, mid-scale and full
 scale on each range. The gain error at the slow and fast corners is mostly the
@@ -247,20 +282,29 @@ from the same `.ci/run`.
 
 | Fault | Configuration | Must fail | Seen |
 |---|---|---|---|
-| M2's n-well on VDD instead of OUT, in the schematic and the layout script | `signoff/risefalltia.toml` | psrr_100k | 15.8 to 17.6 dB in all 80 samples |
-| the OTA's output-stage current source drawn with three units instead of six | `signoff/risefalltia.toml` | stability_10k_margin | phase margin 39.6 to 47.4 deg at the five corners |
-| the 10 kOhm sense gate drawn at minimum width | `signoff/risefalltia.toml` | model_bandwidth_10k | model error 33 to 129% at the five corners |
+| M2's n-well on VDD instead of OUT, in the schematic and the layout script | `signoff/risefalltia.toml` | psrr_100k | 15.9 to 17.6 dB in all 80 samples |
+| the OTA's output-stage current source drawn with three units instead of six, in the schematic and the layout script | `signoff/risefalltia.toml` | stability_10k_margin | phase margin 39.1 to 47.4 deg at the five corners |
+| the 10 kOhm sense gate drawn as one contacted 0.3 um finger in each half, in the schematic and the layout script | `signoff/risefalltia.toml` | model_bandwidth_10k | model error 15.5 to 78.3% at the five corners |
 | one M1 drain finger left without its via to the d1 strap | `signoff/buffer.toml` | lvs | 12 layout devices against 11 |
+| the NMOS half of the 10 kOhm sense gate drawn with its far column on OTA_OUT, the force gate's other side, instead of on F10 | `signoff/feedback.toml` | lvs | OTA_OUT holds one NMOS source or drain more than the schematic's, and F10 one fewer |
 
-With C10 at 2.2 pF the halved OTA output bias leaves the loop 39.6 to 47.4 deg,
-so it fails the locked 45 deg row at four corners only; it is held by the
-project's 60 deg row, which fails at all five. The halved OTA bias was planned
-as the fault that the model cannot follow, but
-the model follows it: at tt the transistors' 10 kOhm bandwidth moves from 10.5
-to 12.1 MHz and the model's to 12.0 MHz (`signoff sim` of the `model` bench
-with the patch applied, five corners). The sense gate at minimum width is the
-fault that the model misses, because the model holds the buffer's input
-capacitance at its 10 MHz value (case 20 of `doc/design_review.rst`).
+The two circuit faults on the OTA and the feedback network patch the layout
+script as well as the schematic, because every bench simulates the drawn
+blocks: a schematic alone would no longer change what is simulated. With C10
+at 2.2 pF the halved OTA output bias leaves the loop 39.1 to 47.4 deg, so it
+fails the locked 45 deg row at four corners only; it is held by the project's
+60 deg row, which fails at all five. The halved OTA bias was planned as the
+fault that the model cannot follow, but the model follows it: at tt the
+transistors' 10 kOhm bandwidth moves from 10.5 to 12.1 MHz and the model's to
+12.0 MHz (`signoff sim` of the `model` bench with the patch applied, five
+corners, before the blocks were drawn). The narrow sense gate is the fault
+that the model misses, because the model holds the buffer's input capacitance
+at its 10 MHz value (case 20 of `doc/design_review.rst`). It was drawn at the
+kit's 0.15 um minimum before the feedback network was drawn; the PCell moves
+its gate at that width, so the drawn fault uses the narrowest contacted
+finger. The sense tap on the wrong side of the force gate would put the force
+gate's drop into the gain; LVS sees it as a source or drain moved from F10 to
+OTA_OUT.
 
 ## Model
 
@@ -272,7 +316,7 @@ both ranges' resistors, capacitors, force and sense gates; and the buffer as its
 level shift, a second-order response, its output resistance and its rising and
 falling current limits, with a supply path at dark, mid-scale and full scale.
 The `model` bench (`bench/fit_model.py`) simulates the OTA, feedback and buffer
-blocks on the corner's own netlist, buffer extracted, fits the model's
+blocks on the corner's own netlist, every block extracted, fits the model's
 parameters to them (`model/fit.py`), compiles the model with `openvaf`, and
 compares its -3 dB bandwidth on both ranges with the transistor channel's on
 the same AC bench. It prints the fitted parameters beside the two errors.
