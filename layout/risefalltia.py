@@ -21,8 +21,9 @@ NETS = {
 }
 PORTS = ["VDD", "VSS", "IN", "VREF", "IREF", "RANGE", "OUT"]
 
-# Channel tracks from the blocks down. IN runs first, so no other drop crosses it, with the quiet
-# VREF beside it; VDD is kept three tracks away. VSS runs last, over its substrate ties.
+# Channel tracks from the blocks down. IN runs first and short, between the OTA's and the
+# feedback network's trunks, with the quiet VREF beside it and VDD far below. The drops that cross
+# IN there overlap it by 0.5 um2 each. VSS runs last, over its substrate ties.
 TRACKS = ["IN", "VREF", "OTA_OUT", "SENSE", "RANGE", "IREF", "VBN", "VBNC", "IBUF", "VBP", "VBPC", "VDD", "OUT", "VSS"]
 WIDTH = {"VDD": 4.0, "VSS": 4.0}
 TRACK_WIDTH = 0.8

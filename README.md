@@ -39,10 +39,13 @@ Each block is drawn by its own klayout.db script from the kit's PCells, and
 trunks through a channel of Metal4 tracks below them, with VDD and VSS as 4 um
 straps and a row of substrate ties under VSS. The feedback network is
 mirrored so that its trunks face the OTA's, which keeps the summing node IN and
-OTA_OUT short. IN runs on the channel's first track, so no other net's drop
-crosses it, with VREF beside it and VDD three tracks away. The flat
-extraction of the whole channel has 0.25 fF from VDD into IN (`signoff
-extract signoff/channel.toml risefalltia`). Every bench simulates the blocks
+OTA_OUT short. IN runs on the channel's first track, 32 um long between the
+OTA's and the feedback network's trunks, with VREF beside it and VDD eleven
+tracks below. Thirteen drops of other nets cross it there, two of them VDD's,
+and the flat extraction of the whole channel has 0.25 fF from VDD into IN in
+all (`signoff extract signoff/channel.toml risefalltia`). Coupling alone
+limits the 100 kOhm range's rejection at 100 kHz to about 54 dB at 30 fF, so
+0.25 fF leaves it near 95 dB. Every bench simulates the blocks
 from their extracted netlists (capacitance only) with the parallel fingers of
 each device merged.
 
