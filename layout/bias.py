@@ -210,10 +210,7 @@ def draw_row(row):
     y, heights, tie = row["y"], row["heights"], row.get("well") if row.get("tie") else None
     ends = {}
     for seg in row["segments"]:
-        if seg["kind"] == "rppd":
-            canvas.resistor(seg, seg["x"], y)
-        else:
-            canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], seg["x"], y)
+        canvas.segment(seg, seg["x"], y)
         for net, tx, ty, side in seg_terminals(seg):
             x = seg["x"] + tx
             if (side, net) == ("up", tie):

@@ -280,13 +280,6 @@ def plan(row):
     return heights, (min(low, -0.31) if well else low), high
 
 
-def draw_segment(seg, x, y):
-    if seg["kind"] == "rppd":
-        canvas.resistor(seg, x, y)
-    else:
-        canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], x, y)
-
-
 def draw_tap(kind, net, left, y, width):
     tracks.append((net, canvas.tap(kind, left, y, width), left + 0.2))
 
@@ -306,7 +299,7 @@ for row in ROWS:
     y = y_top + row.get("gap", ROW_GAP) - low
     lefts = {}
     for seg in row["segments"]:
-        draw_segment(seg, seg["x"], y)
+        canvas.segment(seg, seg["x"], y)
         for net, tx, ty, side in seg_terminals(seg):
             x = seg["x"] + tx
             if (side, net) not in heights and side == "up":

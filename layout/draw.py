@@ -121,6 +121,13 @@ class Canvas:
             self.rect("GatPoly", middle - 0.15, y - 0.5, middle + 0.15, y - 0.18)
             self.rect("Metal1", middle - 0.15, y - 0.5, middle + 0.15, y - 0.18)
 
+    def segment(self, seg, x, y):
+        """A row segment: an rppd stack or a MOS diffusion."""
+        if seg["kind"] == "rppd":
+            self.resistor(seg, x, y)
+        else:
+            self.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], x, y)
+
     def resistor(self, seg, x, y):
         """An rppd stack: segments in series, joined by Metal1 at alternate ends."""
         step, length, width = seg["width"] + RESISTOR_GAP, seg["length"], seg["width"]

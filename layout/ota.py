@@ -197,10 +197,7 @@ for row in ROWS:
     y = y_top + row.get("gap", ROW_GAP) - low
     ends = {}
     for seg in row["segments"]:
-        if seg["kind"] == "rppd":
-            canvas.resistor(seg, seg["x"], y)
-        else:
-            canvas.fingers(seg["kind"], seg["width"], seg["length"], seg["gates"], seg["x"], y)
+        canvas.segment(seg, seg["x"], y)
         for net, tx, ty, side in seg_terminals(seg):
             x = seg["x"] + tx
             if (side, net) == ("up", well):
