@@ -10,7 +10,7 @@ CROSSINGS := ss_hot_high ff_hot_low ff_wcs ss_bcs
 BLOCK_BENCHES := block_ota block_feedback block_buffer
 CHANNEL_BENCHES := ac thd noise function slew stability psrr pulse
 
-.PHONY: channel sim test layout merged model rules plot signoff check bias blocks crossings curves ripple range-records
+.PHONY: channel sim test layout merged model rules plot signoff check bias blocks crossings curves ripple range-records rejection
 
 # every bench of the channel at one corner
 channel: merged
@@ -131,3 +131,17 @@ range-records: merged
 	bench=model; options=; $(RECORD_SIM); \
 	$(PYTHON) model/range_records.py || status=1; \
 	exit $$status
+
+# supply rejection of the fully differential channel beside the single-ended channel and a pair of
+# single-ended channels subtracted, nominal and with mismatch, schematic
+COMPARE_VERSIONS := differential single pair
+COMPARE_SIM = out=$$(signoff sim bench/compare/compare.toml $$version --corner tt,ss_cold $$options -j 2 --out build/compare/$$folder/$$version) || status=1; \
+	echo "$$out"; case "$$out" in *"; see "*) status=1;; esac
+
+rejection:
+	@status=0; \
+	for version in $(COMPARE_VERSIONS); do \
+	  folder=nominal; options="--samples 0"; $(COMPARE_SIM); \
+	  folder=samples; options="--samples 16"; $(COMPARE_SIM); \
+	done; \
+	test $$status -eq 0 && $(PYTHON) bench/compare/table.py
