@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Overshoot and settling of the full-scale pulses, both edges on each range."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -33,14 +34,21 @@ def full_step(time, signal):
 EDGES = ((RISE, FALL), (FALL, END))
 
 
-def overshoot_pct(range_name, vector="v(out)"):
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--vector", default="v(out)", help="output vector in both raw files")
+    parser.add_argument("--sense-vector", default="v(xdut.sense)", help="sense node vector")
+    return parser.parse_args()
+
+
+def overshoot_pct(range_name, vector):
     time, signal = record(range_name, vector)
     step = full_step(time, signal)
     return 100.0 * max(overshoot(time, signal, event, end) for event, end in EDGES) / step
 
 
-def settle_us(range_name):
-    time, signal = record(range_name, "v(out)")
+def settle_us(range_name, vector):
+    time, signal = record(range_name, vector)
     tolerance = SETTLE_FRACTION * full_step(time, signal)
     return 1e6 * max(
         event_settling(time, signal, event, end, tolerance) for event, end in EDGES
@@ -48,12 +56,14 @@ def settle_us(range_name):
 
 
 def main():
+    options = arguments()
     report = Report()
     for range_name in RANGES:
-        report.figure(f"overshoot_pct_{range_name}", lambda: overshoot_pct(range_name))
-        report.figure(f"settle_us_{range_name}", lambda: settle_us(range_name))
+        report.figure(f"overshoot_pct_{range_name}", lambda: overshoot_pct(range_name, options.vector))
+        report.figure(f"settle_us_{range_name}", lambda: settle_us(range_name, options.vector))
         report.figure(
-            f"sense_overshoot_pct_{range_name}", lambda: overshoot_pct(range_name, "v(xdut.sense)")
+            f"sense_overshoot_pct_{range_name}",
+            lambda: overshoot_pct(range_name, options.sense_vector),
         )
     return report.finish()
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """THD of each range from the thd bench."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -16,15 +17,22 @@ WINDOW_START = 30e-6
 WINDOW_STOP = 70e-6
 
 
-def distortion(range_name):
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--vector", default="v(out)", help="output vector in both raw files")
+    return parser.parse_args()
+
+
+def distortion(range_name, vector):
     plot = run_plot(f"thd_{range_name}.raw", "Transient Analysis")
-    return thd_dbc(plot.scale, plot.real("v(out)"), FUNDAMENTAL, WINDOW_START, WINDOW_STOP)
+    return thd_dbc(plot.scale, plot.real(vector), FUNDAMENTAL, WINDOW_START, WINDOW_STOP)
 
 
 def main():
+    vector = arguments().vector
     report = Report()
-    report.figure("thd_100k_dbc", lambda: distortion("100k"))
-    report.figure("thd_10k_dbc", lambda: distortion("10k"))
+    report.figure("thd_100k_dbc", lambda: distortion("100k", vector))
+    report.figure("thd_10k_dbc", lambda: distortion("10k", vector))
     return report.finish()
 
 

@@ -1,0 +1,37 @@
+ac: differential transimpedance of both ranges at mid-scale
+.include bench/fd/channel.inc
+Vdd vdd 0 {vdd}
+Vrange range_source 0 0
+Iph inp 0 dc 1.25e-6 ac 1
+
+.control
+set num_threads=1
+save outp outn vdd
+
+* loads returned to each output's own mid-scale level
+op
+let mid_p = v(outp)
+let mid_n = v(outn)
+alter vmidp dc = $&mid_p
+alter vmidn dc = $&mid_n
+op
+let mid_p = v(outp)
+let mid_n = v(outn)
+alter vmidp dc = $&mid_p
+alter vmidn dc = $&mid_n
+let high_v = v(vdd)
+set high = "$&high_v"
+
+* 100 kOhm range, 1.25 uA
+ac dec 20 100 1g
+let out_diff = v(outp) - v(outn)
+write ac_100k.raw out_diff
+
+* 10 kOhm range, 12.5 uA
+alter vrange dc = $high
+alter iph dc = 12.5e-6
+ac dec 20 100 1g
+let out_diff = v(outp) - v(outn)
+write ac_10k.raw out_diff
+.endc
+.end
