@@ -9,12 +9,19 @@ export KLAYOUT_PATH
 CROSSINGS := ss_hot_high ff_hot_low ff_wcs ss_bcs
 BLOCK_BENCHES := block_ota block_feedback block_buffer
 CHANNEL_BENCHES := ac thd noise function slew stability psrr pulse
+FD_CROSSING_BENCHES := cm slew stability psrr function
 
-.PHONY: channel sim test layout merged model rules plot signoff check bias blocks crossings curves ripple range-records rejection
+.PHONY: channel sim test layout merged model rules plot signoff check bias blocks crossings curves ripple range-records rejection fd
 
 # every bench of the channel at one corner
 channel: merged
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# every bench of the fully differential channel at one corner
+FD_CONFIG := signoff/risefalltia_fd.toml
+FD_BENCHES := ac psrr noise thd slew power function stability cm pulse supply_step range_switch
+fd: build/merged/feedback.spice
+	@for bench in $(FD_BENCHES); do signoff sim $(FD_CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # one bench at one corner
 sim: merged
@@ -80,6 +87,9 @@ check: test model rules signoff
 DESIGN_SIM = out=$$(signoff sim bench/design.toml $$bench --corner $$corner -j 2 --out build/signoff/blocks/$$bench.$$corner) || status=1; \
 	echo "$$out"; case "$$out" in *"; see "*) status=1;; esac
 
+FD_DESIGN_SIM = out=$$(signoff sim bench/fd/design.toml $$bench --corner $$corner -j 2 --out build/signoff/fd_crossings/$$bench.$$corner) || status=1; \
+	echo "$$out"; case "$$out" in *"; see "*) status=1;; esac
+
 # bias currents and headroom against supply, slow corners
 bias: merged
 	@status=0; for corner in ss_cold ss_hot; do bench=bias_sweep; $(DESIGN_SIM); done; exit $$status
@@ -92,11 +102,14 @@ blocks: merged
 	done; \
 	exit $$status
 
-# block and channel benches at the corner crossings
+# block and channel benches at the corner crossings, then the differential channel's
 crossings: merged
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(BLOCK_BENCHES) $(CHANNEL_BENCHES); do $(DESIGN_SIM); done; \
+	done; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(FD_CROSSING_BENCHES); do $(FD_DESIGN_SIM); done; \
 	done; \
 	exit $$status
 

@@ -555,3 +555,81 @@ Wiring estimates in the model's decks.
    the kit's ``cparasitic`` and the node ``xdut.ota_out`` do not exist, so
    its first run stopped with "unknown subckt". The model's decks now replace
    the channel and its wiring together.
+
+Fully differential channel, first cut
+-------------------------------------
+
+Every figure in this section is from the schematic (``bias_fd``, ``ota_fd``,
+``cmfb`` and ``buffer_lean``, with the drawn feedback network extracted), run
+with ``signoff sim`` on design decks that were not kept in the project unless
+a bench of ``signoff/risefalltia_fd.toml`` is named.
+
+Operating point at tt, dark.
+   The OTA draws 176.1 uA against the plan's 162 uA. Its tail carries
+   23.05 uA (11.53 uA in each input device), each top source 5.27 uA, each
+   folding sink 16.79 uA (3.19 uA in the fixed VBN device and 7 x 1.94 uA in
+   the VCMC units), and each output device 71.27 uA, the six-unit load's
+   current at tt. The tail node sits at 0.798 V (0.221 V below VDD at
+   ss_cold), the folding nodes at 0.279 V, both X nodes at 0.549 V, VCMC at
+   0.451 V and both OTA outputs at 0.3904 V, 0.37 mV above VREF. The
+   common-mode block's tail carries 7.85 uA. Each buffer_lean draws 45.0 uA:
+   M4 40.9 uA, its bias diode 2.04 uA and the limiter reference 2.10 uA,
+   with Ib1 (and M2) at 10.56 uA and M1 at 36.6 uA, 6.3 uA of it from the
+   load. Its nodes sit at x 0.354 V, y 0.747 V, OUT 0.721 V and vl 0.497 V,
+   and IBIAS receives 5.27 uA. At full scale on the 10 kOhm range OTA_OUTP is
+   0.524 V, OTA_OUTN 0.254 V, both inputs 0.254 V, SENSEP 0.504 V and SENSEN
+   0.254 V, and side A's output device keeps 45.1 uA.
+
+Loops at tt.
+   The OTA's open-loop gain is 76 to 78 dB with a 27.2 to 27.6 MHz
+   gain-bandwidth, and its -135 deg point lies at 168 to 201 MHz (152.5 MHz at
+   ff_hot). The differential loops cross over at 7.7 MHz (100 kOhm) and 14.8
+   to 16.0 MHz (10 kOhm) with 89.7 and 86.9 deg, and the common-mode loop,
+   probed in phase at both OTA outputs, at 16.5 to 18.5 MHz with 79.7 deg.
+   A 10 mV VREF step overshoots by 2.2 to 3.3%.
+
+VCMC pole lower than planned.
+   The plan put the VCMC node's pole at 300 to 500 MHz. The sink units' gate
+   capacitance puts it near 44 MHz (36 to 48 MHz over the corners), so the
+   units were made narrow (0.5 um by 2 um, seven a side), which keeps it
+   about three times the common-mode crossover. The common-mode margin is
+   68.2 deg at ff_hot, its worst corner.
+
+Wrong stable state.
+   With both OTA outputs held at VDD the inputs follow them and the input
+   pair turns off. The folding sink is therefore split into a fixed VBN
+   device of about 0.6 of the top source's current at every corner and the
+   VCMC units, so that with VCMC low each X node rises and both output
+   devices turn on. Starts from a 2 us supply ramp, a 200 us supply sweep and
+   both outputs held at VDD then released settle at 0.388 to 0.395 V at all
+   five corners, and the held start recovers in 0.14 to 0.80 us. 16 samples
+   at ss_cold and at ff_hot recover as well (0.384 to 0.401 V).
+
+Sense-node mean under mismatch.
+   The first common-mode block, a degenerated PMOS pair into a plain VCMC
+   diode, left the mean of the sense nodes with about 3.5 mV of sigma from
+   the VCMC mirror alone. The mirror units now copy a diode whose drain is
+   dropped through 40 kOhm to the folding nodes' level, the error pair has
+   the OTA pair's current density, and a fixed share of each sink no longer
+   depends on VCMC. The mean sits -4.9 to +5.2 mV from VREF less half the
+   force gate's drop over the corners, but 16 samples a corner spread it from
+   -9.2 to +10.8 mV, and 2 of 80 samples miss the 10 mV target. A cascoded
+   diode gave +10 mV at ff_hot and 54 deg and was taken out.
+
+buffer_lean level shifter.
+   The single-ended shifter, an NMOS follower M3 from x with Ib2, cannot lift
+   M4's gate above x less about 0.15 V, so M4 rests with about 0.5 V of
+   overdrive and runs in triode at the top. Three sizings of it missed power
+   and the slow corners' rise together: M4 at 1.4, 1.8 and 2.2 um idled at
+   71, 85 and 99 uA at tt and gave 4.9, 5.6 and 6.1 V/us of rise at ss_hot,
+   and the supply gain at ss_cold's top stayed at -44 to -48 dB. buffer_lean
+   therefore uses the capacitive level shifter of the class-AB FVF in
+   "Class-AB CMOS voltage follower with symmetric slew rate", section 1.3:
+   M4's gate rests on its own PMOS mirror diode through 316 kOhm and follows
+   x through 1 pF. M4 is then at about 0.15 V of overdrive and in saturation
+   at ss_cold's top, idles at 36 to 46 uA over the corners, and the limiter
+   reference is one M4 finger at that bias. The hazard is that OUT can source
+   only M4's bias at DC (about 36 uA at ss_cold); a rising edge drives M4
+   harder for about 0.35 us. The loads need under 7 uA. The rise boost is
+   gone: Ib1 over the Miller capacitor is 9.6 V/us at tt, 1.2 times the
+   per-side rise rather than twice, and the rise holds with 16 samples.

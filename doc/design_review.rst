@@ -355,3 +355,114 @@ another command is named.
        them; an area row of 2,800 um2 in ``signoff/bias.toml``.
      - area row of ``signoff/bias.toml``; LVS area of the top
      - bias 2,227 um2; the top 285.1 x 129.1 um
+
+Fully differential channel
+--------------------------
+
+A reading of the fully differential plan found the faults below, and the plan
+was changed for each before any work began. They are numbered on from the
+table above; the plan's own review numbers them 27 to 36 in the same order.
+Results are from ``signoff run signoff/risefalltia_fd.toml`` (five corners,
+16 mismatch samples where the row has them; bias_fd, ota_fd, cmfb and
+buffer_lean as schematics, the drawn feedback network extracted) unless
+another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 7 24 15 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 37
+     - Two output stages at six units each give ota_fd 162 uA, and the
+       channel 414 uW with the single-ended buffer's idle.
+     - high
+     - buffer_lean at about a third of the single-ended buffer's idle, M4 in
+       saturation at the top; no other row traded for power.
+     - ``power`` (tt), each buffer's idle printed
+     - 370.6 uW; each buffer_lean 45.0 uA, ota_fd 176 uA
+   * - 38
+     - Loads returned to the dark common level oppose every rising
+       differential edge, so two equal buffers give a ratio of 0.665.
+     - high
+     - Each load returns to its own output's mid-scale level.
+     - ``slew`` rise_to_fall, 16 samples a corner
+     - 0.953 to 1.070 in 80 samples
+   * - 39
+     - The rise boost barely acts on 125 mV steps, so the rise falls back to
+       Ib1 against the Miller capacitor.
+     - medium
+     - The boost is removed and the rise is budgeted without it.
+     - ``slew`` per-side rise at ss_cold, 16 samples
+     - 6.79 V/us at least at ss_cold; Ib1 over the Miller capacitor is 1.2
+       times the per-side rise at tt, not twice
+   * - 40
+     - 5 V/us a side adds up to exactly 10 V/us with nothing for mismatch.
+     - low
+     - At least 5.5 V/us a side at the worst corner and sample, 7 V/us at
+       tt.
+     - ``slew`` per-side figures, 16 samples a corner
+     - 5.56 V/us at least (ss_hot); at tt 7.87 V/us nominal and 6.77 V/us
+       at least
+   * - 41
+     - At full scale side A's buffer sits near its top and side B's near its
+       bottom, so their supply gains do not cancel.
+     - medium
+     - Per-buffer budgets of -56 dB at 100 kHz and a top-to-bottom
+       difference of 0.015 at 10 MHz; M4 in saturation at the top; the
+       rejection targets as the project's own rows.
+     - ``psrr``: each buffer's gain at its top and bottom; rows
+       psrr_100khz_levels and psrr_10mhz_levels
+     - 58.6 dB at 100 kHz (met); 19.6 dB at 10 MHz against 34 (pending);
+       buffer gain -46.3 dB and difference 0.033 at worst (ss_hot), over
+       budget
+   * - 42
+     - The bottom window missed the common-mode shift from side A's force
+       gate and the mean's offset.
+     - medium
+     - VREF 0.39 V; the sense-node mean held within 10 mV of VREF beyond
+       half the gate's drop.
+     - ``cm``: rows sense_mean and window_bottom
+     - mean 0.47 to 10.79 mV (2 of 80 samples over, pending); OUT - x
+       0.188 V at least (ss_hot)
+   * - 43
+     - At ff with wcs passives R10 makes SENSEN 0.225 V, so OUT - x is about
+       0.12 V.
+     - medium
+     - buffer_lean's x lower than the single-ended buffer's; the window read
+       at each corner's own full scale and at the crossing.
+     - rows window_top and window_bottom; ``make crossings``
+     - OUT - x 0.229 V at ff_wcs and 0.214 V at least over the crossings;
+       VDD - OUT 0.156 V at least (ss_cold)
+   * - 44
+     - A common-mode crossover at half the OTA's second pole leaves 56.6 to
+       58.9 deg, and a small sense MIM lags.
+     - medium
+     - Crossover at a quarter of the second pole or lower; each sense MIM
+       at least 1.5 times the error pair's gate.
+     - ``stability`` pm_cm_deg
+     - 66.9 deg at least (ff_hot); crossover 23.5 MHz at most against the
+       OTA's upper poles near 100 to 145 MHz; sense MIMs 350 fF, four times
+       the error pair's gate
+   * - 45
+     - With both OTA outputs near VDD the pair turns off and the X nodes sit
+       at ground, a second stable state that a slow ramp reaches.
+     - high
+     - A fixed share of each folding sink under the top source's current,
+       the rest on VCMC; starts from a slow supply sweep and from both
+       outputs at VDD.
+     - ``function`` rows, output common level printed for each start
+     - every start settles; gain error 0.59% at tt, 10.9% at worst
+       (ff_cold); OUT common level 0.629 to 0.799 V
+   * - 46
+     - A single probe at VCMC leaves the OTA's own positive common-mode path
+       closed, so the margin read depends on a phase convention.
+     - low
+     - In-phase probes at both OTA outputs; a 10 mV VREF step in a
+       transient.
+     - ``stability`` pm_cm_deg and the VREF step
+     - VREF step overshoot 2.7 to 9.9% over the five corners

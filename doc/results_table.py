@@ -24,6 +24,8 @@ def netlist_text(spec, config):
         return "model"
     if config == "channel":
         return "top extracted"
+    if config == "risefalltia_fd":
+        return "schematic, feedback extracted"
     return "blocks extracted" if config == "risefalltia" else "extracted"
 
 
