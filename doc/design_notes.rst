@@ -633,3 +633,22 @@ buffer_lean level shifter.
    harder for about 0.35 us. The loads need under 7 uA. The rise boost is
    gone: Ib1 over the Miller capacitor is 9.6 V/us at tt, 1.2 times the
    per-side rise rather than twice, and the rise holds with 16 samples.
+
+Power-up benches started at full supply.
+   The first function and power decks gave the supply a DC value for their
+   mid-scale operating points, and ngspice then started each transient from
+   the operating point at that full supply, not from the ramp's zero, so no
+   start was a real power-up. At ss_cold that point also converged only
+   through ngspice's transient fallback. The transients now start with
+   ``uic``, every node at zero, and the ramp, the sweep and the held start
+   give the same gain errors as before (0.59% at tt, 8.57% at ss_cold, 9.60%
+   at ff_hot, ``signoff sim signoff/risefalltia_fd.toml function``).
+
+Common-mode fault.
+   The planted fault swaps the error pair's inputs, which turns the
+   common-mode loop positive. It was first aimed at the function rows, whose
+   bench runs three starts of up to 230 us at every corner, and is held
+   instead by the project's window_bottom row on the ``cm`` bench, a few
+   seconds a corner. In a patched copy OUTN - x falls to 5 to 26 mV at the
+   five corners against 0.15 V, and the sense-node mean moves 375 to 650 mV
+   from VREF.

@@ -27,7 +27,8 @@ let mid_n = v(outn)
 set mid_p_v = "$&mid_p"
 set mid_n_v = "$&mid_n"
 
-* each start, then the steps from its own start time
+* each start, then the steps from its own start time; uic starts every node at zero, because the
+* operating point would take the supply's DC value, not the ramp's start
 set names = ( ramp sweep held )
 set ramps = ( 2e-6 200e-6 2e-6 )
 set starts = ( 10e-6 210e-6 10e-6 )
@@ -44,7 +45,7 @@ foreach name $names
   alter vmidn dc = $mid_n_v
   save outp outn xdut.ota_outp xdut.ota_outn vdd
   let stop = $starts[$index] + 30e-6
-  tran 10n $&stop 0 $steps[$index]
+  tran 10n $&stop 0 $steps[$index] uic
   let begin = $starts[$index]
   let out_diff = v(outp) - v(outn)
   let out_common = (v(outp) + v(outn)) / 2

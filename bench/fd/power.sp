@@ -52,9 +52,10 @@ let mid_n = v(outn)
 alter vmidp dc = $&mid_p
 alter vmidn dc = $&mid_n
 
-* dark, from the ramp; IREF and its 10 MOhm come from the same supply and are counted
+* dark, from the ramp with every node at zero; IREF and its 10 MOhm come from the same supply
+* and are counted
 alter iph dc = 0
-tran 10n 20u
+tran 10n 20u uic
 meas tran idd avg i(vdd) from=15u to=20u
 meas tran vdd_v avg v(vdd) from=15u to=20u
 meas tran bufp_a avg i(vbufp) from=15u to=20u
