@@ -646,9 +646,8 @@ Power-up benches started at full supply.
 
 Common-mode fault.
    The planted fault swaps the error pair's inputs, which turns the
-   common-mode loop positive. It was first aimed at the function rows, whose
-   bench runs three starts of up to 230 us at every corner, and is held
-   instead by the project's window_bottom row on the ``cm`` bench, a few
-   seconds a corner. In a patched copy OUTN - x falls to 5 to 26 mV at the
+   common-mode loop positive. It is held by the project's window_bottom row
+   on the ``cm`` bench, a few seconds a corner, rather than by the function
+   rows, whose bench runs three starts of up to 230 us at every corner. In a patched copy OUTN - x falls to 5 to 26 mV at the
    five corners against 0.15 V, and the sense-node mean moves 375 to 650 mV
    from VREF.
