@@ -31,6 +31,26 @@ FIGURES = [
     ("VDD - OUT at the corner's full scale (V)", [("buffer", "headroom_full_scale")]),
 ]
 
+FD_FIGURES = [
+    ("bw, 100 kOhm (MHz)", [("risefalltia_fd", "bandwidth_100k")]),
+    ("bw, 10 kOhm (MHz)", [("risefalltia_fd", "bandwidth_10k")]),
+    ("gain ratio", [("risefalltia_fd", "gain_ratio")], 5),
+    ("rise (V/us)", [("risefalltia_fd", "slew_rise")]),
+    ("fall (V/us)", [("risefalltia_fd", "slew_fall")]),
+    ("rise / fall", [("risefalltia_fd", "slew_ratio")], 4),
+    ("each buffer's rise / fall, lower", [("risefalltia_fd", "buffer_ratio_low")], 4),
+    ("psrr at 100 kHz, 100k / 10k (dB)", [("risefalltia_fd", "psrr_100k"), ("risefalltia_fd", "psrr_10k")]),
+    ("psrr at 10 MHz, every level (dB)", [("risefalltia_fd", "psrr_10mhz_levels")]),
+    ("phase margin, 100k / 10k / common mode (deg)", [
+        ("risefalltia_fd", "stability_100k"), ("risefalltia_fd", "stability_10k"), ("risefalltia_fd", "stability_cm")
+    ]),
+    ("buffer 10 mV step overshoot (%)", [("risefalltia_fd", "stability_buffer")]),
+    ("sense-node mean beyond half the gate drop (mV)", [("risefalltia_fd", "sense_mean")]),
+    ("VDD - OUTP / OUTN - x at full scale (V)", [("risefalltia_fd", "window_top"), ("risefalltia_fd", "window_bottom")]),
+    ("gain error (%)", [("risefalltia_fd", "function_corners")]),
+    ("noise (nA rms)", [("risefalltia_fd", "noise_100k")]),
+]
+
 
 def cell(entries, corner, digits):
     values = [value for where, value, _ in entries if where == corner or where.startswith(corner + " sample ")]
@@ -40,13 +60,13 @@ def cell(entries, corner, digits):
     return low if low == high else f"{low}-{high}"
 
 
-def main(folder):
+def main(folder, figures):
     tables = {}
     print("| Figure | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
-    for label, figures, *digits in FIGURES:
+    for label, entries, *digits in figures:
         columns = []
-        for config, row in figures:
+        for config, row in entries:
             if config not in tables:
                 tables[config] = rows_of(Path(folder) / config / "spec" / "values.csv")
             if row not in tables[config]:
@@ -56,6 +76,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: corner_table.py build/signoff")
-    main(sys.argv[1])
+    if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["--fd"]):
+        sys.exit("usage: corner_table.py build/signoff [--fd]")
+    main(sys.argv[1], FD_FIGURES if sys.argv[2:] else FIGURES)

@@ -565,7 +565,10 @@ with ``signoff sim`` on design decks that were not kept in the project unless
 a bench of ``signoff/risefalltia_fd.toml`` is named.
 
 Operating point at tt, dark.
-   The OTA draws 176.1 uA against the plan's 162 uA. Its tail carries
+   From the supply, bias_fd draws 24.8 uA (34.8 uA with IREF's 10 uA, against
+   33 uA planned), ota_fd 176.1 uA (162 uA planned), cmfb 7.8 uA and each
+   buffer_lean 45.0 uA (48 uA planned), 308.9 uA in all with IREF's 10 MOhm.
+   In the OTA, the tail carries
    23.05 uA (11.53 uA in each input device), each top source 5.27 uA, each
    folding sink 16.79 uA (3.19 uA in the fixed VBN device and 7 x 1.94 uA in
    the VCMC units), and each output device 71.27 uA, the six-unit load's
@@ -651,3 +654,30 @@ Common-mode fault.
    rows, whose bench runs three starts of up to 230 us at every corner. In a patched copy OUTN - x falls to 5 to 26 mV at the
    five corners against 0.15 V, and the sense-node mean moves 375 to 650 mV
    from VREF.
+
+Differential budgets not yet held.
+   These plan budgets are missed in the first cut while every locked row
+   holds (``signoff run signoff/risefalltia_fd.toml``, five corners, 16
+   samples where the row has them).
+
+   - ota_fd draws 176 uA against 162 uA: each six-unit load carries 71.3 uA
+     at tt, not 66, and the tail 23 uA. The channel's power is 370.6 uW.
+   - Each buffer_lean's own supply gain at 100 kHz is -46.3 dB at worst
+     (ss_hot) against -56 dB, and its top and bottom gains differ by up to
+     0.033 at 10 MHz against 0.015. Part of it is bias_fd: IBUFP and IBUFN
+     move about 5% per volt of supply at tt, because the output cascode's
+     source node follows VDD, and on a clean bias the buffer's own path gives
+     -63.7 dB or better at ss_cold. It is common to both halves and largely
+     cancels in the differential output (58.6 dB at 100 kHz at worst).
+   - Ib1 over the Miller capacitor is 1.2 times the per-side rise at tt, not
+     twice, and the per-side rise at tt is 7.87 V/us nominal but 6.77 V/us in
+     the lowest of 16 samples, against 7.
+   - The OTA's share of the input noise is about 0.41 nA against 0.3 nA, mostly
+     flicker noise of the narrow VCMC sink units. The total is 0.89 nA at
+     ff_hot against the 1.1 nA budget and the 1.5 nA row.
+   - Supply rejection at 10 MHz is 18.4 to 32.3 dB over the levels at tt and
+     ss_cold with mismatch (``make rejection``) against 34 dB. 20 dB is a
+     differential gain of 0.1 from the supply, while the two buffers' own
+     gains at full scale differ by 0.004 to 0.033 at 10 MHz over every corner
+     and sample (``psrr`` bench), so most of the loss arises before the
+     buffers.

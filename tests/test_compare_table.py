@@ -90,3 +90,15 @@ def test_corner_without_samples_fails(tmp_path):
 def test_main_fails_without_runs(tmp_path, capsys):
     assert table.main(["--nominal", str(tmp_path / "a"), "--samples", str(tmp_path / "b"), "--csv", str(tmp_path / "c.csv")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_markdown_row_takes_the_lower_range(tmp_path):
+    base = CASE.read_text()
+    low_10k = changed(base, "rejection 10k 0 100000 = 48.0000", "rejection 10k 0 100000 = 70.0000")
+    nominal, samples = build(tmp_path, [low_10k])
+    rows = table.markdown_rows(table.collect(nominal, samples))
+    dark_tt = rows[0]
+    assert dark_tt.startswith("| tt | fully differential | 352.8 | dark | ")
+    # 100 kOhm at 60 dB against 10 kOhm at 48 dB nominal, 70 dB in the sample
+    assert "| 48.0 / 60.0 |" in dark_tt
+    assert dark_tt.endswith("| 45.0 / 45.0 |")

@@ -107,6 +107,22 @@ def print_table(results):
         print()
 
 
+def markdown_rows(results):
+    """README rows: each level's lowest over both ranges, nominal / lowest of the samples."""
+    rows = []
+    for corner in CORNERS:
+        for version in VERSIONS:
+            result = results[version, corner]
+            for level in LEVEL_NAMES:
+                cells = [
+                    f"{min(result['nominal'][name, level, spot] for name in RANGES):.1f} / "
+                    f"{min(result['lowest'][name, level, spot] for name in RANGES):.1f}"
+                    for spot in FREQUENCIES
+                ]
+                rows.append(f"| {corner} | {LABELS[version]} | {result['power']:.1f} | {level} | " + " | ".join(cells) + " |")
+    return rows
+
+
 def write_csv(results, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -136,6 +152,9 @@ def main(argv=None):
         print(f"table.py: {error}", file=sys.stderr)
         return 1
     print_table(results)
+    print("| Corner | Version | Power (uW) | Level | " + " | ".join(FREQUENCY_LABELS) + " |")
+    print("|---|---|---|---|---|---|---|---|")
+    print("\n".join(markdown_rows(results)))
     write_csv(results, arguments.csv)
     return 0
 

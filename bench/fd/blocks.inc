@@ -1,6 +1,6 @@
 * The blocks of circuit/risefalltia_fd.spice placed one by one, with the nets split where a deck
 * puts a probe: each OTA output from its feedback network and the common-mode sense (fb_p, fb_n),
-* and each buffer's supply pin (vdd_bufp, vdd_bufn). Keep it equal to the top.
+* and each buffer's supply pin (vdd_bufp, vdd_bufn). tests/test_fd_blocks.py holds it to the top.
 Xbias vdd 0 iref vbn vbnc vbp vbpc ibufp ibufn bias_fd
 Xota vdd 0 inn inp ota_outp ota_outn vcmc vbn vbnc vbp vbpc ota_fd
 Xcmfb vdd 0 fb_p fb_n vref vcmc vbn vbp cmfb
