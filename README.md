@@ -72,8 +72,8 @@ and usage notes.
 ## Results
 
 Every figure below is from `bash .ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, on 2026-12-25, which took 6 min 42 s on 8
-cores. It runs `make check`: the pytest tests, the model's compilation,
+beside it and an empty HOME, on 2026-12-25 at commit 9c5ed16, which took
+15 min 6 s on 8 cores. It runs `make check`: the pytest tests, the model's compilation,
 the rule check on every drawn cell, and `signoff run` on each configuration
 in `signoff/` at the five corners, tt (1.2 V, 27 C), ss_cold and ss_hot
 (1.08 V, -20 and 85 C, wcs passives), ff_cold and ff_hot (1.32 V, -20 and
@@ -146,7 +146,7 @@ project's own):
 | window_dark | >= 0.15 V | 0.199 V | ff_hot sample 6 | extracted | met |
 | area | <= 10000 um2 | 9.36e+03 um2 | the bounding box of buffer | extracted | met |
 
-All six configurations end SIGNOFF PASS, and each planted fault is caught
+All six configurations of the single-ended channel end SIGNOFF PASS, and each planted fault is caught
 (see below). Two of the project's own stretch rows are missed and stand in
 `signoff/pending` with their reasons: the buffer's 250 mV step overshoot,
 where the fall undershoots because the follower's drain node winds up against
@@ -155,9 +155,10 @@ also holds the crossing at ss 85 C 1.08 V with bcs passives (below), the tool
 row for the kit's LU.b and wide-metal deck code, for which the project's own
 rule check (`make rules`) stands in (it finds the farthest N+ area 13.2 um
 from a substrate tie, in the bias block and so in the top, and no wide-metal
-space under its rule), and the fully differential channel, which is not built
-yet. Of the CI run's 6 min 42 s, the channel's rows took 3 min 12 s and its
-three faults 1 min 51 s, the five drawn configurations about 1.5 min
+space under its rule), and the fully differential channel's open items
+(below). Of the CI run's 15 min 6 s, the fully differential channel's rows
+took 8 min and its fault 4 s, the single-ended channel's rows 3 min 25 s and
+its three faults 1 min 52 s, the five drawn configurations about 1.5 min
 together, and the installs, tests, drawing, extraction and rule check the
 rest.
 
@@ -265,6 +266,8 @@ failed stands in `signoff/pending`, with its reason. On a new machine
 | `make model` | compiles `model/risefalltia.va` with `openvaf` into `build/model/` |
 | `make ripple` | the model's supply rejection from 10 kHz to 10 MHz at the five corners, beside the transistors' 100 kHz figure |
 | `make range-records` | long range-switch records and an overload case on the model at the five corners |
+| `make fd` | every bench of the fully differential channel at tt (`CORNER=ss_cold` for another corner) |
+| `make rejection` | supply rejection of the fully differential channel, the single-ended channel and two single-ended channels subtracted, at 100 kHz to 10 MHz, tt and ss_cold, nominal and with 16 mismatch samples |
 | `make curves` | the datasheet's curves in `doc/` (needs `python3 -m pip install matplotlib`; run `make ripple` first) |
 
 Magic extracts the drawn buffer one finger at a time, about 300 transistors,
@@ -290,6 +293,7 @@ from the same `.ci/run`.
 | the 10 kOhm sense gate drawn as one contacted 0.3 um finger in each half, in the schematic and the layout script | `signoff/risefalltia.toml` | model_bandwidth_10k | model error 15.5 to 78.3% at the five corners |
 | one M1 drain finger left without its via to the d1 strap | `signoff/buffer.toml` | lvs | 12 layout devices against 11 |
 | the NMOS half of the 10 kOhm sense gate drawn with its far column on OTA_OUT, the force gate's other side, instead of on F10 | `signoff/feedback.toml` | lvs | OTA_OUT holds one NMOS source or drain more than the schematic's, and F10 one fewer |
+| the common-mode error pair's inputs swapped in `circuit/cmfb.spice` | `signoff/risefalltia_fd.toml` | window_bottom | OUTN - x 5 to 26 mV at the five corners |
 
 The two circuit faults on the OTA and the feedback network patch the layout
 script as well as the schematic, because every bench simulates the drawn
@@ -332,14 +336,194 @@ too long for CI, and `doc/datasheet.rst` gives their results. Both ran on
 (model). Over 48 range switches and 48 photocurrent steps a corner, every
 event settles to 2.5 mV within 0.52 us (model).
 
+## Fully differential version
+
+The fully differential channel serves where supply ripple from the readout's
+clock, at 1 to 10 MHz, matters more than area. The photodiode sits on INP and a
+matched dark photodiode (or a capacitor of the same value) on INN. Each input
+has its own feedback network, the single-ended `feedback` cell unchanged, and
+both take the one RANGE pin. A fully differential two-stage OTA drives the two
+networks, a common-mode block holds the mean of the OTA outputs at VREF, and a
+lean class-AB buffer on each sense node drives OUTP and OUTN. The differential
+output OUTP - OUTN is Iph x Rk, the single-ended channel's transimpedance, and
+ripple that reaches both halves alike turns into common mode, which the
+sampling stage rejects. It is a first cut: every block is a schematic (the
+feedback network is simulated from its extracted layout), and none of the new
+blocks is drawn.
+
+```
+  IREF --> bias_fd --(VBN VBNC VBP VBPC)--> ota_fd, cmfb;  IBUFP, IBUFN --> the two buffers
+
+            +------------------ feedback A (RANGE) ------------------+
+            |                                                         |
+  photodiode --> INP --+                         +--> OTA_OUTP ------+--> SENSEP --> buffer_lean --> OUTP
+                       +--> ota_fd (VCMC) -------+
+  dark photodiode --> INN --+                    +--> OTA_OUTN ------+--> SENSEN --> buffer_lean --> OUTN
+            |                                                         |
+            +------------------ feedback B (RANGE) ------------------+
+
+  cmfb: mean of OTA_OUTP and OTA_OUTN against VREF --> VCMC
+```
+
+The common-mode loop holds the OTA outputs' mean at VREF, 0.39 V, so the
+inputs sit at VREF less half the full-scale swing (0.265 V at full scale,
+tt), and at full scale SENSEP sits near 0.515 V and SENSEN near 0.265 V. The
+OTA's folding sinks are split into a fixed part, under the top sources'
+current at every corner, and units on VCMC, so that the channel cannot rest
+with both outputs at VDD. buffer_lean keeps the single-ended buffer's
+follower, pull-down limit and compensation at about a third of its idle
+current, but its pull-up gate rests on its own mirror and follows the
+follower's drain through 1 pF (the capacitive level shifter of the class-AB
+FVF in "Class-AB CMOS voltage follower with symmetric slew rate", section
+1.3), which keeps M4 in saturation at the top of its swing. OUT can then
+source only M4's bias at DC, about 36 uA at ss_cold, against under 7 uA that
+the bench's loads draw. `doc/design_notes.rst` ("Fully differential channel,
+first cut") gives each block's operating point.
+
+| Cell | Ports, in order |
+|---|---|
+| risefalltia_fd | VDD VSS INP INN VREF IREF RANGE OUTP OUTN |
+| bias_fd | VDD VSS IREF VBN VBNC VBP VBPC IBUFP IBUFN |
+| ota_fd | VDD VSS INP INN OUTP OUTN VCMC VBN VBNC VBP VBPC |
+| cmfb | VDD VSS OUTP OUTN VREF VCMC VBN VBP |
+| feedback | VDD VSS OTA_OUT IN SENSE RANGE (two instances) |
+| buffer_lean | VDD VSS IN OUT IBIAS |
+
+VREF is 0.39 V, and IREF takes 10 uA as in the single-ended channel. The
+benches in `bench/fd/` are the differential twins of the single-ended decks,
+with each output's load, 10 kOhm in parallel with 5 pF, returned to that
+output's own mid-scale level.
+
+`signoff/risefalltia_fd.toml` holds every row of the specification read on
+the differential output, with function, both differential loops and the
+common-mode loop. Its figures are from the same clean-clone run as the
+single-ended channel's (commit 9c5ed16, five corners, 16 fixed-seed
+mismatch samples a corner where a row has samples), with bias_fd, ota_fd,
+cmfb and buffer_lean from their schematics and the feedback network from its
+extraction. The rows after range_switch_settling are the project's own. The
+configuration ends SIGNOFF OPEN, and everything it leaves open stands in
+`signoff/pending`:
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| bandwidth_100k | >= 1 MHz | 1.46 MHz | ss_cold | schematic, feedback extracted | met |
+| bandwidth_10k | >= 5 MHz | 6.01 MHz | ss_cold | schematic, feedback extracted | met |
+| gain_ratio | >= 9.7 and <= 10.3 | 9.93 | ff_cold sample 16 | schematic, feedback extracted | met |
+| slew_rise | >= 10 V/us | 13 V/us | ss_hot sample 6 | schematic, feedback extracted | met |
+| slew_fall | >= 10 V/us | 13.2 V/us | ss_hot sample 6 | schematic, feedback extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.953 | ss_cold sample 5 | schematic, feedback extracted | met |
+| thd_100k | <= -40 dBc | -73.3 dBc | ss_hot | schematic, feedback extracted | met |
+| thd_10k | <= -40 dBc | -69.7 dBc | ss_hot | schematic, feedback extracted | met |
+| psrr_100k | >= 34 dB | 58.6 dB | ff_hot sample 1 | schematic, feedback extracted | met |
+| psrr_10k | >= 34 dB | 58.6 dB | ff_hot sample 15 | schematic, feedback extracted | met |
+| noise_100k | <= 1.5 nA rms | 0.89 nA rms | ff_hot | schematic, feedback extracted | met |
+| power | <= 400 uW | 371 uW | tt | schematic, feedback extracted | met |
+| function_typical | <= 5 % | 0.59 % | tt | schematic, feedback extracted | met |
+| function_corners | <= 15 % | 10.9 % | ff_cold | schematic, feedback extracted | met |
+| stability_100k | >= 45 deg | 82.4 deg | ff_hot | schematic, feedback extracted | met |
+| stability_10k | >= 45 deg | 76.6 deg | ff_hot | schematic, feedback extracted | met |
+| stability_cm | >= 45 deg | 66.9 deg | ff_hot | schematic, feedback extracted | met |
+| stability_buffer | <= 20 % | 16.9 % | ff_cold sample 8 | schematic, feedback extracted | met |
+| model_bandwidth_100k | <= 10 % | not built |  | model | pending |
+| model_bandwidth_10k | <= 10 % | not built |  | model | pending |
+| supply_step_settling | <= 1 us | 0 us | tt | schematic, feedback extracted | met (stretch) |
+| range_switch_settling | <= 2 us | 0.527 us | ss_cold | schematic, feedback extracted | met (stretch) |
+| psrr_100khz_levels | >= 50 dB | 58.6 dB | ff_hot sample 1 | schematic, feedback extracted | met |
+| psrr_10mhz_levels | >= 34 dB | 19.6 dB | ss_cold sample 10 | schematic, feedback extracted | missed (stretch) |
+| sense_mean | <= 10 mV | 10.8 mV | ff_hot sample 9 | schematic, feedback extracted | missed (stretch) |
+| window_top | >= 0.12 V | 0.156 V | ss_cold | schematic, feedback extracted | met |
+| window_bottom | >= 0.15 V | 0.188 V | ss_hot | schematic, feedback extracted | met |
+| buffer_ratio_low | >= 0.7 | 0.697 | ff_hot sample 12 | schematic, feedback extracted | missed (stretch) |
+| buffer_ratio_high | <= 1.4 | 1.1 | ss_cold sample 16 | schematic, feedback extracted | met |
+| pulse_overshoot_100k | <= 10 % | 0 % | tt | schematic, feedback extracted | met |
+| pulse_overshoot_10k | <= 10 % | 3.04 % | ff_hot | schematic, feedback extracted | met |
+| pulse_settling_100k | <= 0.75 us | 0.504 us | ss_cold | schematic, feedback extracted | met |
+| pulse_settling_10k | <= 0.25 us | 0.159 us | ss_hot | schematic, feedback extracted | met |
+
+- The model rows are not built: the differential channel has no Verilog-A
+  model and no model bench yet.
+- Supply rejection at 10 MHz is 19.6 dB at worst (ss_cold, 10 kOhm, full
+  scale) against the project's 34 dB, and 28.0 dB at tt.
+- The sense-node mean strays 10.8 mV beyond half the force gate's drop in 2
+  of 80 samples, against 10 mV.
+- One buffer_lean's own rise-to-fall ratio is 0.697 in 1 of 80 samples,
+  against 0.7. The differential ratio is 0.953 or more.
+- The new blocks are not drawn.
+
+Per corner, from the same run (`doc/corner_table.py build/signoff --fd`):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| bw, 100 kOhm (MHz) | 1.8 | 1.46 | 1.48 | 2.25 | 2.28 |
+| bw, 10 kOhm (MHz) | 7.35 | 6.01 | 6.04 | 9.28 | 9.35 |
+| gain ratio | 9.9298-10.056 | 9.9297-10.056 | 9.9321-10.059 | 9.9291-10.055 | 9.9318-10.058 |
+| rise (V/us) | 15-17.4 | 14.1-17 | 13-14.8 | 16.9-20 | 15.4-17.3 |
+| fall (V/us) | 15.2-17.7 | 14.3-17.2 | 13.2-15.2 | 17.2-20.4 | 15.7-17.6 |
+| rise / fall | 0.9561-1.05 | 0.9526-1.07 | 0.9532-1.04 | 0.9556-1.051 | 0.9613-1.028 |
+| each buffer's rise / fall, lower | 0.7744-0.8709 | 0.894-1.069 | 0.7281-0.8045 | 0.7963-0.9085 | 0.697-0.7522 |
+| psrr at 100 kHz, 100k / 10k (dB) | 61.2-72.1 / 62.7-73.8 | 62.5-69.3 / 62.4-66.2 | 58.8-65 / 59.4-63.9 | 62.7-73 / 63.6-73.1 | 58.6-63.2 / 58.6-63.2 |
+| psrr at 10 MHz, every level (dB) | 28-32.5 | 19.6-20.9 | 21.1-23.5 | 35-43.4 | 32-38 |
+| phase margin, 100k / 10k / common mode (deg) | 88.5 / 85.2 / 78.3 | 91.4 / 92.8 / 87.6 | 85.1 / 84.4 / 82.4 | 88.9 / 83.2 / 72.3 | 82.4 / 76.6 / 66.9 |
+| buffer 10 mV step overshoot (%) | 7.14-9.57 | 10.3-14.4 | 1.97-3.8 | 13-16.9 | 7.4-8.4 |
+| sense-node mean beyond half the gate drop (mV) | 0.504-5.92 | 2.01-9.21 | 1.77-8.61 | 0.467-7.53 | 1.4-10.8 |
+| VDD - OUTP / OUTN - x at full scale (V) | 0.359 / 0.229 | 0.156 / 0.205 | 0.235 / 0.188 | 0.501 / 0.253 | 0.582 / 0.239 |
+| gain error (%) | 0.59 | 8.57 | 10.3 | 10.9 | 9.6 |
+| noise (nA rms) | 0.779 | 0.692 | 0.838 | 0.736 | 0.89 |
+
+The planted fault `tests/faults/cmfb_inputs_swapped.patch` swaps the
+common-mode error pair's inputs, which turns the common-mode loop positive.
+It fails the project's window_bottom row at all five corners in the
+configuration's faults check (OUTN - x 5 to 26 mV against 0.15 V, from
+`signoff sim` of the `cm` bench on a patched copy).
+
+Supply rejection beside the single-ended channel and beside two single-ended
+channels with their outputs subtracted (one on the photodiode, one on a dark
+photodiode), which a user could build without this version. Each cell is the
+lowest of both ranges, nominal / lowest of 16 fixed-seed mismatch samples, in
+dB, printed by `make rejection` (`bench/compare/table.py`; every block from its schematic, so the three stand
+on the same footing) on 2026-12-25. The power is the nominal dark power at
+that corner.
+
+| Corner | Version | Power (uW) | Level | 100 kHz | 1 MHz | 3 MHz | 10 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | fully differential | 370.6 | dark | 70.6 / 63.8 | 55.0 / 50.6 | 46.9 / 41.9 | 38.8 / 32.3 |
+| tt | fully differential | 370.6 | mid | 71.5 / 63.1 | 58.8 / 52.6 | 49.6 / 41.8 | 38.4 / 30.1 |
+| tt | fully differential | 370.6 | full | 67.5 / 61.0 | 50.3 / 46.3 | 39.5 / 35.4 | 30.2 / 25.1 |
+| tt | single-ended | 352.8 | dark | 50.5 / 48.1 | 42.8 / 41.7 | 31.0 / 30.2 | 20.0 / 19.4 |
+| tt | single-ended | 352.8 | mid | 52.1 / 49.4 | 43.0 / 41.8 | 30.0 / 29.2 | 19.2 / 18.6 |
+| tt | single-ended | 352.8 | full | 51.4 / 49.0 | 39.7 / 39.3 | 28.0 / 27.3 | 17.2 / 16.6 |
+| tt | two single-ended, subtracted | 705.7 | dark | 82.3 / 56.9 | 68.8 / 52.4 | 59.6 / 45.7 | 50.9 / 39.5 |
+| tt | two single-ended, subtracted | 705.7 | mid | 63.9 / 55.3 | 56.9 / 51.0 | 46.7 / 42.9 | 36.3 / 33.4 |
+| tt | two single-ended, subtracted | 705.7 | full | 63.6 / 55.7 | 46.9 / 45.6 | 35.6 / 34.5 | 24.8 / 23.5 |
+| ss_cold | fully differential | 306.7 | dark | 66.3 / 61.5 | 52.1 / 46.9 | 43.7 / 39.3 | 35.3 / 30.0 |
+| ss_cold | fully differential | 306.7 | mid | 72.9 / 63.6 | 50.6 / 47.1 | 39.6 / 36.5 | 30.4 / 26.6 |
+| ss_cold | fully differential | 306.7 | full | 68.4 / 62.3 | 40.1 / 38.3 | 28.7 / 27.3 | 20.3 / 18.4 |
+| ss_cold | single-ended | 255.5 | dark | 55.7 / 51.5 | 37.2 / 35.2 | 29.0 / 27.6 | 20.1 / 19.3 |
+| ss_cold | single-ended | 255.5 | mid | 57.7 / 51.5 | 37.9 / 35.8 | 26.6 / 25.6 | 17.5 / 16.9 |
+| ss_cold | single-ended | 255.5 | full | 43.6 / 41.3 | 27.1 / 26.0 | 16.7 / 15.8 | 7.4 / 6.5 |
+| ss_cold | two single-ended, subtracted | 511.0 | dark | 76.5 / 50.1 | 64.0 / 43.6 | 54.8 / 40.2 | 46.0 / 36.8 |
+| ss_cold | two single-ended, subtracted | 511.0 | mid | 66.8 / 50.1 | 46.5 / 42.5 | 35.1 / 33.2 | 26.4 / 25.0 |
+| ss_cold | two single-ended, subtracted | 511.0 | full | 45.0 / 41.4 | 28.3 / 26.7 | 17.8 / 16.7 | 8.8 / 7.8 |
+
+At its worst level the differential channel beats the subtracted pair at every
+frequency and both corners, at a little over half its power: at 10 MHz 25.1
+against 23.5 dB at tt and 18.4 against 7.8 dB at ss_cold, where the pair's
+lit channel loses its rejection at full scale. In the dark the pair is better
+from 1 MHz up at tt and from 3 MHz up at ss_cold (32.3 against 39.5 dB at
+10 MHz, tt, with mismatch), because there its two halves sit at the same
+levels. The differential channel misses its own 34 dB target at 10 MHz. The
+comparison's mismatch samples are other draws than the configuration's, so
+its lowest figures differ a little from the table above (25.1 against
+28.0 dB at 10 MHz at tt).
+
 ## Files
 
 | Path | Contents |
 |---|---|
-| `circuit/` | the four blocks and the top, hand-written SPICE |
+| `circuit/` | the four blocks and the top, hand-written SPICE, and the fully differential channel's bias_fd, ota_fd, cmfb, buffer_lean and top |
 | `layout/` | a drawing script for each block and the top, the drawing primitives they share (`draw.py`), the picture script, the LU.b and wide-metal check, and the script that merges the extracted fingers |
 | `model/` | the Verilog-A model, its fitting code and the record scripts |
-| `bench/` | ngspice benches, one for each row and one for each block; `bench/post/` reads their raw files; `bench/model/` holds the model bench's block decks and `bench/records/` the records' decks |
+| `bench/` | ngspice benches, one for each row and one for each block; `bench/post/` reads their raw files; `bench/model/` holds the model bench's block decks and `bench/records/` the records' decks; `bench/fd/` holds the fully differential channel's benches and `bench/compare/` the supply-rejection comparison |
 | `measure/` | raw-file reader, bandwidth, THD, slew, settling and per-event measures |
 | `doc/` | datasheet, design notes, design review, curves and their scripts |
-| `tests/` | pytest tests of `measure/`, `model/` and `layout/rules.py`; their inputs and generators in `tests/cases/`, the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of `measure/`, `model/`, `layout/rules.py` and the post and table scripts; their inputs and generators in `tests/cases/`, the planted faults in `tests/faults/` |
