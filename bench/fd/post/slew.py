@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Slew of the differential output and of each buffer, the worse of both step orders."""
 
+import functools
 import math
 import sys
 from pathlib import Path
@@ -27,6 +28,7 @@ ORDERS = {
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
+@functools.lru_cache(maxsize=None)
 def order_slews(order):
     """Slew in V/us of each signal on each edge of one order, keyed by (signal, direction)."""
     plot = run_plot(f"slew_{order}.raw", "Transient Analysis")
