@@ -5,7 +5,7 @@ from .raw import Plot, read_raw, load_plot
 from .frequency import bandwidth, gain_at
 from .spectrum import thd_dbc
 from .edges import slew_rate, settling_time
-from .events import Excursion, event_settling, excursion, overshoot, worst_event
+from .events import Excursion, event_settling, excursion, overshoot, step_overshoot, worst_event
 
 __all__ = [
     "MeasureError",
@@ -22,5 +22,6 @@ __all__ = [
     "event_settling",
     "excursion",
     "overshoot",
+    "step_overshoot",
     "worst_event",
 ]

@@ -76,6 +76,16 @@ def overshoot(time, signal, event, end):
     return float(max(0.0, np.max(beyond)))
 
 
+def step_overshoot(time, signal, event, end, direction, min_step, name):
+    """Overshoot of one edge as a fraction of its own step, which must go `direction` by `min_step`."""
+    step = value_at(time, signal, end) - value_at(time, signal, event)
+    if (step > 0.0) != (direction == "rise"):
+        raise MeasureError(f"{name} should {direction} at {event * 1e6:.3g} us")
+    if abs(step) < min_step:
+        raise MeasureError(f"{name} moves only {step * 1e3:.3g} mV at {event * 1e6:.3g} us")
+    return overshoot(time, signal, event, end) / abs(step)
+
+
 def worst_event(events, key):
     """The event with the largest value of `key`, the earliest one on a tie.
 

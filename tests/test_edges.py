@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, settling_time, slew_rate
+from measure import MeasureError, settling_time, slew_rate, step_overshoot
 
 
 def ramps(rise, fall, rise_first=True, low=0.45, high=0.70, delay=5e-9):
@@ -113,3 +113,15 @@ def test_settling_after_the_record_tail_raises():
     late = exponential_step(tau=5e-9, event=2.85e-6, before=0.0, after=0.002)[1]
     with pytest.raises(MeasureError, match="still moves"):
         settling_time(time, signal + late, 1e-6, tolerance=0.001)
+
+
+def test_step_overshoot_is_a_fraction_of_its_own_step():
+    time = np.linspace(0.0, 2e-6, 2001)
+    signal = np.where(time < 1e-6, 0.0, 0.2 + 0.05 * np.exp(-(time - 1e-6) / 50e-9))
+    signal[time >= 1e-6] -= 0.05 * np.exp(-(time[time >= 1e-6] - 1e-6) / 10e-9)
+    # 0.2 V step; the bump peaks 20.1 ns after it at 0.05 (exp(-0.402) - exp(-2.012)) = 26.8 mV
+    assert step_overshoot(time, signal, 0.9e-6, 2e-6, "rise", 0.05, "OUT") == pytest.approx(0.1338, rel=0.01)
+    with pytest.raises(MeasureError, match="OUT should fall"):
+        step_overshoot(time, signal, 0.9e-6, 2e-6, "fall", 0.05, "OUT")
+    with pytest.raises(MeasureError, match="OUT moves only 200 mV"):
+        step_overshoot(time, signal, 0.9e-6, 2e-6, "rise", 0.3, "OUT")

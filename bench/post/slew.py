@@ -7,10 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure import overshoot, slew_rate
-from measure.errors import MeasureError
+from measure import slew_rate, step_overshoot
 from measure.post import Report, run_plot
-from measure.waveform import value_at
 
 FIRST_EDGE = 0.5e-6
 SECOND_EDGE = 1.5e-6
@@ -36,15 +34,10 @@ def order_overshoot(order):
     """Largest overshoot of the two edges, as a fraction of each edge's own step."""
     plot = run_plot(f"slew_{order}.raw", "Transient Analysis")
     time, out = plot.scale, plot.real("v(out)")
-    fractions = []
-    for direction, event, end in ORDERS[order]:
-        step = value_at(time, out, end) - value_at(time, out, event)
-        if (step > 0.0) != (direction == "rise"):
-            raise MeasureError(f"the edge at {event * 1e6:.3g} us should {direction}")
-        if abs(step) < MIN_STEP_V:
-            raise MeasureError(f"the edge at {event * 1e6:.3g} us moves OUT only {step * 1e3:.3g} mV")
-        fractions.append(overshoot(time, out, event, end) / abs(step))
-    return max(fractions)
+    return max(
+        step_overshoot(time, out, event, end, direction, MIN_STEP_V, "OUT")
+        for direction, event, end in ORDERS[order]
+    )
 
 
 def ratio_furthest_from_one():

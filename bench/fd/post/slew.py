@@ -8,9 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
-from measure import MeasureError, overshoot, slew_rate
+from measure import slew_rate, step_overshoot
 from measure.post import Report, run_plot
-from measure.waveform import value_at
 
 FIRST_EDGE = 0.5e-6
 SECOND_EDGE = 1.5e-6
@@ -51,17 +50,11 @@ def order_overshoot(order):
     """Largest overshoot of either output on either edge, as a fraction of that output's own step."""
     plot = run_plot(f"slew_{order}.raw", "Transient Analysis")
     time = plot.scale
-    fractions = []
-    for direction, event, end in ORDERS[order]:
-        for name, side_direction in (("v(outp)", direction), ("v(outn)", OPPOSITE[direction])):
-            out = plot.real(name)
-            step = value_at(time, out, end) - value_at(time, out, event)
-            if (step > 0.0) != (side_direction == "rise"):
-                raise MeasureError(f"{name} should {side_direction} at {event * 1e6:.3g} us")
-            if abs(step) < MIN_SIDE_STEP_V:
-                raise MeasureError(f"the edge at {event * 1e6:.3g} us moves {name} only {step * 1e3:.3g} mV")
-            fractions.append(overshoot(time, out, event, end) / abs(step))
-    return max(fractions)
+    return max(
+        step_overshoot(time, plot.real(name), event, end, side_direction, MIN_SIDE_STEP_V, name)
+        for direction, event, end in ORDERS[order]
+        for name, side_direction in (("v(outp)", direction), ("v(outn)", OPPOSITE[direction]))
+    )
 
 
 def slowest(signal, direction):

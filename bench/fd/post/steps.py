@@ -6,9 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
-from measure import MeasureError, overshoot
+from measure import step_overshoot
 from measure.post import Report, run_plot
-from measure.waveform import value_at
 
 RECORD = "stability_steps.raw"
 MIN_STEP_V = 0.005
@@ -36,17 +35,11 @@ def worst_overshoot_pct(edges):
     """Largest overshoot of the listed edges, in percent of each edge's own step."""
     plot = run_plot(RECORD, "Transient Analysis")
     time = plot.scale
-    fractions = []
-    for name, steps in edges.items():
-        signal = plot.real(name)
-        for direction, event, end in steps:
-            step = value_at(time, signal, end) - value_at(time, signal, event)
-            if (step > 0.0) != (direction == "rise"):
-                raise MeasureError(f"{name} should {direction} at {event * 1e6:.3g} us")
-            if abs(step) < MIN_STEP_V:
-                raise MeasureError(f"{name} moves only {step * 1e3:.3g} mV at {event * 1e6:.3g} us")
-            fractions.append(overshoot(time, signal, event, end) / abs(step))
-    return 100.0 * max(fractions)
+    return 100.0 * max(
+        step_overshoot(time, plot.real(name), event, end, direction, MIN_STEP_V, name)
+        for name, steps in edges.items()
+        for direction, event, end in steps
+    )
 
 
 def main():
