@@ -1,17 +1,27 @@
-buffer slew, 250 mV steps into 10 kOhm || 5 pF
-* the buffer's own configuration does not list the bias block
-.include circuit/bias.spice
+buffer slew, 250 mV steps on the 100 kOhm resistor node through its sense gate, into 10 kOhm || 5 pF
+* The buffer's own configuration lists neither the bias block nor the feedback network, so both come
+* from their extracted netlists here; configurations that list them use their own.
+.include build/merged/bias.spice
+.include build/merged/feedback.spice
 Vsupply vdd 0 {vdd}
 I1 vdd iref 10u
 R1 vdd iref 10meg
 Xbias vdd 0 iref vbn vbnc vbp vbpc ibuf bias
+Xfb vdd 0 ota_out in sense range feedback
 Vbufsupply vdd vddbuf dc 0
 Xbuf vddbuf 0 sense out ibuf buffer
 
-* input through 1 kOhm, 1 ns edges
+* summing node held at its level; RANGE low through 1 kOhm selects 100 kOhm
+Vin in 0 dc 0.3
+Vrange rangepin 0 dc 0
+Rrange rangepin range 1k
+
+* Step with 1 ns edges on OTA_OUT and on the force node F100, so that only the sense gate
+* carries charge to the buffer. Both ranges' sense gates are one size.
 Vbase drive0 0 dc 0.3
 Vstep drive drive0 dc 0 pulse(0 0.25 0.5u 1n 1n 1u 10u)
-Rin drive sense 1k
+Vota ota_out drive dc 0
+Vforce xfb.f100 drive dc 0
 
 * the corner's own full scale: 25 uA through a copy of the 10 kOhm string, from 0.3 V
 Ifull vdd full 25u
@@ -26,7 +36,7 @@ Vret ret 0 dc 0.8
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(xbuf.x) v(xbuf.y) i(vbufsupply) v(full)
+save v(vdd) v(out) v(sense) v(xbuf.x) v(xbuf.y) i(vbufsupply) v(full)
 
 * mid-scale level, then the levels with the load returned there
 dc vbase 0.3 0.55 0.005
@@ -61,12 +71,12 @@ echo "idle_ua = $&idle_ua"
 alter vbase dc = 0.3
 alter @vstep[pulse] = [ 0 0.25 0.5u 1n 1n 1u 10u ]
 tran 0.5n 2.5u 0 4n
-write slew_rise_first.raw v(out)
+write slew_rise_first.raw v(out) v(sense)
 
 * falling first
 alter vbase dc = 0.55
 alter @vstep[pulse] = [ 0 -0.25 0.5u 1n 1n 1u 10u ]
 tran 0.5n 2.5u 0 4n
-write slew_fall_first.raw v(out)
+write slew_fall_first.raw v(out) v(sense)
 .endc
 .end
