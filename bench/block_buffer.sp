@@ -6,9 +6,9 @@ Xbias vdd 0 iref vbn vbnc vbp vbpc ibuf bias
 
 * the buffer's own supply current is read at this source, so an extracted netlist serves too
 Vbuffer_supply vdd vdd_buffer 0
-Xbuf vdd_buffer 0 sense out ibuf buffer
+Xbuf vdd_buffer 0 sense out ibuf drive buffer
 
-* input through 1 kOhm, 1 ns edges
+* input through 1 kOhm, 1 ns edges; FORCE before it, as OTA_OUT in the channel
 Vbase drive0 0 dc 0.3 ac 0
 Vstep drive drive0 dc 0 pwl(0 0 1u 0 1.001u 0.15 3u 0.15 3.001u 0 5u 0 5.001u -0.15 7u -0.15 7.001u 0)
 Rin drive sense 1k

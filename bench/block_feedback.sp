@@ -13,7 +13,7 @@ Vin in 0 dc 0.3
 I1 vdd iref 10u
 R1 vdd iref 10meg
 Xbias vdd 0 iref vbn vbnc vbp vbpc ibuf bias
-Xbuf vdd 0 sense out ibuf buffer
+Xbuf vdd 0 sense out ibuf ota_out buffer
 Rload out mid 10k
 Cload out mid 5p
 Vmid mid 0 0.7

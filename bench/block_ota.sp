@@ -23,7 +23,7 @@ Vrange range_source 0 0
 Rrange range_source range 1k
 
 * buffer on SENSE with its load at mid-scale
-Xbuf vdd 0 sense out ibuf buffer
+Xbuf vdd 0 sense out ibuf ota_out buffer
 Rload out mid 10k
 Cload out mid 5p
 Vmid mid 0 0.7

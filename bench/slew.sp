@@ -9,7 +9,7 @@ R1 vdd iref 10meg
 Xbias vdd 0 iref vbn vbnc vbp vbpc ibuf bias
 Xfb vdd 0 ota_out in sense range feedback
 Vbufsupply vdd vddbuf dc 0
-Xbuf vddbuf 0 sense out ibuf buffer
+Xbuf vddbuf 0 sense out ibuf ota_out buffer
 
 * summing node held at its level; RANGE low through 1 kOhm selects 100 kOhm
 Vin in 0 dc 0.3

@@ -3,7 +3,7 @@ stability: loop gain of both ranges at dark, mid and full scale; buffer 10 mV st
 Xbias vdd 0 iref vbn vbnc vbp vbpc ibuf bias
 Xota vdd 0 vref in ota_out vbn vbnc vbp vbpc ota
 Xfb vdd 0 fb_in in sense range feedback
-Xbuf vdd 0 sense out ibuf buffer
+Xbuf vdd 0 sense out ibuf fb_in buffer
 XW1 ota_out 0 cparasitic c=30f
 XW2 out 0 cparasitic c=30f
 
@@ -28,11 +28,11 @@ Rload out mid 10k
 Cload out mid 5p
 Vmid mid 0 0.7
 
-* second buffer with its own bias for the step, load to its own mid-scale
+* second buffer with its own bias for the step, FORCE before the 1 kOhm, load to its own mid-scale
 Xbias2 vdd 0 iref2 vbn2 vbnc2 vbp2 vbpc2 ibuf2 bias
 Iref2 vdd iref2 10u
 Rref2 vdd iref2 10meg
-Xbuf2 vdd 0 step_in out2 ibuf2 buffer
+Xbuf2 vdd 0 step_in out2 ibuf2 step_source buffer
 Vstep step_source 0 pwl(0 0.30 0.5u 0.30 0.501u 0.31 1u 0.31 1.001u 0.30
 + 1.5u 0.30 1.501u 0.425 2u 0.425 2.001u 0.435 2.5u 0.435 2.501u 0.425
 + 3u 0.425 3.001u 0.55 3.5u 0.55 3.501u 0.54 4u 0.54 4.001u 0.55 4.5u 0.55)

@@ -1,5 +1,5 @@
 * buffer: class-AB flipped voltage follower with a level-shifted PMOS pull-up
-.subckt buffer VDD VSS IN OUT IBIAS
+.subckt buffer VDD VSS IN OUT IBIAS FORCE
 
 * input follower
 XM2 x IN OUT OUT sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
@@ -50,15 +50,18 @@ XMS1 n1 nb VSS VSS sg13_lv_nmos w=20.8u l=2u ng=26 as=4.192p ad=3.952p ps=32.88u
 
 * rise boost
 XMSB x g VSS VSS sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
-* off in the dark (under 1 uA); a rising step on IN turns it on and pulls x down fast,
-* so the rise is set by M4 and not by Ib1 against the Miller capacitor
+* off in the dark (under 1 uA); a rising step turns it on and pulls x down fast, so the
+* rise is set by M4 and not by Ib1 against the Miller capacitor
 XMSR g nb VSS VSS sg13_lv_nmos w=9.6u l=2u ng=12 as=2.064p ad=1.824p ps=16.36u pd=14.16u
 * 12 mirror fingers through RBT hold g 0.15 to 0.21 V below nb
-XRBT1 nb rt1 VSS rppd w=0.5u l=36u
-XRBT2 rt1 g VSS rppd w=0.5u l=36u
-* 37.5 kOhm; with CBT about 35 ns, so the boost has let go of x when OUT arrives
-XCBT IN g cap_cmim w=23u l=23u
-* 0.8 pF couples 0.2 V of a 250 mV step; a 10 mV step moves MSB by under 0.3 uA
+XRBT nb rt1 VSS rppd w=0.5u l=36u
+XMRT rt1 VDD g VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 18.75 kOhm and a triode NMOS of about 15 kOhm; with CBT about 30 ns, so the boost has
+* let go of x when OUT arrives. The NMOS, gated by VDD, raises the gate's rest at the high
+* supply, where the fall, set by M4's full drive, is fastest.
+XCBT FORCE g cap_cmim w=23u l=23u
+* 0.8 pF couples 0.2 V of a 250 mV step. Fed from FORCE, the OTA's output: IN comes
+* through the sense gate alone, which must carry no current
 
 * compensation at x
 XRC1 x rc1 VSS rppd w=2u l=15u

@@ -55,8 +55,9 @@ XR1T r1s IN VSS rppd w=1u l=19.2u
 XR2A F10 r2a VSS rppd w=1u l=19.2u
 XR2B r2a IN VSS rppd w=1u l=19.2u
 
-* C100 1.0 pF, C10 2.2 pF
+* C100 1.0 pF, C10 2.5 pF
 XC1 F100 IN cap_cmim w=26u l=26u
-XC2 F10 IN cap_cmim w=38.3u l=38.3u
-* C10 puts the 10 kOhm noise-gain corner at 9 MHz at ff_hot, below the loop's 13 MHz crossover
+XC2 F10 IN cap_cmim w=40.9u l=40.9u
+* C10 puts the 10 kOhm noise-gain corner below the loop's 13 MHz crossover at ff_hot and holds
+* the full-scale pulse's overshoot there to about 4% at SENSE
 .ends feedback

@@ -556,6 +556,71 @@ Wiring estimates in the model's decks.
    its first run stopped with "unknown subckt". The model's decks now replace
    the channel and its wiring together.
 
+Buffer slew through the sense gate
+----------------------------------
+
+The slew bench drove SENSE from an ideal step through 1 kOhm. In the channel
+only the sense gate feeds SENSE. The notes below come from ``signoff sim`` of
+``slew`` on ``signoff/buffer.toml`` (16 samples) and of ``pulse``,
+``stability`` and ``ac`` on a copy of ``signoff/risefalltia.toml`` with the
+buffer's extracted netlist edited, device by device, in ``build/work`` (not
+kept). ss 1.32 V means ss, 1.32 V, -20 C, wcs passives.
+
+Boost charge through the sense gate.
+   With the step on OTA_OUT and the force node, so that it reaches the buffer
+   through the sense gate alone, the rise at ss_cold fell to 9.44 V/us and the
+   ratio to 0.614, and the ratio at ss 1.32 V to 0.538. CBT (0.8 pF from the
+   input to the boost gate) drew its charge, and RBT's recovery current, from
+   SENSE through a gate with little overdrive, and SENSE crept to its level
+   over 100 ns. CBT now hangs on a new port, FORCE, which the top ties to
+   OTA_OUT, so the sense gate carries no current.
+
+Boost gate's rest under mismatch (first attempt: FORCE alone).
+   With FORCE and 12 boost fingers the ratio at ss 1.32 V was 0.603 to 0.846.
+   The rise follows the gate's rest: MSR's current against MB's times RBT
+   gave 0.187 to 0.220 V below nb over the samples, and MSB's kick stays in
+   weak inversion there. At ff_hot the 10 kOhm pulse overshot by 10.9% at OUT
+   (7.2% at SENSE), because SENSE no longer lags the force node by CBT's
+   load.
+
+Boost size against the 10 mV step (second attempt).
+   12, 16, 20 and 24 boost fingers, with Cc at 1.2 to 1.3 pF, gave a ratio at
+   ss 1.32 V of 0.603, 0.667, 0.722 and 0.735 (1.3 pF) against a 10 mV step
+   overshoot at ff_hot of 16.7, 19.1, 21.5 and 20.8%. The boost idles at
+   2.1 uA at ff_hot and 0.02 uA at ss_cold (20 fingers, schematic), and its
+   gain from FORCE feeds the 10 mV step: with CBT's plate on VSS the step
+   overshoots 4.6%. Cc at 1.3 pF cost 0.04 of ratio at ss 1.32 V. No size met
+   both with margin.
+
+Gate rest that follows the supply (kept).
+   Half of RBT is now an NMOS of 0.5 um / 2 um in triode, gated by VDD. At
+   1.32 V its resistance falls, the gate rests higher and the boost idles
+   four times higher at ss 1.32 V, while at ff_hot it idles as before
+   (2.3 against 2.1 uA, 20 fingers, schematic): ff_hot's own high supply is
+   offset by its temperature. With 12 fingers the ratio at ss 1.32 V is 1.00
+   to 1.11, and the 10 mV step at ff_hot 15.0 to 17.0%.
+
+C10 to 2.5 pF (kept).
+   Unloaded by CBT, SENSE follows the 10 kOhm loop's own overshoot, and the
+   10 kOhm bandwidth at ss_cold rose from 6.16 to 6.85 MHz. C10 at 2.5 pF
+   takes it back to 6.1 MHz, lifts the 10 kOhm margin at ff_hot from 62.8 to
+   64.6 deg and holds the full-scale pulse at ff_hot to 6.2% at OUT.
+
+Model without the boost.
+   The model's 10 kOhm bandwidth read 7 to 12.6% under the transistors'. With
+   CBT's plate on VSS the transistors gave 9.05 MHz at ff_hot against the
+   model's 9.12 MHz, so the difference is the boost's gain from OTA_OUT,
+   which lifts OUT above the buffer's pole. The model now adds kboost s /
+   (s + 2 pi fboost) times OTA_OUT to the buffer's input, fitted from 1 to
+   10 MHz on a run with FORCE alone driven, the buffer's own response divided
+   out; above 10 MHz the path has a further pole, and a fit from 100 kHz
+   missed by 27% at ss_hot. The model then reads 0.8 to 2.2% from the
+   transistors (``signoff sim signoff/risefalltia.toml model``, five
+   corners). The
+   buffer's input capacitance was read from the input source's current,
+   which with FORCE on the same source took CBT's current too; FORCE now
+   follows through an ideal copy.
+
 Fully differential channel, first cut
 -------------------------------------
 

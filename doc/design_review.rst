@@ -466,3 +466,24 @@ another command is named.
        transient.
      - ``stability`` pm_cm_deg and the VREF step
      - VREF step overshoot 2.7 to 9.9% over the five corners
+
+Buffer slew through the sense gate
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 7 24 15 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 47
+     - Driven through the sense gate, the boost capacitor's charge slowed the
+       rise at ss_cold and at ss 1.32 V -20 C.
+     - high
+     - CBT fed from OTA_OUT (FORCE); triode NMOS in RBT; C10 2.5 pF.
+     - ``slew`` rows at five corners and at ss 1.32 V
+     - see the results tables

@@ -24,13 +24,14 @@ DEVICES = {
     "MBC": ("nmos", 2.0, 0.5, 4),
     "MS1C": ("nmos", 2.0, 0.5, 6),
     "MSB": ("nmos", 3.0, 0.3, 12),
+    "MRT": ("nmos", 0.5, 2.0, 1),
 }
 
 # rppd width and segment length in um, straight segments in series
 RESISTORS = {
     "RB": (0.5, 9.625, 4),
     "RC": (2.0, 15.0, 2),
-    "RBT": (0.5, 36.0, 2),
+    "RBT": (0.5, 36.0, 1),
 }
 
 # cap_cmim side in um
@@ -51,16 +52,17 @@ NETS = {
     "MS1C": ("x", "IBIAS", "n1"),
     "MSB": ("x", "g", "VSS"),
     "MSR": ("g", "nb", "VSS"),
+    "MRT": ("g", "VDD", "rt1"),
 }
-RESISTOR_ENDS = {"RB": ("IBIAS", "nb"), "RC": ("x", "c"), "RBT": ("nb", "g")}
+RESISTOR_ENDS = {"RB": ("IBIAS", "nb"), "RC": ("x", "c"), "RBT": ("nb", "rt1")}
 # top plate first
-CAPACITOR_ENDS = {"CC": ("c", "OUT"), "CBT": ("IN", "g")}
-PORTS = ["VDD", "VSS", "IN", "OUT", "IBIAS"]
+CAPACITOR_ENDS = {"CC": ("c", "OUT"), "CBT": ("FORCE", "g")}
+PORTS = ["VDD", "VSS", "IN", "OUT", "IBIAS", "FORCE"]
 # Nets whose wiring load moves the edges, the highest impedance first. The first two in a row take
 # its outermost and innermost tracks, where a track has one neighbour.
 SENSITIVE = ["x", "g", "d1", "vl", "OUT"]
 # each sensitive trunk between nets that run at other heights
-TRUNK_ORDER = ["d1", "n1", "OUT", "n0", "vl", "c", "g", "IN", "x", "IBIAS", "VDD", "y", "nb", "VSS"]
+TRUNK_ORDER = ["d1", "n1", "OUT", "n0", "vl", "c", "g", "rt1", "FORCE", "IN", "x", "IBIAS", "VDD", "y", "nb", "VSS"]
 
 # Drawing pitches in um
 SEGMENT_GAP = 1.0
@@ -203,6 +205,9 @@ def limiter_rows():
     middle = len(rows) // 2
     count = counts[middle] - room
     rows[middle] = [segment("ML", count // 2), segment("MD"), segment("ML", count - count // 2)]
+    # MRT, of the limiter's finger width, in the room left of the shortest row
+    shortest = min(range(len(rows)), key=lambda index: span(rows[index]))
+    rows[shortest] = [segment("MRT"), *rows[shortest]]
     return rows
 
 

@@ -24,7 +24,7 @@ DUMMIES = [0, UNITS - 1]
 ARRAY_TRACKS = ["F100", "r1j", "F10", "IN"]
 
 # cap_cmim side in um, top plate and bottom plate
-CAPACITORS = {"XC2": (38.3, "F10", "IN"), "XC1": (26.0, "F100", "IN")}
+CAPACITORS = {"XC2": (40.9, "F10", "IN"), "XC1": (26.0, "F100", "IN")}
 
 
 def mos(kind, width, length, columns, gates):

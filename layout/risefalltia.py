@@ -17,7 +17,7 @@ NETS = {
     "bias": {"IREF": "IREF", "VBN": "VBN", "VBNC": "VBNC", "VBP": "VBP", "VBPC": "VBPC", "IBUF": "IBUF"},
     "ota": {"INP": "VREF", "INN": "IN", "OUT": "OTA_OUT", "VBN": "VBN", "VBNC": "VBNC", "VBP": "VBP", "VBPC": "VBPC"},
     "feedback": {"OTA_OUT": "OTA_OUT", "IN": "IN", "SENSE": "SENSE", "RANGE": "RANGE"},
-    "buffer": {"IN": "SENSE", "OUT": "OUT", "IBIAS": "IBUF"},
+    "buffer": {"IN": "SENSE", "OUT": "OUT", "IBIAS": "IBUF", "FORCE": "OTA_OUT"},
 }
 PORTS = ["VDD", "VSS", "IN", "VREF", "IREF", "RANGE", "OUT"]
 

@@ -9,6 +9,7 @@ from model.records import RecordError, simulate
 from model.fit import (
     biquad_parameters,
     capacitance,
+    high_pass_parameters,
     ota_parameters,
     rational_fit,
     second_order_parameters,
@@ -104,6 +105,20 @@ def test_biquad_recovered_with_sign():
     assert fitted["h1"] == pytest.approx(h0 / wz, rel=1e-3)
     assert fitted["d1"] == pytest.approx(2 / wp, rel=1e-3)
     assert fitted["d2"] == pytest.approx(1 / wp**2, rel=1e-3)
+
+
+def test_high_pass_recovered_and_sign_checked():
+    s = s_of(FREQUENCY)
+    wh = 2 * np.pi * 5e6
+    gain = 0.3 * s / (s + wh)
+    fitted = high_pass_parameters(FREQUENCY, gain, 100e3, 20e6, "boost")
+    assert fitted["k"] == pytest.approx(0.3, rel=1e-4)
+    assert fitted["fh"] == pytest.approx(5e6, rel=1e-3)
+    # a corner twice as high is read as such
+    fitted = high_pass_parameters(FREQUENCY, 0.3 * s / (s + 2 * wh), 100e3, 20e6, "boost")
+    assert fitted["fh"] == pytest.approx(10e6, rel=1e-3)
+    with pytest.raises(MeasureError, match="positive, stable high-pass"):
+        high_pass_parameters(FREQUENCY, -gain, 100e3, 20e6, "boost")
 
 
 def test_capacitance_and_its_sign():

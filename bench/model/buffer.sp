@@ -8,9 +8,12 @@ I1 vdd iref 10u
 R1 vdd iref 10meg
 Xbias vdd 0 iref vbn vbnc vbp vbpc ibuf bias
 Vbufsupply vdd vddbuf dc 0
-Xbuf vddbuf 0 sense out ibuf buffer
+Xbuf vddbuf 0 sense out ibuf force buffer
 
-* input through 1 kOhm, 250 mV steps with 1 ns edges
+* input through 1 kOhm, 250 mV steps with 1 ns edges. FORCE follows the source through an ideal
+* copy, as OTA_OUT in the channel, so that i(vbase) is the input's current alone.
+Eforce force fac drive 0 1
+Vfac fac 0 dc 0 ac 0
 Vbase drive0 0 dc 0.425 ac 0
 Vstep drive drive0 dc 0 pwl(0 0 0.5u 0 0.501u 0.25 1.5u 0.25 1.501u 0)
 Rin drive sense 1k
@@ -37,6 +40,12 @@ alter @vbase[acmag] = 1
 ac dec 20 1k 1g
 write buffer_gain.raw v(sense) v(out) i(vbase)
 alter @vbase[acmag] = 0
+
+* FORCE alone, the rise boost's path
+alter @vfac[acmag] = 1
+ac dec 20 1k 1g
+write buffer_force.raw v(force) v(out)
+alter @vfac[acmag] = 0
 
 * supply to output at mid-scale, full scale and dark
 alter @vdd[acmag] = 1

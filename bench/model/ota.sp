@@ -23,7 +23,7 @@ Cpd in 0 2.5p
 Ileak in 0 1n
 Iph in 0 12.5u
 Vrange range 0 {vdd}
-Xbuf vdd 0 sense out ibuf buffer
+Xbuf vdd 0 sense out ibuf ota_out buffer
 Rload out mid 10k
 Cload out mid 5p
 Vmid mid 0 0.8

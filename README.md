@@ -26,10 +26,13 @@ the level up by one PMOS source-gate voltage. Its input follower M2 drives the
 pull-down M1 and, through the source follower M3, the pull-up M4, so both edges
 see nearly the same loop gain. A series NMOS whose gate comes from a replica of
 M4 at full drive limits the pull-down current and sets the falling edge. On a
-rising step a boost device, coupled from the input through 0.8 pF and biased off
+rising step a boost device, coupled through 0.8 pF from the OTA's output (the
+buffer's FORCE port, so that the sense gate carries no current) and biased off
 in the dark, pulls the follower's drain node down at once, so M4 at full drive
-sets the rising edge. Its gate returns to rest through 37.5 kOhm within about
-35 ns, so the boost has let go by the time OUT arrives. Both edges are then set
+sets the rising edge. Its gate returns to rest through 18.75 kOhm and a triode
+NMOS gated by VDD within about 30 ns, so the boost has let go by the time OUT
+arrives; the NMOS raises the gate's rest at the high supply, where the fall is
+fastest. Both edges are then set
 by M4 and its replica, and they track each other over corners and mismatch.
 
 ## Layout
@@ -237,10 +240,11 @@ times its idle current and sinks 2.27 to 3.68 times it.
 | bias | VDD VSS IREF VBN VBNC VBP VBPC IBUF |
 | ota | VDD VSS INP INN OUT VBN VBNC VBP VBPC |
 | feedback | VDD VSS OTA_OUT IN SENSE RANGE |
-| buffer | VDD VSS IN OUT IBIAS |
+| buffer | VDD VSS IN OUT IBIAS FORCE |
 
-RANGE low selects 100 kOhm. IREF takes 10 uA from a reference outside the IP,
-and VREF is 0.3 V.
+RANGE low selects 100 kOhm. The buffer's FORCE port takes OTA_OUT, which
+feeds the rise boost. IREF takes 10 uA from a reference outside the IP, and
+VREF is 0.3 V.
 
 ## Using it
 
