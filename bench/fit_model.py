@@ -17,7 +17,7 @@ from model.records import CIRCUIT_MARK, RecordError, model_circuit, simulate, wi
 from model.fit import (
     biquad_parameters,
     capacitance,
-    high_pass_parameters,
+    band_pass_parameters,
     ota_parameters,
     second_order_parameters,
     value_at,
@@ -42,8 +42,8 @@ OTA_FIT_HIGH = 50e6
 SUPPLY_FIT_LOW = 1e3
 SUPPLY_FIT_HIGH = 10e6
 BUFFER_FIT_HIGH = 50e6
-BOOST_FIT_LOW = 1e6
-BOOST_FIT_HIGH = 10e6
+BOOST_FIT_LOW = 300e3
+BOOST_FIT_HIGH = 30e6
 NODE_FREQUENCY = 10e6
 INPUT_FREQUENCY = 1e6
 SENSE_LOAD = 1e-12
@@ -146,8 +146,10 @@ def fit_buffer(folder):
         raise MeasureError("buffer_force.raw and buffer_gain.raw have other frequencies")
     shape = gain_plot.complex("v(out)") / sense / parameters["gbuf"]
     boost = force_plot.complex("v(out)") / force_plot.complex("v(force)") / shape
-    fitted = high_pass_parameters(frequency, boost, BOOST_FIT_LOW, BOOST_FIT_HIGH, "boost path")
-    parameters.update({"kboost": fitted["k"], "fboost": fitted["fh"], "boost_error": fitted["error"]})
+    fitted = band_pass_parameters(frequency, boost, BOOST_FIT_LOW, BOOST_FIT_HIGH, "boost path")
+    parameters.update(
+        {"kboost": fitted["k"], "fboost": fitted["fh"], "fboost_pole": fitted["fp"], "boost_error": fitted["error"]}
+    )
 
     # supply gain at three SENSE levels, a biquad each
     parameters["berror"] = 0.0
@@ -174,7 +176,7 @@ def fit_buffer(folder):
 
 MODEL_PARAMETERS = (
     "iref_nominal viref iquiescent a0 fp1 fp2 q2 fz cin isource isink vnominal sh0 sh1 sh2 sd1 sd2 "
-    "r100 c100 rg100 rs100 r10 c10 rg10 rs10 gbuf vshift fbuf qbuf cbuf kboost fboost rout irise ifall "
+    "r100 c100 rg100 rs100 r10 c10 rg10 rs10 gbuf vshift fbuf qbuf cbuf kboost fboost fboost_pole rout irise ifall "
     "sense_dark sense_mid sense_full" + "".join(
         f" bh0_{level} bh1_{level} bh2_{level} bd1_{level} bd2_{level}" for level in ("dark", "mid", "full")
     )
@@ -296,6 +298,7 @@ REPORTED = (
     ("buffer_fit_error_pct", "buffer_error", 100.0),
     ("boost_gain_v_per_v", "kboost", 1.0),
     ("boost_corner_mhz", "fboost", 1e-6),
+    ("boost_pole_mhz", "fboost_pole", 1e-6),
     ("boost_fit_error_pct", "boost_error", 100.0),
     ("buffer_rout_ohm", "rout", 1.0),
     ("buffer_rise_limit_ua", "irise", 1e6),

@@ -353,8 +353,11 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - transistors, blocks extracted
 
 The drawn buffer's own configuration, ``signoff/buffer.toml``, holds the
-slew rows and the project's rows on the buffer alone, with the bias block from
-its schematic, in the same run. The step overshoot and the headroom at the
+slew rows and the project's rows on the buffer, with the bias block and the
+feedback network extracted, in the same run. The slew bench steps OTA_OUT and
+the 100 kOhm force node by 250 mV with 1 ns edges, so the step reaches the
+buffer through the sense gate alone, and reads the slew from 20 to 80% of the
+settled step. The step overshoot and the headroom at the
 corner's own full scale are stretch rows that are not met (see the design
 notes and ``signoff/pending``):
 
@@ -726,8 +729,9 @@ Every large excursion comes from switching from 100 kOhm to 10 kOhm at full
 scale, where OUT drops by 225 mV and passes its new level. Switches to
 100 kOhm do not overshoot. At ss_cold and ss_hot the full-scale level itself
 sits 273 to 278 mV above dark, because R100 is 9 to 11% high there. The model
-has no rise boost and no first-stage slewing, so it does not show the part of
-a fast photocurrent step's overshoot that the buffer's boost adds. The model
+holds the rise boost as a small-signal path only and has no first-stage
+slewing, so it does not show the part of a fast photocurrent step's overshoot
+that the boost's large-step action adds. The model
 was not run on the pulse bench; the ``pulse`` rows give the transistors'
 figure.
 
@@ -777,8 +781,8 @@ Model
 
 ``model/risefalltia.va`` compiles with ``openvaf`` (``make model``). Its
 parameters are fitted at one corner by the ``model`` bench, which writes the
-fitted card as ``model/model.inc`` in its run folder. The model does not hold
-the buffer's input capacitance as it varies with frequency (0.84 pF at
-100 kHz, 0.17 pF at 10 MHz), the large-step overshoot of the buffer's boost,
-or the OTA's change with its output current beyond the 10 kOhm range's
-mid-scale, where it is fitted.
+fitted card as ``model/model.inc`` in its run folder. It holds the rise
+boost's small-signal path from the OTA's output into the buffer, fitted as a
+high-pass with a further pole. It does not hold the boost's large-step action,
+which adds to a fast step's overshoot, or the OTA's change with its output
+current beyond the 10 kOhm range's mid-scale, where it is fitted.

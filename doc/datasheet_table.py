@@ -22,7 +22,7 @@ def netlist_text(spec, config):
     if config == "channel":
         return "top extracted"
     if config == "buffer":
-        return "buffer extracted, bias schematic"
+        return "buffer, bias and feedback extracted"
     return f"{config} extracted, other blocks schematic"
 
 

@@ -611,15 +611,24 @@ Model without the boost.
    CBT's plate on VSS the transistors gave 9.05 MHz at ff_hot against the
    model's 9.12 MHz, so the difference is the boost's gain from OTA_OUT,
    which lifts OUT above the buffer's pole. The model now adds kboost s /
-   (s + 2 pi fboost) times OTA_OUT to the buffer's input, fitted from 1 to
-   10 MHz on a run with FORCE alone driven, the buffer's own response divided
-   out; above 10 MHz the path has a further pole, and a fit from 100 kHz
-   missed by 27% at ss_hot. The model then reads 0.8 to 2.2% from the
-   transistors (``signoff sim signoff/risefalltia.toml model``, five
-   corners). The
-   buffer's input capacitance was read from the input source's current,
+   (s + 2 pi fboost) / (1 + s / (2 pi fboost_pole)) times OTA_OUT to the
+   buffer's input, fitted from 0.3 to 30 MHz on a run with FORCE alone
+   driven, the buffer's own response divided out. A single high-pass fitted
+   from 1 to 10 MHz missed that run by 25% at ss_hot, near the fit's 25%
+   limit; with the second pole it misses by 2.1 to 9.6%, and the model reads
+   0.4 to 2.7% from the transistors on the 10 kOhm range and 1.3 to 1.6% on
+   100 kOhm (``signoff sim signoff/risefalltia.toml model``, five corners).
+   The buffer's input capacitance was read from the input source's current,
    which with FORCE on the same source took CBT's current too; FORCE now
    follows through an ideal copy.
+
+Planted narrow sense gate no longer caught.
+   The fault that draws the 10 kOhm sense gate as one 0.3 um finger raised
+   the model's 10 kOhm error to 15.5 to 78.3% while CBT loaded SENSE. With
+   SENSE holding only the buffer's input (36 to 58 fF at 10 MHz), it raises
+   it to 2.7 to 7.4% against the row's 10% (``.ci/run`` at the commit that
+   moved CBT), so the fault is no longer caught; it stays in, listed in
+   ``signoff/pending``.
 
 Fully differential channel, first cut
 -------------------------------------

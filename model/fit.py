@@ -118,15 +118,24 @@ def second_order_parameters(frequency, gain, high):
     }
 
 
-def high_pass_parameters(frequency, gain, low, high, kind):
-    """k s / (s + wh) fitted between low and high Hz, as a single pole of gain / s; k, fh and the fit's worst error."""
+def band_pass_parameters(frequency, gain, low, high, kind):
+    """k s / (s + wh) / (1 + s/wp) fitted between low and high Hz, as two real poles of gain / s.
+
+    Returns k, the high-pass corner fh, the upper pole fp (both Hz) and the fit's worst error.
+    """
     frequency, gain = paired_arrays(frequency, gain, kind)
     numerator, denominator, error = rational_fit(
-        frequency, np.asarray(gain, dtype=complex) / (2j * np.pi * frequency), 0, 1, low=low, high=high, kind=kind
+        frequency, np.asarray(gain, dtype=complex) / (2j * np.pi * frequency), 0, 2, low=low, high=high, kind=kind
     )
-    if not (numerator[0] > 0.0 and denominator[1] > 0.0):
-        raise MeasureError(f"{kind}: the fit is not a positive, stable high-pass ({numerator}, {denominator})")
-    return {"k": float(numerator[0] / denominator[1]), "fh": float(1.0 / (2.0 * np.pi * denominator[1])), "error": error}
+    corners = _real_roots_hz(denominator, kind, "poles")
+    if not numerator[0] > 0.0:
+        raise MeasureError(f"{kind}: the fitted gain {numerator[0]:.4g} is not positive")
+    return {
+        "k": float(numerator[0] * 2.0 * np.pi * corners[0]),
+        "fh": float(corners[0]),
+        "fp": float(corners[1]),
+        "error": error,
+    }
 
 
 def biquad_parameters(frequency, gain, low, high, kind):

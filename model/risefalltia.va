@@ -6,7 +6,7 @@
 module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
     inout VDD, VSS, IN, VREF, IREF, RANGE, OUT;
     electrical VDD, VSS, IN, VREF, IREF, RANGE, OUT;
-    electrical range_state, first, second, second_slope, OTA_OUT, F100, F10, SENSE, buffer_core, buffer_slope, boost_low;
+    electrical range_state, first, second, second_slope, OTA_OUT, F100, F10, SENSE, buffer_core, buffer_slope, boost_low, boost;
     electrical ota_ripple, ota_ripple_slope, ota_supply, buffer_supply;
     electrical dark_ripple, dark_ripple_slope, mid_ripple, mid_ripple_slope, full_ripple, full_ripple_slope;
 
@@ -60,9 +60,11 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
     parameter real fbuf = 80e6 from (0:inf);
     parameter real qbuf = 0.6 from (0:inf);
     parameter real cbuf = 50e-15 from [0:inf);
-    // rise boost, small signal: kboost s / (s + wboost) from OTA_OUT into the buffer
+    // rise boost, small signal: kboost s / (s + wboost) / (1 + s/wboost_pole) from OTA_OUT
+    // into the buffer
     parameter real kboost = 0 from [0:inf);
     parameter real fboost = 5e6 from (0:inf);
+    parameter real fboost_pole = 50e6 from (0:inf);
     parameter real rout = 5 from (0:inf);
     parameter real irise = 200e-6 from (0:inf);
     parameter real ifall = 200e-6 from (0:inf);
@@ -184,15 +186,17 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
         I(F10, SENSE) <+ V(F10, SENSE) * (select / rs10 + 1e-12);
         I(SENSE, VSS) <+ ddt(cbuf * V(SENSE, VSS));
 
-        // rise boost: OTA_OUT less its low-pass at fboost
+        // rise boost: OTA_OUT less its low-pass at fboost, then a pole at fboost_pole
         I(boost_low, VSS) <+ gunit * (V(boost_low, VSS) - V(OTA_OUT, VSS));
         I(boost_low, VSS) <+ ddt(gunit * V(boost_low, VSS) / (`M_TWO_PI * fboost));
+        I(boost, VSS) <+ gunit * (V(boost, VSS) - V(OTA_OUT, VSS) + V(boost_low, VSS));
+        I(boost, VSS) <+ ddt(gunit * V(boost, VSS) / (`M_TWO_PI * fboost_pole));
 
         // buffer: (gbuf SENSE + boost) / (1 + s/(wb qbuf) + s^2/wb^2), then the level shift
         I(buffer_slope, VSS) <+ gunit * V(buffer_slope, VSS);
         I(buffer_slope, VSS) <+ ddt(-gunit * V(buffer_core, VSS) / (`M_TWO_PI * fbuf));
         I(buffer_core, VSS) <+ gunit * (V(buffer_core, VSS) + V(buffer_slope, VSS) / qbuf - gbuf * V(SENSE, VSS));
-        I(buffer_core, VSS) <+ -gunit * kboost * (V(OTA_OUT, VSS) - V(boost_low, VSS));
+        I(buffer_core, VSS) <+ -gunit * kboost * V(boost, VSS);
         I(buffer_core, VSS) <+ ddt(gunit * V(buffer_slope, VSS) / (`M_TWO_PI * fbuf));
 
         // buffer supply path at each fitted level: (bh0 + bh1 s + bh2 s^2) / (1 + bd1 s + bd2 s^2)

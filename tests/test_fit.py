@@ -9,7 +9,7 @@ from model.records import RecordError, simulate
 from model.fit import (
     biquad_parameters,
     capacitance,
-    high_pass_parameters,
+    band_pass_parameters,
     ota_parameters,
     rational_fit,
     second_order_parameters,
@@ -107,18 +107,27 @@ def test_biquad_recovered_with_sign():
     assert fitted["d2"] == pytest.approx(1 / wp**2, rel=1e-3)
 
 
-def test_high_pass_recovered_and_sign_checked():
+def test_band_pass_recovered_and_sign_checked():
     s = s_of(FREQUENCY)
-    wh = 2 * np.pi * 5e6
-    gain = 0.3 * s / (s + wh)
-    fitted = high_pass_parameters(FREQUENCY, gain, 100e3, 20e6, "boost")
-    assert fitted["k"] == pytest.approx(0.3, rel=1e-4)
-    assert fitted["fh"] == pytest.approx(5e6, rel=1e-3)
+    wh, wp = 2 * np.pi * 6e6, 2 * np.pi * 40e6
+    gain = 0.13 * s / (s + wh) / (1 + s / wp)
+    fitted = band_pass_parameters(FREQUENCY, gain, 300e3, 30e6, "boost")
+    assert fitted["k"] == pytest.approx(0.13, rel=1e-4)
+    assert fitted["fh"] == pytest.approx(6e6, rel=1e-3)
+    assert fitted["fp"] == pytest.approx(40e6, rel=1e-3)
     # a corner twice as high is read as such
-    fitted = high_pass_parameters(FREQUENCY, 0.3 * s / (s + 2 * wh), 100e3, 20e6, "boost")
-    assert fitted["fh"] == pytest.approx(10e6, rel=1e-3)
-    with pytest.raises(MeasureError, match="positive, stable high-pass"):
-        high_pass_parameters(FREQUENCY, -gain, 100e3, 20e6, "boost")
+    fitted = band_pass_parameters(FREQUENCY, 0.13 * s / (s + 2 * wh) / (1 + s / wp), 300e3, 30e6, "boost")
+    assert fitted["fh"] == pytest.approx(12e6, rel=1e-3)
+    with pytest.raises(MeasureError, match="not positive"):
+        band_pass_parameters(FREQUENCY, -gain, 300e3, 30e6, "boost")
+
+
+def test_band_pass_with_complex_poles_fails():
+    s = s_of(FREQUENCY)
+    w0 = 2 * np.pi * 10e6
+    gain = 0.1 * s / w0 / (1 + s / (w0 * 2.0) + (s / w0) ** 2)
+    with pytest.raises(MeasureError, match="complex poles"):
+        band_pass_parameters(FREQUENCY, gain, 300e3, 30e6, "boost")
 
 
 def test_capacitance_and_its_sign():

@@ -136,8 +136,8 @@ one is DRC clean in the kit's deck and matches its schematic in LVS.
 | `signoff/channel.toml` | psrr_100k | >= 34 dB | 44.6 dB | ff_hot | met |
 
 The drawn buffer's own configuration, `signoff/buffer.toml` (16 samples a
-corner, bias block from its schematic; the rows after slew_ratio are the
-project's own):
+corner, bias block and feedback network extracted; the rows after slew_ratio
+are the project's own):
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -165,17 +165,15 @@ its three faults 1 min 52 s, the five drawn configurations about 1.5 min
 together, and the installs, tests, drawing, extraction and rule check the
 rest.
 
-With every block extracted, against the run before the blocks were drawn
-(only the buffer extracted), the 10 kOhm loop's lowest margin went from 63.4
-to 62.9 deg, the 10 kOhm pulse overshoot from 8.8 to 9.1%, the lowest
-rejection from 43.0 to 44.1 dB on 100 kOhm and from 41.6 to 42.1 dB on
-10 kOhm, and the lowest rise-to-fall ratio from 0.769 to 0.743 (ss_cold). The
-ratio's move comes from the mismatch draws, not from the layout: without
-mismatch it is 0.797 with the bias block extracted and 0.799 with its
-schematic (`signoff sim` of `slew` at ss_cold with `--samples 0` in
-`signoff/risefalltia.toml` and `signoff/buffer.toml`), but the extracted
-block's devices carry other names, so each sample draws other values for
-them. The buffer's own configuration, with the bias schematic, gives 0.771.
+The slew rows step OTA_OUT and the 100 kOhm force node by 250 mV with 1 ns
+edges, so that the step reaches the buffer through the sense gate alone, as in
+the channel, and read the slew from 20 to 80% of the settled step
+(`bench/slew.sp`, `bench/post/slew.py`). The bias block and the feedback
+network are extracted in both configurations that run it, so the channel's
+and the buffer's own give the same slew figures. The rows
+slew_rise_ss_high_supply, slew_fall_ss_high_supply and
+slew_ratio_ss_high_supply run the same bench at ss, 1.32 V, -20 C with wcs
+passives, which the locked corners leave out.
 
 Per corner, from the same run (ranges are over the 16 samples where the
 bench ran samples; `doc/corner_table.py` prints the table from each
