@@ -517,19 +517,21 @@ Curves
    full scale at each frequency (``make ripple``). The lines are the fitted
    model at each corner; the dots are the transistors' own figure at
    100 kHz (``psrr`` bench, nominal, every block extracted). The model's
-   rejection falls under 34 dB from 0.53 MHz up at ss_cold and from 4.5 MHz
-   up at ff_cold, and reaches 9 to 25 dB at 10 MHz.
+   rejection falls under 34 dB from 0.56 MHz up at ss_cold and from 4.5 MHz
+   up at ff_cold, and reaches 9 to 22 dB at 10 MHz.
 
 .. figure:: slew.png
 
    The buffer's output for 250 mV input steps with 1 ns edges into
    10 kOhm || 5 pF at tt, ss_cold and ff_cold (``make curves``: ``slew``
-   bench, nominal, buffer and bias extracted). The rise passes its level by
-   up to 13% (ff_cold) and the fall by 31 to 42% of the step (read from the
-   same runs with the slew bench's overshoot measure, each edge), because the follower's drain node
-   winds up against the pull-down limit on a falling step; see the design
-   notes. The channel's own edges are slower, so the photocurrent pulses
-   below pass their level by far less.
+   bench, nominal, every block extracted, the step on the 100 kOhm force
+   node and OTA_OUT, through the sense gate). The rise passes its level by
+   6% (ss_cold) to 36% (ff_cold), where the boost still pulls when OUT
+   arrives, and the fall by 40 to 47% of the step (read from the same runs
+   with the slew bench's overshoot measure, each edge), because the
+   follower's drain node winds up against the pull-down limit on a falling
+   step; see the design notes. The channel's own edges are slower, so the
+   photocurrent pulses below pass their level by far less.
 
 .. figure:: pulse.png
 
@@ -577,14 +579,14 @@ plates) and leaves TopMetal2 free for the chip's supply.
      - 46.61 x 77.88
      - 3,630
    * - feedback
-     - 83.90 x 91.55
-     - 7,681
+     - 86.50 x 94.15
+     - 8,144
    * - buffer
-     - 101.41 x 92.28
-     - 9,358
+     - 103.41 x 94.68
+     - 9,791
    * - risefalltia (top)
-     - 285.05 x 129.11
-     - 36,803
+     - 289.65 x 131.51
+     - 38,092
 
 The areas are the bounding boxes that signoff's LVS reports for each cell
 (``CELL.area_um2``, ``.ci/run``). The blocks fill 62% of the top; the rest is
@@ -601,7 +603,7 @@ Long records on the model
 ``make ripple`` fits the model at the five corners and runs its supply
 rejection on both ranges at dark, mid-scale and full scale, beside the
 transistors' own at 100 kHz (every block extracted, nominal). At 100 kHz the
-worst state agrees with the transistors within 1.8 dB:
+worst state agrees with the transistors within 2.6 dB:
 
 .. list-table::
    :header-rows: 1
@@ -614,74 +616,74 @@ worst state agrees with the transistors within 1.8 dB:
      - Model's lowest, at 10 MHz (dB)
    * - tt
      - 100 kOhm
-     - 50.6 (dark)
-     - 50.5
-     - +0.1
-     - 17.9
+     - 50.1 (dark)
+     - 49.9
+     - +0.2
+     - 17.8
    * - tt
      - 10 kOhm
-     - 50.4 (dark)
-     - 50.5
+     - 50.0 (dark)
+     - 50.1
      - -0.1
-     - 19.2
+     - 19.1
    * - ss_cold
      - 100 kOhm
-     - 44.3 (full)
-     - 46.1
-     - -1.8
+     - 46.3 (full)
+     - 48.9
+     - -2.6
      - 8.9
    * - ss_cold
      - 10 kOhm
-     - 43.8 (full)
-     - 43.3
-     - +0.5
+     - 45.6 (full)
+     - 45.2
+     - +0.4
      - 9.3
    * - ss_hot
      - 100 kOhm
-     - 47.5 (full)
-     - 48.8
-     - -1.3
+     - 47.9 (mid)
+     - 46.7
+     - +1.2
      - 9.9
    * - ss_hot
      - 10 kOhm
-     - 46.4 (full)
-     - 45.4
-     - +1.0
+     - 47.8 (mid)
+     - 47.7
+     - +0.2
      - 10.6
    * - ff_cold
      - 100 kOhm
-     - 51.5 (dark)
-     - 51.3
-     - +0.2
-     - 22.3
+     - 50.2 (dark)
+     - 50.1
+     - +0.1
+     - 22.1
    * - ff_cold
      - 10 kOhm
-     - 51.4 (dark)
-     - 51.4
+     - 50.2 (dark)
+     - 50.2
      - +0.0
-     - 24.5
+     - 24.4
    * - ff_hot
      - 100 kOhm
-     - 44.5 (dark)
-     - 44.5
+     - 45.0 (dark)
+     - 45.0
      - -0.0
-     - 18.5
+     - 18.6
    * - ff_hot
      - 10 kOhm
-     - 44.5 (dark)
-     - 44.4
+     - 44.9 (dark)
+     - 44.9
      - +0.1
-     - 21.1
+     - 21.3
 
-Where the rejection is high (dark and mid-scale at the slow corners, 53 to
-62 dB), the OTA's and the buffer's paths partly cancel, and the model differs
-from the transistors by up to 5.9 dB there (61.1 against 55.2 dB at ss_cold,
+Where the rejection is high (dark and mid-scale at ss_cold, 54 to 63 dB),
+the OTA's and the buffer's paths partly cancel, and the model differs from the
+transistors by up to 11.5 dB there (65.3 against 53.8 dB at ss_cold,
 100 kOhm, dark).
 
 ``make range-records`` runs 48 range switches (24 each way) and 48
 photocurrent steps between dark, mid-scale and full scale of the 100 kOhm
 range, 5 us apart, on the model at each corner, fitted with every block
-extracted (2026-12-25). Photocurrent edges are 1 ns
+extracted (2026-12-26). Photocurrent edges are 1 ns
 and the range pin's edges 10 ns through its 1 kOhm. Settling is to within
 2.5 mV (1% of full scale) of the next level.
 
@@ -695,35 +697,35 @@ and the range pin's edges 10 ns through its 1 kOhm. Settling is to within
      - Below dark on a switch
      - Overload recovery (us)
    * - tt
-     - 0.411
-     - 0.402
-     - 22.79
-     - none (0.31 mV above the band at full scale)
-     - 0.193
+     - 0.404
+     - 0.395
+     - 25.52
+     - 0.86 mV below dark
+     - 0.195
    * - ss_cold
-     - 0.521
-     - 0.512
-     - 20.56
-     - none (static level 22.64 mV above the band)
-     - 0.209
+     - 0.514
+     - 0.506
+     - 23.24
+     - none (static level 22.79 mV above the band)
+     - 0.212
    * - ss_hot
-     - 0.515
-     - 0.505
-     - 27.45
-     - none (static level 27.92 mV above the band)
-     - 0.227
+     - 0.506
+     - 0.496
+     - 29.94
+     - none (static level 27.73 mV above the band)
+     - 0.230
    * - ff_cold
-     - 0.320
-     - 0.312
-     - 20.60
-     - 0.01 mV below dark
-     - 0.188
+     - 0.315
+     - 0.307
+     - 22.95
+     - 1.12 mV below dark
+     - 0.165
    * - ff_hot
-     - 0.310
-     - 0.301
-     - 29.22
-     - 6.45 mV below dark
-     - 0.220
+     - 0.303
+     - 0.294
+     - 31.34
+     - 8.56 mV below dark
+     - 0.223
 
 Every large excursion comes from switching from 100 kOhm to 10 kOhm at full
 scale, where OUT drops by 225 mV and passes its new level. Switches to
@@ -751,9 +753,9 @@ IREF
 RANGE
    RANGE is a static CMOS input: low selects 100 kOhm, high selects
    10 kOhm. A switch with photocurrent flowing settles within 0.52 us
-   (``range_switch`` row, transistors) and 0.31 to 0.52 us over many switches
+   (``range_switch`` row, transistors) and 0.30 to 0.51 us over many switches
    on the model. Switching to 10 kOhm at full scale passes the new level by
-   up to 29 mV (model).
+   up to 31 mV (model).
 
 Load
    The channel is specified into 10 kOhm || 5 pF returned to the output's
@@ -764,7 +766,7 @@ Load
 
 Supply
    The rejection is 42 dB or more at 100 kHz with mismatch (``psrr`` row),
-   but it falls with frequency: the model puts it under 34 dB from 0.53 to
+   but it falls with frequency: the model puts it under 34 dB from 0.56 to
    4.5 MHz up, depending on the corner. Decouple VDD locally, or keep the
    logic's clock and its harmonics off this supply above a few MHz.
 
@@ -783,6 +785,8 @@ Model
 parameters are fitted at one corner by the ``model`` bench, which writes the
 fitted card as ``model/model.inc`` in its run folder. It holds the rise
 boost's small-signal path from the OTA's output into the buffer, fitted as a
-high-pass with a further pole. It does not hold the boost's large-step action,
-which adds to a fast step's overshoot, or the OTA's change with its output
-current beyond the 10 kOhm range's mid-scale, where it is fitted.
+high-pass with a further pole, and lets that path give at most 40 mV on a
+falling edge, where the boost device can lose only its idle current (a fixed
+value, not fitted). It does not hold the boost's large-step action on a
+rising edge, which adds to a fast step's overshoot, or the OTA's change with
+its output current beyond the 10 kOhm range's mid-scale, where it is fitted.

@@ -284,10 +284,10 @@ These plan budgets are missed while every row of the specification holds
 (``make check``, five corners, buffer extracted, unless a design run is
 named). They are kept here because each one narrows a margin.
 
-- The OTA's effective second pole is 2.84 times its gain-bandwidth at
-  ff_hot and 2.99 times at ff_cold on the 10 kOhm range at full scale,
-  against 3 times (``make blocks``, schematic), and 2.67 and 2.85 times with
-  every block extracted (``make blocks``). The loop keeps 63.3 deg there.
+- The OTA's effective second pole is 2.39 times its gain-bandwidth at
+  ff_hot and 2.55 times at ff_cold on the 10 kOhm range at full scale,
+  against 3 times, with every block extracted (``make blocks``). The loop
+  keeps 64.6 deg there (``.ci/run``).
 - The OTA's DC gain falls to 64.4 dB at ff 85 C 1.08 V on the 10 kOhm range
   at full scale, where its output-side cascode leaves saturation
   (``make crossings``, schematic), and to 64.2 dB with every block
@@ -295,13 +295,9 @@ named). They are kept here because each one narrows a margin.
 - VDD - OUT at ss_cold's own full scale is 0.074 V in 16 samples against
   0.12 V (the headroom row, see the full-scale pulse notes). The rejection
   there is 41 dB at least.
-- The rise-to-fall ratio reaches 1.26 at ss 85 C 1.32 V, against the 1.25
-  aimed at (``make crossings``, schematic). With every block extracted it
-  is 0.93 to 1.07 at the four crossings.
-- At ss 85 C 1.08 V with bcs passives the 10 kOhm loop keeps 58.4 deg and
-  the 10 kOhm pulse overshoots by 10.3% (``make crossings``, schematic),
-  against the project's 60 deg and 10%, and 57.8 deg and 10.4% with every
-  block extracted. The buffer's 10 mV step overshot by
+- At ss 85 C 1.08 V with bcs passives the 10 kOhm loop keeps 58.3 deg
+  against the project's 60 deg, and the 10 kOhm pulse overshoots by 8.7%
+  (``make crossings``, every block extracted). The buffer's 10 mV step overshot by
   21.7% there with the shorter boost recovery, whose high-pass now reaches
   down to 4.5 MHz, against 16.7% before. With 56 and 75 kOhm in RBT it came
   back to 19.5 and 18.6% but the 10 kOhm pulse at ff_hot rose to 11.9 and
@@ -621,6 +617,25 @@ Model without the boost.
    The buffer's input capacitance was read from the input source's current,
    which with FORCE on the same source took CBT's current too; FORCE now
    follows through an ideal copy.
+
+Model boost on falling edges.
+   The linear path pulled OUT down on large falling steps, where the boost
+   device, idling near off, can only lose its idle current: on the model's
+   switches from 100 to 10 kOhm at full scale OUT passed its new level by up
+   to 36.8 mV, against 29.2 mV before (``make range-records``). The path now
+   gives at most 40 mV on the falling side (boost_floor, a fixed value),
+   which brings it to 31.3 mV; the small-signal figures do not move.
+
+What the change costs.
+   The boost's gate now follows the supply through the triode NMOS, and the
+   lowest rejection at 100 kHz fell from 44.1 dB (ff_hot) to 42.3 dB (ss_hot,
+   100 kOhm; ``.ci/run``). The stronger boost at the high supply lets the
+   250 mV rise pass its level by up to 36% at ff_cold (``make curves``), and
+   the buffer's step overshoot row, already open, reads 37.6 to 50.5%. C10's
+   larger load on OTA_OUT puts the OTA's effective second pole at 2.39 and
+   2.55 times its gain-bandwidth at ff_hot and ff_cold on the 10 kOhm range
+   at full scale (``make blocks``), against 2.67 and 2.85; the loop's margin
+   there is 64.6 deg.
 
 Planted narrow sense gate no longer caught.
    The fault that draws the 10 kOhm sense gate as one 0.3 um finger raised

@@ -486,4 +486,5 @@ Buffer slew through the sense gate
      - high
      - CBT fed from OTA_OUT (FORCE); triode NMOS in RBT; C10 2.5 pF.
      - ``slew`` rows at five corners and at ss 1.32 V
-     - see the results tables
+     - rise 12.5 V/us at least; ratio 0.799 to 1.18, and 1.01 to 1.11 at
+       ss 1.32 V (16 samples, extracted)

@@ -159,7 +159,7 @@ def slew(root):
         figure, grid, "time from the input edge (ns)", "OUT change (mV)",
         "Buffer output, 250 mV input steps into 10 kOhm || 5 pF",
         f"doc/plots.py from signoff sim {CONFIG} slew --samples 0 at tt, ss_cold and ff_cold, "
-        "buffer and bias extracted; slew from 20 to 80 % of the step",
+        "every block extracted, step through the sense gate; slew from 20 to 80 % of the step",
     )
 
 

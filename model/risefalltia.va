@@ -65,6 +65,9 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
     parameter real kboost = 0 from [0:inf);
     parameter real fboost = 5e6 from (0:inf);
     parameter real fboost_pole = 50e6 from (0:inf);
+    // The boost device idles near off, so a falling OTA_OUT can take away only its idle
+    // current: the path saturates on that side within about 2 nUt at its gate. Not fitted.
+    parameter real boost_floor = 0.04 from (0:inf);
     parameter real rout = 5 from (0:inf);
     parameter real irise = 200e-6 from (0:inf);
     parameter real ifall = 200e-6 from (0:inf);
@@ -117,7 +120,7 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
             soft_limit = value;
     endfunction
 
-    real vdd, ripple, scale, select, differential, target, drive, output_drive, level, weight_dark, weight_mid, weight_full;
+    real vdd, ripple, scale, select, differential, target, drive, output_drive, level, weight_dark, weight_mid, weight_full, boost_drive;
 
     analog begin
         vdd = V(VDD, VSS);
@@ -196,7 +199,10 @@ module risefalltia(VDD, VSS, IN, VREF, IREF, RANGE, OUT);
         I(buffer_slope, VSS) <+ gunit * V(buffer_slope, VSS);
         I(buffer_slope, VSS) <+ ddt(-gunit * V(buffer_core, VSS) / (`M_TWO_PI * fbuf));
         I(buffer_core, VSS) <+ gunit * (V(buffer_core, VSS) + V(buffer_slope, VSS) / qbuf - gbuf * V(SENSE, VSS));
-        I(buffer_core, VSS) <+ -gunit * kboost * V(boost, VSS);
+        boost_drive = V(boost, VSS);
+        if (boost_drive < 0)
+            boost_drive = -boost_floor * (1 - exp(boost_drive / boost_floor));
+        I(buffer_core, VSS) <+ -gunit * kboost * boost_drive;
         I(buffer_core, VSS) <+ ddt(gunit * V(buffer_slope, VSS) / (`M_TWO_PI * fbuf));
 
         // buffer supply path at each fitted level: (bh0 + bh1 s + bh2 s^2) / (1 + bd1 s + bd2 s^2)

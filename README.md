@@ -58,9 +58,9 @@ each device merged.
 |---|---|---|---|---|
 | bias | `layout/bias.py` | 30.40 x 73.24 | 2,227 | NMOS and PMOS mirror units sharing source diffusions between dummies, the cascodes between dummies, rppd references as upright segments in series, four 10 um bypass MIMs stacked beside them |
 | ota | `layout/ota.py` | 46.61 x 77.88 | 3,630 | input pair ABBA twice in two-finger units with dummies, in an n-well tied to TAIL; folding sinks and the mirror each around a shared source between dummies; Miller MIM and nulling rppd above the output device |
-| feedback | `layout/feedback.py` | 83.90 x 91.55 | 7,681 | 20 units of R100 and 2 of R10 in one array of identical upright rppd segments, R10 in the middle, a dummy at each end; C100 and C10 MIMs; gates and range inverters above the array |
-| buffer | `layout/buffer.py` | 101.41 x 92.28 | 9,358 | M1 and M3 unit fingers in one common-centroid row with dummies, mirrors interdigitated with dummies, cascodes interdigitated |
-| risefalltia | `layout/risefalltia.py` | 285.05 x 129.11 | 36,803 | the four cells, the routing channel and the supply straps |
+| feedback | `layout/feedback.py` | 86.50 x 94.15 | 8,144 | 20 units of R100 and 2 of R10 in one array of identical upright rppd segments, R10 in the middle, a dummy at each end; C100 and C10 MIMs; gates and range inverters above the array |
+| buffer | `layout/buffer.py` | 103.41 x 94.68 | 9,791 | M1 and M3 unit fingers in one common-centroid row with dummies, mirrors interdigitated with dummies, cascodes interdigitated |
+| risefalltia | `layout/risefalltia.py` | 289.65 x 131.51 | 38,092 | the four cells, the routing channel and the supply straps |
 
 The areas are the bounding boxes that signoff's LVS reports
 (`CELL.area_um2`). Each cell is DRC clean in the kit's deck and matches its
@@ -201,7 +201,7 @@ configuration's `spec/values.csv`):
 | buffer 250 mV step overshoot (%) | 32.6-36.1 | 39.8-47.1 | 35-38.3 | 29.5-32.7 | 32-36.3 |
 | VDD - OUT at the corner's full scale (V) | 0.292-0.298 | 0.0743-0.0807 | 0.142-0.148 | 0.455-0.461 | 0.518-0.524 |
 
-The buffer idles at 148 uA at tt, 88 and 80 uA at ss_cold and ss_hot and 258
+The buffer idles at 148 uA at tt, 88 and 81 uA at ss_cold and ss_hot and 258
 and 214 uA at ff_cold and ff_hot (`make blocks`, nominal, every block
 extracted).
 
@@ -211,24 +211,23 @@ rppd sheet resistance (wcs +10%, bcs -10%). The power counts IREF's 10 uA,
 which the bench draws from the same supply.
 
 Design runs outside CI (`bench/design.toml`, every block extracted, nominal,
-2026-12-25): `make bias` holds every bias current within 1.9% of IREF and
+2026-12-26): `make bias` holds every bias current within 1.9% of IREF and
 every mirror 0.158 V or more above its source rail from 1.0 to 1.32 V at
 ss_cold and ss_hot. `make blocks` runs the OTA, feedback and buffer benches at
 the five corners, and `make crossings` runs them with ac, thd, noise,
 function, slew, stability, psrr and pulse at ss 85 C 1.32 V, ff 85 C 1.08 V,
 ff with wcs passives and ss with bcs passives. At the crossings the bandwidth
-is 1.45 and 6.25 MHz or more, THD -63.5 dBc or better, rejection 42.4 dB or
-more, rise over fall 0.93 to 1.07 and the buffer's 10 mV step overshoot 17.7%
-at most. One crossing misses two of the project's own figures and is listed
+is 1.45 and 5.89 MHz or more, THD -64.3 dBc or better, rejection 47.6 dB or
+more, rise over fall 0.86 to 1.15 and the buffer's 10 mV step overshoot 17.6%
+at most. One crossing misses one of the project's own figures and is listed
 in `signoff/pending`: at ss 85 C 1.08 V with bcs passives the 10 kOhm loop
-keeps 57.8 deg (against 60) and the 10 kOhm pulse overshoots by 10.4%
-(against 10%). Two OTA budgets are missed with no row missed: its DC gain
-falls to 64.2 dB at ff 85 C 1.08 V on the 10 kOhm range at full scale, where
-its output-side cascode leaves saturation, and its effective second pole is
-2.67 and 2.85 times its gain-bandwidth at ff_hot and ff_cold on that range at
-full scale, against 3 (2.84 and 2.99 on the schematic). With OUT held at
-mid-scale and the input 150 mV off balance, the buffer sources 1.35 to 1.53
-times its idle current and sinks 2.27 to 3.68 times it.
+keeps 58.3 deg (against 60); its 10 kOhm pulse overshoots by 8.7%. Two OTA
+budgets are missed with no row missed: its DC gain falls to 64.2 dB at ff
+85 C 1.08 V on the 10 kOhm range at full scale, where its output-side cascode
+leaves saturation, and its effective second pole is 2.39 and 2.55 times its
+gain-bandwidth at ff_hot and ff_cold on that range at full scale, against 3.
+With OUT held at mid-scale and the input 150 mV off balance, the buffer
+sources 1.35 to 1.48 times its idle current and sinks 2.27 to 3.68 times it.
 
 ## Ports
 
@@ -323,7 +322,8 @@ DC gain, a dominant pole, a pole pair and the compensation zero, with an output
 stage that sources at most its bias current and an input-referred supply path;
 both ranges' resistors, capacitors, force and sense gates; and the buffer as its
 level shift, a second-order response, its output resistance and its rising and
-falling current limits, with a supply path at dark, mid-scale and full scale.
+falling current limits, with a supply path at dark, mid-scale and full scale,
+and the rise boost's small-signal path from the OTA's output.
 The `model` bench (`bench/fit_model.py`) simulates the OTA, feedback and buffer
 blocks on the corner's own netlist, every block extracted, fits the model's
 parameters to them (`model/fit.py`), compiles the model with `openvaf`, and
@@ -332,11 +332,11 @@ the same AC bench. It prints the fitted parameters beside the two errors.
 
 `make ripple` and `make range-records` use the fitted model for the records
 too long for CI, and `doc/datasheet.rst` gives their results. Both ran on
-2026-12-25 at the five corners with every block extracted, and exited 0. At
+2026-12-26 at the five corners with every block extracted, and exited 0. At
 100 kHz the model's worst rejection agrees with the transistors' within
-1.8 dB, and at the slow corners it falls under 34 dB from 0.53 to 1.0 MHz up
+2.6 dB, and at the slow corners it falls under 34 dB from 0.56 to 0.79 MHz up
 (model). Over 48 range switches and 48 photocurrent steps a corner, every
-event settles to 2.5 mV within 0.52 us (model).
+event settles to 2.5 mV within 0.51 us (model).
 
 ## Fully differential version
 
@@ -483,37 +483,37 @@ channels with their outputs subtracted (one on the photodiode, one on a dark
 photodiode), which a user could build without this version. Each cell is the
 lowest of both ranges, nominal / lowest of 16 fixed-seed mismatch samples, in
 dB, printed by `make rejection` (`bench/compare/table.py`; every block from its schematic, so the three stand
-on the same footing) on 2026-12-25. The power is the nominal dark power at
+on the same footing) on 2026-12-26. The power is the nominal dark power at
 that corner.
 
 | Corner | Version | Power (uW) | Level | 100 kHz | 1 MHz | 3 MHz | 10 MHz |
 |---|---|---|---|---|---|---|---|
 | tt | fully differential | 370.6 | dark | 70.6 / 63.8 | 55.0 / 50.6 | 46.9 / 41.9 | 38.8 / 32.3 |
-| tt | fully differential | 370.6 | mid | 71.5 / 63.1 | 58.8 / 52.6 | 49.6 / 41.8 | 38.4 / 30.1 |
-| tt | fully differential | 370.6 | full | 67.5 / 61.0 | 50.3 / 46.3 | 39.5 / 35.4 | 30.2 / 25.1 |
-| tt | single-ended | 352.8 | dark | 50.5 / 48.1 | 42.8 / 41.7 | 31.0 / 30.2 | 20.0 / 19.4 |
-| tt | single-ended | 352.8 | mid | 52.1 / 49.4 | 43.0 / 41.8 | 30.0 / 29.2 | 19.2 / 18.6 |
-| tt | single-ended | 352.8 | full | 51.4 / 49.0 | 39.7 / 39.3 | 28.0 / 27.3 | 17.2 / 16.6 |
-| tt | two single-ended, subtracted | 705.7 | dark | 82.3 / 56.9 | 68.8 / 52.4 | 59.6 / 45.7 | 50.9 / 39.5 |
-| tt | two single-ended, subtracted | 705.7 | mid | 63.9 / 55.3 | 56.9 / 51.0 | 46.7 / 42.9 | 36.3 / 33.4 |
-| tt | two single-ended, subtracted | 705.7 | full | 63.6 / 55.7 | 46.9 / 45.6 | 35.6 / 34.5 | 24.8 / 23.5 |
+| tt | fully differential | 370.6 | mid | 71.5 / 63.1 | 58.8 / 52.6 | 49.6 / 41.8 | 38.8 / 30.2 |
+| tt | fully differential | 370.6 | full | 67.5 / 61.0 | 50.3 / 46.3 | 39.5 / 35.4 | 30.6 / 25.3 |
+| tt | single-ended | 352.6 | dark | 49.9 / 48.7 | 42.0 / 41.2 | 31.2 / 30.6 | 19.8 / 19.3 |
+| tt | single-ended | 352.6 | mid | 51.5 / 50.2 | 42.3 / 41.5 | 30.4 / 29.7 | 18.9 / 18.4 |
+| tt | single-ended | 352.6 | full | 51.0 / 49.8 | 41.4 / 41.0 | 28.5 / 28.0 | 16.9 / 16.4 |
+| tt | two single-ended, subtracted | 705.3 | dark | 83.0 / 60.6 | 68.8 / 54.4 | 59.6 / 47.7 | 50.9 / 39.1 |
+| tt | two single-ended, subtracted | 705.3 | mid | 63.9 / 56.5 | 57.6 / 52.9 | 47.7 / 45.3 | 36.3 / 33.4 |
+| tt | two single-ended, subtracted | 705.3 | full | 63.6 / 56.7 | 47.7 / 46.3 | 36.3 / 35.4 | 24.7 / 23.4 |
 | ss_cold | fully differential | 306.7 | dark | 66.3 / 61.5 | 52.1 / 46.9 | 43.7 / 39.3 | 35.3 / 30.0 |
-| ss_cold | fully differential | 306.7 | mid | 72.9 / 63.6 | 50.6 / 47.1 | 39.6 / 36.5 | 30.4 / 26.6 |
-| ss_cold | fully differential | 306.7 | full | 68.4 / 62.3 | 40.1 / 38.3 | 28.7 / 27.3 | 20.3 / 18.4 |
-| ss_cold | single-ended | 255.5 | dark | 55.7 / 51.5 | 37.2 / 35.2 | 29.0 / 27.6 | 20.1 / 19.3 |
-| ss_cold | single-ended | 255.5 | mid | 57.7 / 51.5 | 37.9 / 35.8 | 26.6 / 25.6 | 17.5 / 16.9 |
-| ss_cold | single-ended | 255.5 | full | 43.6 / 41.3 | 27.1 / 26.0 | 16.7 / 15.8 | 7.4 / 6.5 |
-| ss_cold | two single-ended, subtracted | 511.0 | dark | 76.5 / 50.1 | 64.0 / 43.6 | 54.8 / 40.2 | 46.0 / 36.8 |
-| ss_cold | two single-ended, subtracted | 511.0 | mid | 66.8 / 50.1 | 46.5 / 42.5 | 35.1 / 33.2 | 26.4 / 25.0 |
-| ss_cold | two single-ended, subtracted | 511.0 | full | 45.0 / 41.4 | 28.3 / 26.7 | 17.8 / 16.7 | 8.8 / 7.8 |
+| ss_cold | fully differential | 306.7 | mid | 72.9 / 63.6 | 50.6 / 47.1 | 39.6 / 36.5 | 30.7 / 26.9 |
+| ss_cold | fully differential | 306.7 | full | 68.4 / 62.3 | 40.1 / 38.3 | 28.7 / 27.3 | 20.6 / 18.7 |
+| ss_cold | single-ended | 255.4 | dark | 54.2 / 50.1 | 35.7 / 34.1 | 28.6 / 27.3 | 19.7 / 19.0 |
+| ss_cold | single-ended | 255.4 | mid | 55.8 / 50.8 | 36.5 / 34.7 | 27.0 / 25.9 | 17.1 / 16.5 |
+| ss_cold | single-ended | 255.4 | full | 45.6 / 43.0 | 28.2 / 27.0 | 17.3 / 16.3 | 7.0 / 6.2 |
+| ss_cold | two single-ended, subtracted | 510.9 | dark | 76.6 / 50.6 | 63.9 / 44.0 | 54.8 / 39.5 | 46.0 / 35.4 |
+| ss_cold | two single-ended, subtracted | 510.9 | mid | 68.7 / 50.5 | 47.4 / 41.0 | 36.0 / 34.0 | 26.1 / 24.6 |
+| ss_cold | two single-ended, subtracted | 510.9 | full | 45.4 / 41.2 | 28.7 / 27.0 | 18.1 / 16.9 | 8.3 / 7.3 |
 
-At its worst level the differential channel beats the subtracted pair at every
-frequency and both corners, at a little over half its power: at 10 MHz 25.1
-against 23.5 dB at tt and 18.4 against 7.8 dB at ss_cold, where the pair's
-lit channel loses its rejection at full scale. In the dark the pair is better
-from 1 MHz up at tt and from 3 MHz up at ss_cold (32.3 against 39.5 dB at
-10 MHz, tt, with mismatch), because there its two halves sit at the same
-levels. The differential channel misses its own 34 dB target at 10 MHz. The
+At its worst level the differential channel matches or beats the subtracted
+pair at every frequency and both corners, at a little over half its power
+(equal at 1 and 3 MHz at tt): at 10 MHz 25.3 against 23.4 dB at tt and 18.7
+against 7.3 dB at ss_cold, where the pair's lit channel loses its rejection
+at full scale. In the dark the pair is better from 1 MHz up at tt and from
+3 MHz up at ss_cold (32.3 against 39.1 dB at 10 MHz, tt, with mismatch),
+because there its two halves sit at the same levels. The differential channel misses its own 34 dB target at 10 MHz. The
 comparison's mismatch samples are other draws than the configuration's, so
 its lowest figures differ a little from the table above (25.1 against
 28.0 dB at 10 MHz at tt).
