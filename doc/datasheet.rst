@@ -136,23 +136,23 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - Runs
      - Netlist
    * - -3 dB bandwidth, 100 kOhm range
-     - 1.482
-     - 1.841
-     - 2.366
+     - 1.481
+     - 1.837
+     - 2.348
      - MHz
      - >= 1
      - 5
      - transistors, blocks extracted
    * - -3 dB bandwidth, 10 kOhm range
-     - 6.156
-     - 8.005
-     - 10.73
+     - 6.118
+     - 7.814
+     - 10.43
      - MHz
      - >= 5
      - 5
      - transistors, blocks extracted
    * - transimpedance of the 100 kOhm range over the 10 kOhm range, with mismatch
-     - 9.913
+     - 9.934
      - 10.01
      - 10.06
      - 
@@ -160,196 +160,220 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - 80 (80 samples)
      - transistors, blocks extracted
    * - buffer rising slew into the load
-     - 11.05
-     - 24.15
-     - 42.96
+     - 12.54
+     - 26.49
+     - 45.97
      - V/us
      - >= 10
      - 80 (80 samples)
      - transistors, blocks extracted
    * - buffer falling slew into the load
-     - 14.3
-     - 25.48
-     - 39.44
+     - 15.04
+     - 26.29
+     - 40.28
      - V/us
      - >= 10
      - 80 (80 samples)
      - transistors, blocks extracted
    * - buffer rising slew over falling slew
-     - 0.7426
-     - 0.9475
-     - 1.206
+     - 0.799
+     - 1.008
+     - 1.183
      - 
      - >= 0.7 and <= 1.4
      - 80 (80 samples)
      - transistors, blocks extracted
    * - THD, 100 kOhm range
-     - -65.95
-     - -65.95
-     - -58.65
+     - -66.87
+     - -66.87
+     - -63.75
      - dBc
      - <= -40
      - 5
      - transistors, blocks extracted
    * - THD, 10 kOhm range
-     - -65.58
-     - -65.58
-     - -57.77
+     - -66.73
+     - -66.73
+     - -63.52
      - dBc
      - <= -40
      - 5
      - transistors, blocks extracted
    * - supply rejection to the output at 100 kHz, 100 kOhm range
-     - 44.09
-     - 50.7
-     - 53.31
+     - 42.33
+     - 49.96
+     - 51.87
      - dB
      - >= 34
      - 80 (80 samples)
      - transistors, blocks extracted
    * - supply rejection to the output at 100 kHz, 10 kOhm range
-     - 42.09
-     - 50.72
-     - 53.56
+     - 43.14
+     - 50.12
+     - 52.25
      - dB
      - >= 34
      - 80 (80 samples)
      - transistors, blocks extracted
    * - input-referred noise from 1 kHz to 1 MHz, 100 kOhm range (.noise)
-     - 0.651
-     - 0.7174
-     - 0.7869
+     - 0.6504
+     - 0.713
+     - 0.7841
      - nA rms
      - <= 1.5
      - 5
      - transistors, blocks extracted
    * - supply power, dark, from a transient
-     - 352.5
-     - 352.5
-     - 352.5
+     - 352.3
+     - 352.3
+     - 352.3
      - uW
      - <= 400
      - 1
      - transistors, blocks extracted
    * - worst settled transimpedance error against 100 kOhm and 10 kOhm, typical
-     - 0.8542
-     - 0.8542
-     - 0.8542
+     - 0.857
+     - 0.857
+     - 0.857
      - %
      - <= 5
      - 1
      - transistors, blocks extracted
    * - worst settled transimpedance error against 100 kOhm and 10 kOhm, every corner
-     - 0.8542
-     - 0.8542
-     - 11.28
+     - 0.857
+     - 0.857
+     - 11.29
      - %
      - <= 15
      - 5
      - transistors, blocks extracted
    * - phase margin of the transimpedance loop, 100 kOhm range
-     - 72.63
-     - 79.15
-     - 81.19
+     - 75.53
+     - 81.71
+     - 82.91
      - deg
      - >= 45
      - 5
      - transistors, blocks extracted
    * - phase margin of the transimpedance loop, 10 kOhm range
-     - 62.94
-     - 73.7
-     - 79.13
+     - 64.62
+     - 74.59
+     - 77.55
      - deg
      - >= 45
      - 5
      - transistors, blocks extracted
    * - buffer overshoot on a 10 mV input step into the load
-     - 4.567
-     - 6.852
-     - 13.41
+     - 8.663
+     - 11.28
+     - 18.21
      - %
      - <= 20
      - 80 (80 samples)
      - transistors, blocks extracted
    * - Verilog-A model against the transistors, -3 dB bandwidth, 100 kOhm range
-     - 0.1208
-     - 0.1208
-     - 0.8146
+     - 1.292
+     - 1.343
+     - 1.577
      - %
      - <= 10
      - 5
      - model against transistors
    * - Verilog-A model against the transistors, -3 dB bandwidth, 10 kOhm range
-     - 2.044
-     - 2.044
-     - 4.466
+     - 0.3993
+     - 0.6781
+     - 2.743
      - %
      - <= 10
      - 5
      - model against transistors
    * - output within 5 mV after a 50 mV supply step with a 1 ns edge
-     - 0.006995
-     - 0.009674
-     - 0.01494
+     - 0.006957
+     - 0.009569
+     - 0.01479
      - us
      - <= 1 (stretch)
      - 5
      - transistors, blocks extracted
    * - output within 1% after a range change
-     - 0.2693
-     - 0.3929
-     - 0.5143
+     - 0.2699
+     - 0.3905
+     - 0.5098
      - us
      - <= 2 (stretch)
      - 5
      - transistors, blocks extracted
    * - full-scale photocurrent pulse with 1 ns edges, 100 kOhm range, overshoot or undershoot at OUT, worse edge
      - 0
-     - 2.337e-08
-     - 5.634e-08
+     - 3.169e-09
+     - 2.128e-08
      - %
      - <= 10
      - 5
      - transistors, blocks extracted
    * - full-scale photocurrent pulse with 1 ns edges, 10 kOhm range, overshoot or undershoot at OUT, worse edge
-     - 1.331
-     - 2.985
-     - 9.086
+     - 0.7805
+     - 1.958
+     - 6.147
      - %
      - <= 10
      - 5
      - transistors, blocks extracted
    * - full-scale photocurrent pulse, 100 kOhm range, settling to 1% of the step, slower edge
-     - 0.3049
-     - 0.404
-     - 0.5151
+     - 0.2999
+     - 0.3982
+     - 0.5049
      - us
      - <= 0.75
      - 5
      - transistors, blocks extracted
    * - full-scale photocurrent pulse, 10 kOhm range, settling to 1% of the step, slower edge
-     - 0.1089
-     - 0.1335
-     - 0.1665
+     - 0.1041
+     - 0.1275
+     - 0.1593
      - us
      - <= 0.25
      - 5
      - transistors, blocks extracted
    * - 10 kOhm loop phase margin, lowest of dark, mid-scale and full scale
-     - 62.94
-     - 73.7
-     - 79.13
+     - 64.62
+     - 74.59
+     - 77.55
      - deg
      - >= 60
      - 5
      - transistors, blocks extracted
    * - dark, at typical
-     - 352.5
-     - 352.5
-     - 352.5
+     - 352.3
+     - 352.3
+     - 352.3
      - uW
      - <= 353.5
      - 1
+     - transistors, blocks extracted
+   * - extracted buffer, ss, 1.32 V, -20 C, wcs passives, rising slew into the load
+     - 32.94
+     - 
+     - 35.06
+     - V/us
+     - >= 10
+     - 16 (16 samples)
+     - transistors, blocks extracted
+   * - extracted buffer, ss, 1.32 V, -20 C, wcs passives, falling slew into the load
+     - 31.15
+     - 
+     - 32.58
+     - V/us
+     - >= 10
+     - 16 (16 samples)
+     - transistors, blocks extracted
+   * - extracted buffer, ss, 1.32 V, -20 C, wcs passives, rising slew over falling slew
+     - 1.013
+     - 
+     - 1.113
+     - 
+     - >= 0.7 and <= 1.4
+     - 16 (16 samples)
      - transistors, blocks extracted
 
 The drawn buffer's own configuration, ``signoff/buffer.toml``, holds the
@@ -373,61 +397,85 @@ notes and ``signoff/pending``):
      - Runs
      - Netlist
    * - extracted buffer, rising slew into the load
-     - 11.1
-     - 24.23
-     - 42.22
+     - 12.54
+     - 26.49
+     - 45.97
      - V/us
      - >= 10
      - 80 (80 samples)
-     - buffer extracted, bias schematic
+     - buffer, bias and feedback extracted
    * - extracted buffer, falling slew into the load
-     - 14.25
-     - 25.24
-     - 39.33
+     - 15.04
+     - 26.29
+     - 40.28
      - V/us
      - >= 10
      - 80 (80 samples)
-     - buffer extracted, bias schematic
+     - buffer, bias and feedback extracted
    * - extracted buffer, rising slew over falling slew
-     - 0.7708
-     - 0.9594
-     - 1.205
+     - 0.799
+     - 1.008
+     - 1.183
      - 
      - >= 0.7 and <= 1.4
      - 80 (80 samples)
-     - buffer extracted, bias schematic
+     - buffer, bias and feedback extracted
    * - extracted buffer, 250 mV steps with 1 ns edges, overshoot of either edge
-     - 29.47
-     - 34.2
-     - 47.12
+     - 37.6
+     - 41.25
+     - 50.48
      - %
      - <= 10 (stretch)
      - 80 (80 samples)
-     - buffer extracted, bias schematic
+     - buffer, bias and feedback extracted
    * - extracted buffer, VDD - OUT with SENSE at the corner's own full scale
-     - 0.07427
-     - 0.2941
-     - 0.5243
+     - 0.07412
+     - 0.2945
+     - 0.5247
      - V
      - >= 0.12 (stretch)
      - 80 (80 samples)
-     - buffer extracted, bias schematic
+     - buffer, bias and feedback extracted
    * - extracted buffer, OUT - X in the dark
-     - 0.199
+     - 0.1987
      - 
-     - 0.2579
+     - 0.2577
      - V
      - >= 0.15
      - 32 (32 samples)
-     - buffer extracted, bias schematic
+     - buffer, bias and feedback extracted
    * - drawn buffer, bounding box
-     - 9358
-     - 9358
-     - 9358
+     - 9791
+     - 9791
+     - 9791
      - um2
      - <= 10000
      - 1
      - layout
+   * - extracted buffer, ss, 1.32 V, -20 C, wcs passives, rising slew into the load
+     - 32.94
+     - 
+     - 35.06
+     - V/us
+     - >= 10
+     - 16 (16 samples)
+     - buffer, bias and feedback extracted
+   * - extracted buffer, ss, 1.32 V, -20 C, wcs passives, falling slew into the load
+     - 31.15
+     - 
+     - 32.58
+     - V/us
+     - >= 10
+     - 16 (16 samples)
+     - buffer, bias and feedback extracted
+   * - extracted buffer, ss, 1.32 V, -20 C, wcs passives, rising slew over falling slew
+     - 1.013
+     - 
+     - 1.113
+     - 
+     - >= 0.7 and <= 1.4
+     - 16 (16 samples)
+     - buffer, bias and feedback extracted
 
 The model rows compare the Verilog-A model's -3 dB bandwidth with the
 transistors' at each corner. Both come from the ``model`` bench of the same
@@ -445,39 +493,39 @@ run:
      - error (%)
    * - tt
      - 1.84
-     - 1.84
-     - -0.1
-     - 7.99
-     - 7.83
-     - -2.0
+     - 1.86
+     - +1.3
+     - 7.8
+     - 7.85
+     - +0.7
    * - ss_cold
      - 1.48
-     - 1.49
-     - +0.8
-     - 6.15
-     - 6.41
-     - +4.3
+     - 1.5
+     - +1.5
+     - 6.11
+     - 6.28
+     - +2.7
    * - ss_hot
-     - 1.52
-     - 1.53
-     - +0.4
-     - 6.37
-     - 6.6
-     - +3.6
+     - 1.51
+     - 1.54
+     - +1.6
+     - 6.49
+     - 6.54
+     - +0.7
    * - ff_cold
-     - 2.3
      - 2.29
-     - -0.4
-     - 10.2
+     - 2.32
+     - +1.3
      - 9.75
-     - -4.5
+     - 9.79
+     - +0.4
    * - ff_hot
-     - 2.37
-     - 2.36
-     - -0.3
-     - 10.7
-     - 10.2
-     - -4.4
+     - 2.35
+     - 2.38
+     - +1.6
+     - 10.4
+     - 10.3
+     - -1.1
 
 Figures without a limit, from ``signoff sim signoff/risefalltia.toml
 overload`` (nominal, five corners, transistors with every block extracted):
@@ -546,7 +594,7 @@ Curves
 
    Input-referred noise current density on the 100 kOhm range in the dark
    (``make curves``: ``noise`` bench, transistors with every block
-   extracted). The integrated noise from 1 kHz to 1 MHz is 0.65 to 0.79 nA
+   extracted). The integrated noise from 1 kHz to 1 MHz is 0.65 to 0.78 nA
    rms (``.ci/run``).
 
 Layout
@@ -760,7 +808,7 @@ RANGE
 Load
    The channel is specified into 10 kOhm || 5 pF returned to the output's
    mid-scale level. The buffer sources and sinks its slew currents (about
-   70 to 220 uA, ``model`` bench fits) into that load. A heavier capacitive
+   65 to 230 uA, ``model`` bench fits) into that load. A heavier capacitive
    load slows the edges in proportion; a load returned far from mid-scale
    takes headroom from M4 at full scale.
 

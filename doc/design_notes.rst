@@ -641,8 +641,8 @@ Planted narrow sense gate no longer caught.
    The fault that draws the 10 kOhm sense gate as one 0.3 um finger raised
    the model's 10 kOhm error to 15.5 to 78.3% while CBT loaded SENSE. With
    SENSE holding only the buffer's input (36 to 58 fF at 10 MHz), it raises
-   it to 2.7 to 7.4% against the row's 10% (``.ci/run`` at the commit that
-   moved CBT), so the fault is no longer caught; it stays in, listed in
+   it to 1.4 to 6.1% against the row's 10%, from 0.4 to 2.7% without it
+   (``.ci/run``), so the fault is no longer caught; it stays in, listed in
    ``signoff/pending``.
 
 Fully differential channel, first cut

@@ -417,7 +417,7 @@ another command is named.
        rejection targets as the project's own rows.
      - ``psrr``: each buffer's gain at its top and bottom; rows
        psrr_100khz_levels and psrr_10mhz_levels
-     - 58.6 dB at 100 kHz (met); 19.6 dB at 10 MHz against 34 (pending);
+     - 58.6 dB at 100 kHz (met); 20.0 dB at 10 MHz against 34 (pending);
        buffer gain -46.3 dB and difference 0.033 at worst (ss_hot), over
        budget
    * - 42
@@ -445,7 +445,7 @@ another command is named.
      - Crossover at a quarter of the second pole or lower; each sense MIM
        at least 1.5 times the error pair's gate.
      - ``stability`` pm_cm_deg
-     - 66.9 deg at least (ff_hot); crossover 23.5 MHz at most against the
+     - 66.3 deg at least (ff_hot); crossover 23.5 MHz at most against the
        OTA's upper poles near 100 to 145 MHz; sense MIMs 350 fF, four times
        the error pair's gate
    * - 45

@@ -75,8 +75,8 @@ and usage notes.
 ## Results
 
 Every figure below is from `bash .ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, on 2026-12-25 at commit 9c5ed16, which took
-15 min 6 s on 8 cores. It runs `make check`: the pytest tests, the model's compilation,
+beside it and an empty HOME, on 2026-12-26 at commit 1334221, which took
+22 min 31 s on 8 cores. It runs `make check`: the pytest tests, the model's compilation,
 the rule check on every drawn cell, and `signoff run` on each configuration
 in `signoff/` at the five corners, tt (1.2 V, 27 C), ss_cold and ss_hot
 (1.08 V, -20 and 85 C, wcs passives), ff_cold and ff_hot (1.32 V, -20 and
@@ -94,46 +94,51 @@ targets past the specification. The tables are printed by
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | bandwidth_100k | >= 1 MHz | 1.48 MHz | ss_cold | blocks extracted | met |
-| bandwidth_10k | >= 5 MHz | 6.16 MHz | ss_cold | blocks extracted | met |
-| gain_ratio | >= 9.7 and <= 10.3 | 9.91 | ff_cold sample 4 | blocks extracted | met |
-| slew_rise | >= 10 V/us | 11 V/us | ss_cold sample 4 | blocks extracted | met |
-| slew_fall | >= 10 V/us | 14.3 V/us | ss_hot sample 2 | blocks extracted | met |
-| slew_ratio | >= 0.7 and <= 1.4 | 0.743 | ss_cold sample 3 | blocks extracted | met |
-| thd_100k | <= -40 dBc | -58.7 dBc | ss_cold | blocks extracted | met |
-| thd_10k | <= -40 dBc | -57.8 dBc | ss_cold | blocks extracted | met |
-| psrr_100k | >= 34 dB | 44.1 dB | ff_hot sample 4 | blocks extracted | met |
-| psrr_10k | >= 34 dB | 42.1 dB | ss_cold sample 4 | blocks extracted | met |
-| noise_100k | <= 1.5 nA rms | 0.787 nA rms | ff_hot | blocks extracted | met |
-| power | <= 400 uW | 353 uW | tt | blocks extracted | met |
-| function_typical | <= 5 % | 0.854 % | tt | blocks extracted | met |
+| bandwidth_10k | >= 5 MHz | 6.12 MHz | ss_cold | blocks extracted | met |
+| gain_ratio | >= 9.7 and <= 10.3 | 9.93 | ff_cold sample 14 | blocks extracted | met |
+| slew_rise | >= 10 V/us | 12.5 V/us | ss_hot sample 2 | blocks extracted | met |
+| slew_fall | >= 10 V/us | 15 V/us | ss_cold sample 3 | blocks extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.799 | ss_hot sample 2 | blocks extracted | met |
+| thd_100k | <= -40 dBc | -63.7 dBc | ff_hot | blocks extracted | met |
+| thd_10k | <= -40 dBc | -63.5 dBc | ss_cold | blocks extracted | met |
+| psrr_100k | >= 34 dB | 42.3 dB | ss_hot sample 10 | blocks extracted | met |
+| psrr_10k | >= 34 dB | 43.1 dB | ss_hot sample 10 | blocks extracted | met |
+| noise_100k | <= 1.5 nA rms | 0.784 nA rms | ff_hot | blocks extracted | met |
+| power | <= 400 uW | 352 uW | tt | blocks extracted | met |
+| function_typical | <= 5 % | 0.857 % | tt | blocks extracted | met |
 | function_corners | <= 15 % | 11.3 % | ff_cold | blocks extracted | met |
-| stability_100k | >= 45 deg | 72.6 deg | ff_hot | blocks extracted | met |
-| stability_10k | >= 45 deg | 62.9 deg | ff_hot | blocks extracted | met |
-| stability_buffer | <= 20 % | 13.4 % | ff_hot sample 12 | blocks extracted | met |
-| model_bandwidth_100k | <= 10 % | 0.815 % | ss_cold | model | met |
-| model_bandwidth_10k | <= 10 % | 4.47 % | ff_cold | model | met |
-| supply_step_settling | <= 1 us | 0.0149 us | ss_hot | blocks extracted | met (stretch) |
-| range_switch_settling | <= 2 us | 0.514 us | ss_cold | blocks extracted | met (stretch) |
-| pulse_overshoot_100k | <= 10 % | 5.63e-08 % | ff_hot | blocks extracted | met |
-| pulse_overshoot_10k | <= 10 % | 9.09 % | ff_hot | blocks extracted | met |
-| pulse_settling_100k | <= 0.75 us | 0.515 us | ss_cold | blocks extracted | met |
-| pulse_settling_10k | <= 0.25 us | 0.167 us | ss_hot | blocks extracted | met |
-| stability_10k_margin | >= 60 deg | 62.9 deg | ff_hot | blocks extracted | met |
-| power_held | <= 353.5 uW | 353 uW | tt | blocks extracted | met |
+| stability_100k | >= 45 deg | 75.5 deg | ff_hot | blocks extracted | met |
+| stability_10k | >= 45 deg | 64.6 deg | ff_hot | blocks extracted | met |
+| stability_buffer | <= 20 % | 18.2 % | ff_hot sample 14 | blocks extracted | met |
+| model_bandwidth_100k | <= 10 % | 1.58 % | ff_hot | model | met |
+| model_bandwidth_10k | <= 10 % | 2.74 % | ss_cold | model | met |
+| supply_step_settling | <= 1 us | 0.0148 us | ss_hot | blocks extracted | met (stretch) |
+| range_switch_settling | <= 2 us | 0.51 us | ss_cold | blocks extracted | met (stretch) |
+| pulse_overshoot_100k | <= 10 % | 2.13e-08 % | ff_hot | blocks extracted | met |
+| pulse_overshoot_10k | <= 10 % | 6.15 % | ff_hot | blocks extracted | met |
+| pulse_settling_100k | <= 0.75 us | 0.505 us | ss_cold | blocks extracted | met |
+| pulse_settling_10k | <= 0.25 us | 0.159 us | ss_hot | blocks extracted | met |
+| stability_10k_margin | >= 60 deg | 64.6 deg | ff_hot | blocks extracted | met |
+| power_held | <= 353.5 uW | 352 uW | tt | blocks extracted | met |
+| slew_rise_ss_high_supply | >= 10 V/us | 32.9 V/us | ss_cold vdd=1.32 sample 4 | blocks extracted | met |
+| slew_fall_ss_high_supply | >= 10 V/us | 31.2 V/us | ss_cold vdd=1.32 sample 11 | blocks extracted | met |
+| slew_ratio_ss_high_supply | >= 0.7 and <= 1.4 | 1.11 | ss_cold vdd=1.32 sample 11 | blocks extracted | met |
 
 Each drawn cell's own configuration holds its locked row on that cell
-extracted, with the blocks it does not list from their schematics, and the
-channel's holds the whole channel extracted flat from its top layout. Every
+extracted, with the blocks it does not list from their schematics (the
+buffer's slew bench includes the bias block's and the feedback network's
+extracted netlists), and the channel's holds the whole channel extracted flat
+from its top layout. Every
 one is DRC clean in the kit's deck and matches its schematic in LVS.
 
 | Configuration | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| `signoff/ota.toml` | stability_10k | >= 45 deg | 63.6 deg | ff_hot | met |
-| `signoff/feedback.toml` | gain_ratio | >= 9.7 and <= 10.3 | 9.96 | ff_cold sample 7 | met |
+| `signoff/ota.toml` | stability_10k | >= 45 deg | 65.3 deg | ff_hot | met |
+| `signoff/feedback.toml` | gain_ratio | >= 9.7 and <= 10.3 | 9.9 | ff_cold sample 13 | met |
 | `signoff/bias.toml` | function_corners | <= 15 % | 11.3 % | ff_cold | met |
 | `signoff/bias.toml` | area (the project's own) | <= 2800 um2 | 2,226 um2 | the bounding box of bias | met |
-| `signoff/channel.toml` | function_typical | <= 5 % | 0.854 % | tt | met |
-| `signoff/channel.toml` | psrr_100k | >= 34 dB | 44.6 dB | ff_hot | met |
+| `signoff/channel.toml` | function_typical | <= 5 % | 0.857 % | tt | met |
+| `signoff/channel.toml` | psrr_100k | >= 34 dB | 45 dB | ff_hot | met |
 
 The drawn buffer's own configuration, `signoff/buffer.toml` (16 samples a
 corner, bias block and feedback network extracted; the rows after slew_ratio
@@ -141,29 +146,34 @@ are the project's own):
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| slew_rise | >= 10 V/us | 11.1 V/us | ss_cold sample 16 | extracted | met |
-| slew_fall | >= 10 V/us | 14.3 V/us | ss_hot sample 10 | extracted | met |
-| slew_ratio | >= 0.7 and <= 1.4 | 0.771 | ss_cold sample 16 | extracted | met |
-| step_overshoot | <= 10 % | 47.1 % | ss_cold sample 6 | extracted | missed (stretch) |
-| headroom_full_scale | >= 0.12 V | 0.0743 V | ss_cold sample 7 | extracted | missed (stretch) |
-| window_dark | >= 0.15 V | 0.199 V | ff_hot sample 6 | extracted | met |
-| area | <= 10000 um2 | 9.36e+03 um2 | the bounding box of buffer | extracted | met |
+| slew_rise | >= 10 V/us | 12.5 V/us | ss_hot sample 2 | extracted | met |
+| slew_fall | >= 10 V/us | 15 V/us | ss_cold sample 3 | extracted | met |
+| slew_ratio | >= 0.7 and <= 1.4 | 0.799 | ss_hot sample 2 | extracted | met |
+| step_overshoot | <= 10 % | 50.5 % | ss_cold sample 9 | extracted | missed (stretch) |
+| headroom_full_scale | >= 0.12 V | 0.0741 V | ss_cold sample 4 | extracted | missed (stretch) |
+| window_dark | >= 0.15 V | 0.199 V | ff_hot sample 11 | extracted | met |
+| area | <= 10000 um2 | 9.79e+03 um2 | the bounding box of buffer | extracted | met |
+| slew_rise_ss_high_supply | >= 10 V/us | 32.9 V/us | ss_cold vdd=1.32 sample 4 | extracted | met |
+| slew_fall_ss_high_supply | >= 10 V/us | 31.2 V/us | ss_cold vdd=1.32 sample 11 | extracted | met |
+| slew_ratio_ss_high_supply | >= 0.7 and <= 1.4 | 1.11 | ss_cold vdd=1.32 sample 11 | extracted | met |
 
-All six configurations of the single-ended channel end SIGNOFF PASS, and each planted fault is caught
-(see below). Two of the project's own stretch rows are missed and stand in
-`signoff/pending` with their reasons: the buffer's 250 mV step overshoot,
-where the fall undershoots because the follower's drain node winds up against
-the pull-down limit, and the headroom at ss_cold's own full scale. The list
-also holds the crossing at ss 85 C 1.08 V with bcs passives (below), the tool
-row for the kit's LU.b and wide-metal deck code, for which the project's own
-rule check (`make rules`) stands in (it finds the farthest N+ area 13.2 um
-from a substrate tie, in the bias block and so in the top, and no wide-metal
-space under its rule), and the fully differential channel's open items
-(below). Of the CI run's 15 min 6 s, the fully differential channel's rows
-took 8 min and its fault 4 s, the single-ended channel's rows 3 min 25 s and
-its three faults 1 min 52 s, the five drawn configurations about 1.5 min
-together, and the installs, tests, drawing, extraction and rule check the
-rest.
+Five configurations of the single-ended channel end SIGNOFF PASS. The
+channel's own, `signoff/risefalltia.toml`, passes every row and ends SIGNOFF
+OPEN, because one of its three planted faults, the narrow 10 kOhm sense gate,
+is no longer caught (see below); it stands in `signoff/pending`. Two of the
+project's own stretch rows are missed and stand there too with their reasons:
+the buffer's 250 mV step overshoot, where the fall undershoots because the
+follower's drain node winds up against the pull-down limit, and the headroom
+at ss_cold's own full scale. The list also holds the crossing at ss 85 C
+1.08 V with bcs passives (below), the tool row for the kit's LU.b and
+wide-metal deck code, for which the project's own rule check (`make rules`)
+stands in (it finds the farthest N+ area 13.2 um from a substrate tie, in the
+bias block and so in the top, and no wide-metal space under its rule), and
+the fully differential channel's open items (below). Of the CI run's 22 min
+31 s, the fully differential channel's rows took 11 min 9 s and its fault
+5 s, the single-ended channel's rows 4 min 52 s and its three faults 2 min
+57 s, the five drawn configurations 3 min 17 s together, and the installs,
+tests, drawing, extraction and rule check the rest.
 
 The slew rows step OTA_OUT and the 100 kOhm force node by 250 mV with 1 ns
 edges, so that the step reaches the buffer through the sense gate alone, as in
@@ -181,25 +191,25 @@ configuration's `spec/values.csv`):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bw, 100 kOhm (MHz) | 1.84 | 1.48 | 1.52 | 2.3 | 2.37 |
-| bw, 10 kOhm (MHz) | 8 | 6.16 | 6.38 | 10.2 | 10.7 |
-| rise (V/us) | 23.2-25.4 | 11-12.8 | 12.9-13.7 | 37.5-43 | 35.9-37.1 |
-| fall (V/us) | 24.8-25.9 | 14.3-15.2 | 14.3-14.9 | 37.6-39.4 | 30.5-31.8 |
-| rise / fall | 0.9055-1.012 | 0.7426-0.8651 | 0.8759-0.9427 | 0.9699-1.131 | 1.149-1.206 |
-| psrr, 100k (dB) | 49.4-53 | 44.2-51.1 | 45.6-53.3 | 50.3-53.3 | 44.1-45.2 |
-| psrr, 10k (dB) | 49.3-53.2 | 42.1-45.2 | 43.7-48.5 | 50.4-53.6 | 44-45.1 |
-| psrr, 100k, whole channel extracted flat (dB) | 50.6 | 46.2 | 49.2 | 51.4 | 44.6 |
-| phase margin, 100k / 10k (deg) | 79.1 / 73.7 | 77.2 / 79.1 | 73.1 / 71.9 | 81.2 / 71.8 | 72.6 / 62.9 |
-| phase margin, 10k, OTA configuration (deg) | 74.6 | 80.2 | 72.9 | 72.7 | 63.6 |
-| gain ratio, feedback configuration | 9.9556-10.037 | 9.9556-10.037 | 9.9566-10.038 | 9.9553-10.036 | 9.957-10.037 |
-| model bandwidth error, 100k / 10k (%) | 0.121 / 2.04 | 0.815 / 4.33 | 0.42 / 3.62 | 0.364 / 4.47 | 0.332 / 4.39 |
-| buffer 10 mV step overshoot (%) | 5.6-8.04 | 4.57-9.34 | 5.8-7.05 | 6.2-11.2 | 11.7-13.4 |
-| pulse overshoot, 10k (%) | 2.99 | 1.33 | 2.66 | 3.82 | 9.09 |
-| pulse settling, 100k / 10k (us) | 0.404 / 0.133 | 0.515 / 0.143 | 0.506 / 0.167 | 0.318 / 0.109 | 0.305 / 0.116 |
-| gain error (%) | 0.854 | 8.29 | 10.2 | 11.3 | 9.93 |
-| gain error, bias configuration (%) | 0.854 | 8.29 | 10.2 | 11.3 | 9.93 |
-| buffer 250 mV step overshoot (%) | 32.6-36.1 | 39.8-47.1 | 35-38.3 | 29.5-32.7 | 32-36.3 |
-| VDD - OUT at the corner's full scale (V) | 0.292-0.298 | 0.0743-0.0807 | 0.142-0.148 | 0.455-0.461 | 0.518-0.524 |
+| bw, 100 kOhm (MHz) | 1.84 | 1.48 | 1.51 | 2.29 | 2.35 |
+| bw, 10 kOhm (MHz) | 7.81 | 6.12 | 6.5 | 9.77 | 10.4 |
+| rise (V/us) | 25.9-27.1 | 12.9-14.3 | 12.5-13.3 | 45-46 | 36.6-37.5 |
+| fall (V/us) | 25.8-26.8 | 15-15.8 | 15.1-15.7 | 38.6-40.3 | 31.7-32.9 |
+| rise / fall | 0.9663-1.043 | 0.8244-0.941 | 0.799-0.873 | 1.116-1.183 | 1.113-1.173 |
+| psrr, 100k (dB) | 48.3-51.9 | 46.1-50.7 | 42.3-51.8 | 49.2-51.3 | 44.2-46 |
+| psrr, 10k (dB) | 48.3-52.3 | 43.4-47.2 | 43.1-50.2 | 49.2-51.5 | 44-45.9 |
+| psrr, 100k, whole channel extracted flat (dB) | 49.9 | 48.9 | 46.7 | 50.1 | 45 |
+| phase margin, 100k / 10k (deg) | 81.7 / 74.6 | 78.4 / 77.5 | 76 / 71.7 | 82.9 / 72.9 | 75.5 / 64.6 |
+| phase margin, 10k, OTA configuration (deg) | 75.5 | 78.4 | 72.6 | 73.8 | 65.3 |
+| gain ratio, feedback configuration | 9.9033-10.047 | 9.9037-10.048 | 9.9043-10.049 | 9.903-10.047 | 9.9038-10.048 |
+| model bandwidth error, 100k / 10k (%) | 1.34 / 0.678 | 1.46 / 2.74 | 1.57 / 0.679 | 1.29 / 0.399 | 1.58 / 1.1 |
+| buffer 10 mV step overshoot (%) | 10.3-12.5 | 9.27-12.4 | 8.66-10.2 | 13.9-16.9 | 15.7-18.2 |
+| pulse overshoot, 10k (%) | 1.96 | 0.781 | 2.11 | 2.21 | 6.15 |
+| pulse settling, 100k / 10k (us) | 0.398 / 0.128 | 0.505 / 0.104 | 0.495 / 0.159 | 0.315 / 0.105 | 0.3 / 0.116 |
+| gain error (%) | 0.857 | 8.3 | 10.2 | 11.3 | 9.93 |
+| gain error, bias configuration (%) | 0.857 | 8.3 | 10.2 | 11.3 | 9.93 |
+| buffer 250 mV step overshoot (%) | 39.5-42.9 | 44.2-50.5 | 37.6-40.2 | 37.7-41.4 | 39.4-43.4 |
+| VDD - OUT at the corner's full scale (V) | 0.292-0.298 | 0.0741-0.0812 | 0.141-0.148 | 0.455-0.461 | 0.519-0.525 |
 
 The buffer idles at 148 uA at tt, 88 and 81 uA at ss_cold and ss_hot and 258
 and 214 uA at ff_cold and ff_hot (`make blocks`, nominal, every block
@@ -289,30 +299,32 @@ from the same `.ci/run`.
 
 | Fault | Configuration | Must fail | Seen |
 |---|---|---|---|
-| M2's n-well on VDD instead of OUT, in the schematic and the layout script | `signoff/risefalltia.toml` | psrr_100k | 15.9 to 17.6 dB in all 80 samples |
-| the OTA's output-stage current source drawn with three units instead of six, in the schematic and the layout script | `signoff/risefalltia.toml` | stability_10k_margin | phase margin 39.1 to 47.4 deg at the five corners |
-| the 10 kOhm sense gate drawn as one contacted 0.3 um finger in each half, in the schematic and the layout script | `signoff/risefalltia.toml` | model_bandwidth_10k | model error 15.5 to 78.3% at the five corners |
+| M2's n-well on VDD instead of OUT, in the schematic and the layout script | `signoff/risefalltia.toml` | psrr_100k | 16.1 to 17.6 dB in all 80 samples |
+| the OTA's output-stage current source drawn with three units instead of six, in the schematic and the layout script | `signoff/risefalltia.toml` | stability_10k_margin | phase margin 39.5 to 44.9 deg at the five corners |
+| the 10 kOhm sense gate drawn as one contacted 0.3 um finger in each half, in the schematic and the layout script | `signoff/risefalltia.toml` | model_bandwidth_10k | not caught: model error 1.4 to 6.1% at the five corners (listed in `signoff/pending`) |
 | one M1 drain finger left without its via to the d1 strap | `signoff/buffer.toml` | lvs | 12 layout devices against 11 |
 | the NMOS half of the 10 kOhm sense gate drawn with its far column on OTA_OUT, the force gate's other side, instead of on F10 | `signoff/feedback.toml` | lvs | OTA_OUT holds one NMOS source or drain more than the schematic's, and F10 one fewer |
 | the common-mode error pair's inputs swapped in `circuit/cmfb.spice` | `signoff/risefalltia_fd.toml` | window_bottom | OUTN - x 5 to 26 mV at the five corners |
 
 The two circuit faults on the OTA and the feedback network patch the layout
 script as well as the schematic, because every bench simulates the drawn
-blocks: a schematic alone would no longer change what is simulated. With C10
-at 2.2 pF the halved OTA output bias leaves the loop 39.1 to 47.4 deg, so it
-fails the locked 45 deg row at four corners only; it is held by the project's
-60 deg row, which fails at all five. The halved OTA bias was planned as the
-fault that the model cannot follow, but the model follows it: at tt the
-transistors' 10 kOhm bandwidth moves from 10.5 to 12.1 MHz and the model's to
-12.0 MHz (`signoff sim` of the `model` bench with the patch applied, five
-corners, before the blocks were drawn). The narrow sense gate is the fault
-that the model misses, because the model holds the buffer's input capacitance
-at its 10 MHz value (case 20 of `doc/design_review.rst`). It was drawn at the
-kit's 0.15 um minimum before the feedback network was drawn; the PCell moves
-its gate at that width, so the drawn fault uses the narrowest contacted
-finger. The sense tap on the wrong side of the force gate would put the force
-gate's drop into the gain; LVS sees it as a source or drain moved from F10 to
-OTA_OUT.
+blocks: a schematic alone would no longer change what is simulated. The halved
+OTA output bias leaves the loop 39.5 to 44.9 deg, so it fails the locked 45
+deg row and the project's 60 deg row at all five corners. The halved OTA bias
+was planned as the fault that the model cannot follow, but the model follows
+it: at tt the transistors' 10 kOhm bandwidth moves from 10.5 to 12.1 MHz and
+the model's to 12.0 MHz (`signoff sim` of the `model` bench with the patch
+applied, five corners, before the blocks were drawn). The narrow sense gate
+was the fault that the model missed while the boost capacitor loaded SENSE,
+because the model holds the buffer's input capacitance at its 10 MHz value
+(case 20 of `doc/design_review.rst`). Since that capacitor moved to FORCE, the
+sense gate drives only the buffer's input (36 to 58 fF), the narrow gate
+barely moves the bandwidth, and the fault is no longer caught; it stays in as
+a listed miss. It was drawn at the kit's 0.15 um minimum before the feedback
+network was drawn; the PCell moves its gate at that width, so the drawn fault
+uses the narrowest contacted finger. The sense tap on the wrong side of the
+force gate would put the force gate's drop into the gain; LVS sees it as a
+source or drain moved from F10 to OTA_OUT.
 
 ## Model
 
@@ -399,7 +411,7 @@ output's own mid-scale level.
 `signoff/risefalltia_fd.toml` holds every row of the specification read on
 the differential output, with function, both differential loops and the
 common-mode loop. Its figures are from the same clean-clone run as the
-single-ended channel's (commit 9c5ed16, five corners, 16 fixed-seed
+single-ended channel's (commit 1334221, five corners, 16 fixed-seed
 mismatch samples a corner where a row has samples), with bias_fd, ota_fd,
 cmfb and buffer_lean from their schematics and the feedback network from its
 extraction. The rows after range_switch_settling are the project's own. The
@@ -409,8 +421,8 @@ configuration ends SIGNOFF OPEN, and everything it leaves open stands in
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | bandwidth_100k | >= 1 MHz | 1.46 MHz | ss_cold | schematic, feedback extracted | met |
-| bandwidth_10k | >= 5 MHz | 6.01 MHz | ss_cold | schematic, feedback extracted | met |
-| gain_ratio | >= 9.7 and <= 10.3 | 9.93 | ff_cold sample 16 | schematic, feedback extracted | met |
+| bandwidth_10k | >= 5 MHz | 5.39 MHz | ss_cold | schematic, feedback extracted | met |
+| gain_ratio | >= 9.7 and <= 10.3 | 10.1 | ss_hot sample 10 | schematic, feedback extracted | met |
 | slew_rise | >= 10 V/us | 13 V/us | ss_hot sample 6 | schematic, feedback extracted | met |
 | slew_fall | >= 10 V/us | 13.2 V/us | ss_hot sample 6 | schematic, feedback extracted | met |
 | slew_ratio | >= 0.7 and <= 1.4 | 0.953 | ss_cold sample 5 | schematic, feedback extracted | met |
@@ -423,29 +435,29 @@ configuration ends SIGNOFF OPEN, and everything it leaves open stands in
 | function_typical | <= 5 % | 0.59 % | tt | schematic, feedback extracted | met |
 | function_corners | <= 15 % | 10.9 % | ff_cold | schematic, feedback extracted | met |
 | stability_100k | >= 45 deg | 82.4 deg | ff_hot | schematic, feedback extracted | met |
-| stability_10k | >= 45 deg | 76.6 deg | ff_hot | schematic, feedback extracted | met |
-| stability_cm | >= 45 deg | 66.9 deg | ff_hot | schematic, feedback extracted | met |
+| stability_10k | >= 45 deg | 78.7 deg | ff_hot | schematic, feedback extracted | met |
+| stability_cm | >= 45 deg | 66.3 deg | ff_hot | schematic, feedback extracted | met |
 | stability_buffer | <= 20 % | 16.9 % | ff_cold sample 8 | schematic, feedback extracted | met |
 | model_bandwidth_100k | <= 10 % | not built |  | model | pending |
 | model_bandwidth_10k | <= 10 % | not built |  | model | pending |
 | supply_step_settling | <= 1 us | 0 us | tt | schematic, feedback extracted | met (stretch) |
 | range_switch_settling | <= 2 us | 0.527 us | ss_cold | schematic, feedback extracted | met (stretch) |
 | psrr_100khz_levels | >= 50 dB | 58.6 dB | ff_hot sample 1 | schematic, feedback extracted | met |
-| psrr_10mhz_levels | >= 34 dB | 19.6 dB | ss_cold sample 10 | schematic, feedback extracted | missed (stretch) |
+| psrr_10mhz_levels | >= 34 dB | 20 dB | ss_cold sample 11 | schematic, feedback extracted | missed (stretch) |
 | sense_mean | <= 10 mV | 10.8 mV | ff_hot sample 9 | schematic, feedback extracted | missed (stretch) |
 | window_top | >= 0.12 V | 0.156 V | ss_cold | schematic, feedback extracted | met |
 | window_bottom | >= 0.15 V | 0.188 V | ss_hot | schematic, feedback extracted | met |
 | buffer_ratio_low | >= 0.7 | 0.697 | ff_hot sample 12 | schematic, feedback extracted | missed (stretch) |
 | buffer_ratio_high | <= 1.4 | 1.1 | ss_cold sample 16 | schematic, feedback extracted | met |
 | pulse_overshoot_100k | <= 10 % | 0 % | tt | schematic, feedback extracted | met |
-| pulse_overshoot_10k | <= 10 % | 3.04 % | ff_hot | schematic, feedback extracted | met |
+| pulse_overshoot_10k | <= 10 % | 1.72 % | ff_hot | schematic, feedback extracted | met |
 | pulse_settling_100k | <= 0.75 us | 0.504 us | ss_cold | schematic, feedback extracted | met |
-| pulse_settling_10k | <= 0.25 us | 0.159 us | ss_hot | schematic, feedback extracted | met |
+| pulse_settling_10k | <= 0.25 us | 0.12 us | ff_hot | schematic, feedback extracted | met |
 
 - The model rows are not built: the differential channel has no Verilog-A
   model and no model bench yet.
-- Supply rejection at 10 MHz is 19.6 dB at worst (ss_cold, 10 kOhm, full
-  scale) against the project's 34 dB, and 28.0 dB at tt.
+- Supply rejection at 10 MHz is 20.0 dB at worst (ss_cold, 10 kOhm, full
+  scale) against the project's 34 dB, and 28.3 dB at tt.
 - The sense-node mean strays 10.8 mV beyond half the force gate's drop in 2
   of 80 samples, against 10 mV.
 - One buffer_lean's own rise-to-fall ratio is 0.697 in 1 of 80 samples,
@@ -457,17 +469,17 @@ Per corner, from the same run (`doc/corner_table.py build/signoff --fd`):
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | bw, 100 kOhm (MHz) | 1.8 | 1.46 | 1.48 | 2.25 | 2.28 |
-| bw, 10 kOhm (MHz) | 7.35 | 6.01 | 6.04 | 9.28 | 9.35 |
-| gain ratio | 9.9298-10.056 | 9.9297-10.056 | 9.9321-10.059 | 9.9291-10.055 | 9.9318-10.058 |
+| bw, 10 kOhm (MHz) | 6.61 | 5.39 | 5.44 | 8.33 | 8.45 |
+| gain ratio | 9.9632-10.07 | 9.963-10.069 | 9.9655-10.072 | 9.9624-10.069 | 9.9652-10.072 |
 | rise (V/us) | 15-17.4 | 14.1-17 | 13-14.8 | 16.9-20 | 15.4-17.3 |
 | fall (V/us) | 15.2-17.7 | 14.3-17.2 | 13.2-15.2 | 17.2-20.4 | 15.7-17.6 |
 | rise / fall | 0.9561-1.05 | 0.9526-1.07 | 0.9532-1.04 | 0.9556-1.051 | 0.9613-1.028 |
 | each buffer's rise / fall, lower | 0.7744-0.8709 | 0.894-1.069 | 0.7281-0.8045 | 0.7963-0.9085 | 0.697-0.7522 |
-| psrr at 100 kHz, 100k / 10k (dB) | 61.2-72.1 / 62.7-73.8 | 62.5-69.3 / 62.4-66.2 | 58.8-65 / 59.4-63.9 | 62.7-73 / 63.6-73.1 | 58.6-63.2 / 58.6-63.2 |
-| psrr at 10 MHz, every level (dB) | 28-32.5 | 19.6-20.9 | 21.1-23.5 | 35-43.4 | 32-38 |
-| phase margin, 100k / 10k / common mode (deg) | 88.5 / 85.2 / 78.3 | 91.4 / 92.8 / 87.6 | 85.1 / 84.4 / 82.4 | 88.9 / 83.2 / 72.3 | 82.4 / 76.6 / 66.9 |
-| buffer 10 mV step overshoot (%) | 7.14-9.57 | 10.3-14.4 | 1.97-3.8 | 13-16.9 | 7.4-8.4 |
-| sense-node mean beyond half the gate drop (mV) | 0.504-5.92 | 2.01-9.21 | 1.77-8.61 | 0.467-7.53 | 1.4-10.8 |
+| psrr at 100 kHz, 100k / 10k (dB) | 61.2-72.1 / 62.6-73.8 | 62.5-69.3 / 62.4-66.3 | 58.8-65 / 59.4-63.8 | 62.7-73 / 63.5-73.1 | 58.6-63.2 / 58.6-63.2 |
+| psrr at 10 MHz, every level (dB) | 28.3-33 | 20-21.2 | 21.5-23.7 | 35.3-43.3 | 32.3-38.2 |
+| phase margin, 100k / 10k / common mode (deg) | 88.5 / 86.9 / 77.7 | 91.4 / 93.9 / 87.1 | 85 / 86 / 81.9 | 88.9 / 85.1 / 71.6 | 82.4 / 78.7 / 66.3 |
+| buffer 10 mV step overshoot (%) | 7.13-9.57 | 10.4-14.4 | 1.97-3.8 | 13.1-16.9 | 7.35-8.4 |
+| sense-node mean beyond half the gate drop (mV) | 0.508-5.92 | 2.01-9.21 | 1.77-8.61 | 0.469-7.53 | 1.4-10.8 |
 | VDD - OUTP / OUTN - x at full scale (V) | 0.359 / 0.229 | 0.156 / 0.205 | 0.235 / 0.188 | 0.501 / 0.253 | 0.582 / 0.239 |
 | gain error (%) | 0.59 | 8.57 | 10.3 | 10.9 | 9.6 |
 | noise (nA rms) | 0.779 | 0.692 | 0.838 | 0.736 | 0.89 |
@@ -515,8 +527,8 @@ at full scale. In the dark the pair is better from 1 MHz up at tt and from
 3 MHz up at ss_cold (32.3 against 39.1 dB at 10 MHz, tt, with mismatch),
 because there its two halves sit at the same levels. The differential channel misses its own 34 dB target at 10 MHz. The
 comparison's mismatch samples are other draws than the configuration's, so
-its lowest figures differ a little from the table above (25.1 against
-28.0 dB at 10 MHz at tt).
+its lowest figures differ a little from the table above (25.3 against
+28.3 dB at 10 MHz at tt).
 
 ## Files
 
