@@ -50,10 +50,10 @@ XMS1 n1 nb VSS VSS sg13_lv_nmos w=20.8u l=2u ng=26 as=4.192p ad=3.952p ps=32.88u
 
 * rise boost
 XMSB x g VSS VSS sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
-* off in the dark (under 1 uA); a rising step turns it on and pulls x down fast, so the
-* rise is set by M4 and not by Ib1 against the Miller capacitor
+* nearly off in the dark (0.02 to 1.4 uA); a rising step turns it on and pulls x down
+* fast, so the rise is set by M4 and not by Ib1 against the Miller capacitor
 XMSR g nb VSS VSS sg13_lv_nmos w=9.6u l=2u ng=12 as=2.064p ad=1.824p ps=16.36u pd=14.16u
-* 12 mirror fingers through RBT hold g 0.15 to 0.21 V below nb
+* 12 mirror fingers through RBT and MRT hold g 0.13 to 0.21 V below nb
 XRBT nb rt1 VSS rppd w=0.5u l=36u
 XMRT rt1 VDD g VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 18.75 kOhm and a triode NMOS of about 15 kOhm; with CBT about 30 ns, so the boost has

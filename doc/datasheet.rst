@@ -24,7 +24,7 @@ Block diagram
                    |  R100 || C100, R10 || C10, force and sense    |
                    +-----^---------------------^-----------+-------+
                          | IN                  | OTA_OUT   | SENSE
-    photodiode ----------+--> ota (-) ---------+           v
+    photodiode ----------+--> ota (-) ---------+- FORCE ->v
     VREF 0.3 V --------------> ota (+)                   buffer --> OUT
 
 The OTA holds the summing node IN at VREF, so the photocurrent flows through

@@ -14,26 +14,26 @@ The channel runs from one 1.08 to 1.32 V supply that clocked logic shares, from
                  |  R100 || C100, R10 || C10, force and sense    |
                  +-----^---------------------^-----------+-------+
                        | IN                  | OTA_OUT   | SENSE
-  photodiode ----------+--> ota (-) ---------+           v
+  photodiode ----------+--> ota (-) ---------+- FORCE ->v
   VREF 0.3 V --------------> ota (+)                   buffer --> OUT
 ```
 
 The OTA holds the summing node IN at VREF, so the photocurrent flows through the
 selected rppd resistor. Each range has a force gate from the OTA output to its
 resistor and a sense gate, which carries no current, from the same resistor node
-to the buffer, so the gates' resistance stays outside the gain. The buffer shifts
-the level up by one PMOS source-gate voltage. Its input follower M2 drives the
-pull-down M1 and, through the source follower M3, the pull-up M4, so both edges
-see nearly the same loop gain. A series NMOS whose gate comes from a replica of
-M4 at full drive limits the pull-down current and sets the falling edge. On a
-rising step a boost device, coupled through 0.8 pF from the OTA's output (the
-buffer's FORCE port, so that the sense gate carries no current) and biased off
-in the dark, pulls the follower's drain node down at once, so M4 at full drive
-sets the rising edge. Its gate returns to rest through 18.75 kOhm and a triode
-NMOS gated by VDD within about 30 ns, so the boost has let go by the time OUT
-arrives; the NMOS raises the gate's rest at the high supply, where the fall is
-fastest. Both edges are then set
-by M4 and its replica, and they track each other over corners and mismatch.
+to the buffer, so the gates' resistance stays outside the gain. The buffer
+shifts the level up by one PMOS source-gate voltage. Its input follower M2
+drives the pull-down M1 and, through the source follower M3, the pull-up M4, so
+both edges see nearly the same loop gain. A series NMOS whose gate comes from a
+replica of M4 at full drive limits the pull-down current and sets the falling
+edge. On a rising step a boost device, coupled through 0.8 pF from the OTA's
+output (the buffer's FORCE port, so that the sense gate carries no current) and
+biased nearly off in the dark, pulls the follower's drain node down at once, so
+M4 at full drive sets the rising edge. Its gate returns to rest through 18.75
+kOhm and a triode NMOS gated by VDD within about 30 ns, so the boost has let go
+by the time OUT arrives; the NMOS raises the gate's rest at the high supply,
+where the fall is fastest. Both edges are then set by M4 and its replica, and
+they track each other over corners and mismatch.
 
 ## Layout
 
