@@ -635,7 +635,9 @@ What the change costs.
    larger load on OTA_OUT puts the OTA's effective second pole at 2.39 and
    2.55 times its gain-bandwidth at ff_hot and ff_cold on the 10 kOhm range
    at full scale (``make blocks``), against 2.67 and 2.85; the loop's margin
-   there is 64.6 deg.
+   there is 64.6 deg. The fully differential channel shares the feedback
+   network, and its 10 kOhm bandwidth at ss_cold fell from 6.01 to 5.39 MHz
+   against the 5 MHz row (``.ci/run``).
 
 Planted narrow sense gate no longer caught.
    The fault that draws the 10 kOhm sense gate as one 0.3 um finger raised
