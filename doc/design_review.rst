@@ -481,10 +481,9 @@ Buffer slew through the sense gate
      - Covered by
      - Result
    * - 47
-     - Driven through the sense gate, the boost capacitor's charge slowed the
-       rise at ss_cold and at ss 1.32 V -20 C.
+     - Boost capacitor charge through the sense gate slowed the rise at
+       ss_cold and ss 1.32 V.
      - high
-     - CBT fed from OTA_OUT (FORCE); triode NMOS in RBT; C10 2.5 pF.
-     - ``slew`` rows at five corners and at ss 1.32 V
-     - rise 12.5 V/us at least; ratio 0.799 to 1.18, and 1.01 to 1.11 at
-       ss 1.32 V (16 samples, extracted)
+     - CBT on OTA_OUT; triode NMOS in RBT; C10 2.5 pF.
+     - slew rows
+     - ratio 0.80 to 1.18; 1.01 to 1.11 at ss 1.32 V
