@@ -15,9 +15,9 @@ from measure import MeasureError, bandwidth, gain_at, load_plot, slew_rate
 from measure.post import run_folder
 from model.records import CIRCUIT_MARK, RecordError, model_circuit, simulate, with_channel
 from model.fit import (
+    band_pass_parameters,
     biquad_parameters,
     capacitance,
-    band_pass_parameters,
     ota_parameters,
     second_order_parameters,
     value_at,

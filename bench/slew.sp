@@ -36,7 +36,7 @@ Vret ret 0 dc 0.8
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(sense) v(xbuf.x) v(xbuf.y) i(vbufsupply) v(full)
+save v(vdd) v(out) v(xbuf.x) v(xbuf.y) i(vbufsupply) v(full)
 
 * mid-scale level, then the levels with the load returned there
 dc vbase 0.3 0.55 0.005
@@ -71,12 +71,12 @@ echo "idle_ua = $&idle_ua"
 alter vbase dc = 0.3
 alter @vstep[pulse] = [ 0 0.25 0.5u 1n 1n 1u 10u ]
 tran 0.5n 2.5u 0 4n
-write slew_rise_first.raw v(out) v(sense)
+write slew_rise_first.raw v(out)
 
 * falling first
 alter vbase dc = 0.55
 alter @vstep[pulse] = [ 0 -0.25 0.5u 1n 1n 1u 10u ]
 tran 0.5n 2.5u 0 4n
-write slew_fall_first.raw v(out) v(sense)
+write slew_fall_first.raw v(out)
 .endc
 .end

@@ -7,9 +7,9 @@ from conftest import ROOT, write_raw
 from measure import MeasureError
 from model.records import RecordError, simulate
 from model.fit import (
+    band_pass_parameters,
     biquad_parameters,
     capacitance,
-    band_pass_parameters,
     ota_parameters,
     rational_fit,
     second_order_parameters,
