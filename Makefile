@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-CROSSINGS := ss_hot_high ff_hot_low ff_wcs ss_bcs
+CROSSINGS := ss_hot_high ss_hot_high_wcs ff_hot_low ff_hot_low_bcs ff_wcs ss_bcs
 BLOCK_BENCHES := block_ota block_feedback block_buffer
 CHANNEL_BENCHES := ac thd noise function slew stability psrr pulse
 FD_CROSSING_BENCHES := cm slew stability psrr function

@@ -45,7 +45,7 @@ Pins
      - Function
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V; about 284 uA at tt in the dark (``power`` row, less the bench's 10 uA IREF)
+     - 1.08 to 1.32 V; about 284 uA at tt in the dark (``power`` row, less the bench's 10 uA IREF), more at a higher VDD (see Supply under Using the channel)
    * - IN
      - input
      - photodiode; held at VREF while the photocurrent is within full scale
@@ -121,6 +121,7 @@ From ``bash .ci/run`` on a clean clone, which runs ``make check``:
 every block extracted from its layout, and 16 fixed-seed mismatch samples a
 corner on the rows that name samples. Min and max are over the corners and
 samples, and typ is tt (the mean of its 16 samples where the row ran samples).
+A row run once at one corner names that corner and gives typ alone.
 ``doc/datasheet_table.py`` prints the table from that run's
 ``spec/values.csv``.
 
@@ -223,18 +224,18 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - <= 1.5
      - 5
      - transistors, blocks extracted
-   * - supply power, dark, from a transient
+   * - supply power, dark, from a transient, at tt (1.2 V, 27 C)
+     - 
      - 352.3
-     - 352.3
-     - 352.3
+     - 
      - uW
      - <= 400
      - 1
      - transistors, blocks extracted
-   * - worst settled transimpedance error against 100 kOhm and 10 kOhm, typical
+   * - worst settled transimpedance error against 100 kOhm and 10 kOhm, typical, at tt (1.2 V, 27 C)
+     - 
      - 0.857
-     - 0.857
-     - 0.857
+     - 
      - %
      - <= 5
      - 1
@@ -343,10 +344,10 @@ samples, and typ is tt (the mean of its 16 samples where the row ran samples).
      - >= 60
      - 5
      - transistors, blocks extracted
-   * - dark, at typical
+   * - supply power, dark, held to its earlier figure, at tt (1.2 V, 27 C)
+     - 
      - 352.3
-     - 352.3
-     - 352.3
+     - 
      - uW
      - <= 353.5
      - 1
@@ -586,8 +587,10 @@ Curves
    Full-scale photocurrent pulses with 1 ns edges on both ranges at the five
    corners, rising and falling edge (``make curves``: ``pulse`` bench,
    nominal, transistors with every block extracted). The 10 kOhm range
-   overshoots most at ff_hot, where the loop has its lowest phase margin.
-   Each 10 kOhm edge first kicks OUT the wrong way by a few mV, through C10
+   overshoots most at ff_hot, where the loop has its lowest phase margin:
+   6.15% nominal, and 4.8 to 10.3% in 16 fixed-seed samples (``signoff sim
+   bench/design.toml pulse --corner ff_hot --samples 16``; listed in
+   ``signoff/pending``). Each 10 kOhm edge first kicks OUT the wrong way by a few mV, through C10
    before the loop responds.
 
 .. figure:: noise.png
@@ -813,6 +816,15 @@ Load
    takes headroom from M4 at full scale.
 
 Supply
+   The dark supply current rises with VDD, because the buffer's idle current
+   follows the supply (81 to 258 uA over the corners, ``make blocks``), so the
+   power at 1.32 V is well above the tt figure. With IREF's 10 uA, the dark
+   power is 352 uW at tt, 457 uW at tt and 1.32 V, 243 and 255 uW at ss_hot
+   and ss_cold, and 487 and 536 uW at ff_hot and ff_cold (``signoff sim
+   signoff/risefalltia.toml power``, ``--at vdd=1.32`` for tt at 1.32 V,
+   transistors, blocks extracted, nominal). Budget the supply from the
+   1.32 V figures.
+
    The rejection is 42 dB or more at 100 kHz with mismatch (``psrr`` row),
    but it falls with frequency: the model puts it under 34 dB from 0.56 to
    4.5 MHz up, depending on the corner. Decouple VDD locally, or keep the

@@ -4,6 +4,7 @@
 import csv
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 from results_table import specs_of
@@ -50,6 +51,25 @@ def rows_of(values_path):
     return rows
 
 
+def corner_conditions(config):
+    """Each corner's name with its supply and temperature: 'tt (1.2 V, 27 C)'."""
+    corners = tomllib.loads((ROOT / f"signoff/{config}.limits.toml").read_text()).get("corner", [])
+    if not corners:
+        sys.exit(f"signoff/{config}.limits.toml: no corners")
+    return {corner["name"]: f"{corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C)" for corner in corners}
+
+
+def parameter_text(entries, spec, conditions):
+    """A row run once at one corner names that corner, since min and max are over corners."""
+    about = spec.get("about", spec["name"])
+    if len(entries) == 1 and len(spec.get("corners", [])) == 1 and not spec["figure"].endswith(".area_um2"):
+        corner = spec["corners"][0]
+        if corner not in conditions:
+            sys.exit(f"row {spec['name']}: corner {corner} is not among {sorted(conditions)}")
+        return f"{about}, at {conditions[corner]}"
+    return None
+
+
 def typical(entries, spec):
     """The nominal tt figure, or the mean of the tt samples where the row ran samples.
 
@@ -75,6 +95,7 @@ def typical_text(entries, spec):
 
 def main(values_path, config):
     rows = rows_of(values_path)
+    conditions = corner_conditions(config)
 
     print(".. list-table::")
     print("   :header-rows: 1")
@@ -88,11 +109,12 @@ def main(values_path, config):
         values = [value for _, value, _ in entries]
         samples = sum(1 for where, _, _ in entries if " sample " in where)
         runs = f"{len(entries)} ({samples} samples)" if samples else str(len(entries))
+        single = parameter_text(entries, spec, conditions)
         cells = (
-            spec.get("about", spec["name"]),
-            f"{min(values):.4g}",
+            single or spec.get("about", spec["name"]),
+            "" if single else f"{min(values):.4g}",
             typical_text(entries, spec),
-            f"{max(values):.4g}",
+            "" if single else f"{max(values):.4g}",
             entries[0][2],
             limit_text(spec) + (" (stretch)" if spec.get("stretch") else ""),
             runs,

@@ -487,3 +487,23 @@ Buffer slew through the sense gate
      - CBT on OTA_OUT; triode NMOS in RBT; C10 2.5 pF.
      - slew rows
      - ratio 0.80 to 1.18; 1.01 to 1.11 at ss 1.32 V
+
+Stated conditions
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 7 24 15 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 48
+     - Power rows gave min and max at tt alone; crossings named no passives.
+     - low
+     - Single-run rows name their corner; six crossings, passives named.
+     - ``make crossings``, 16 samples
+     - ff 85 C 1.08 V bcs: pulse 13.8% in samples (pending)

@@ -164,10 +164,10 @@ is no longer caught (see below); it stands in `signoff/pending`. Two of the
 project's own stretch rows are missed and stand there too with their reasons:
 the buffer's 250 mV step overshoot, where the fall undershoots because the
 follower's drain node winds up against the pull-down limit, and the headroom
-at ss_cold's own full scale. The list also holds the crossing at ss 85 C
-1.08 V with bcs passives (below), the tool row for the kit's LU.b and
-wide-metal deck code, for which the project's own rule check (`make rules`)
-stands in (it finds the farthest N+ area 13.2 um from a substrate tie, in the
+at ss_cold's own full scale. The list also holds two corner crossings and
+the 10 kOhm pulse at ff_hot with mismatch (below), the tool row for the
+kit's LU.b and wide-metal deck code, for which the project's own rule check
+(`make rules`) stands in (it finds the farthest N+ area 13.2 um from a substrate tie, in the
 bias block and so in the top, and no wide-metal space under its rule), and
 the fully differential channel's open items (below). Of the CI run's 22 min
 31 s, the fully differential channel's rows took 11 min 9 s and its fault
@@ -213,7 +213,10 @@ configuration's `spec/values.csv`):
 
 The buffer idles at 148 uA at tt, 88 and 81 uA at ss_cold and ss_hot and 258
 and 214 uA at ff_cold and ff_hot (`make blocks`, nominal, every block
-extracted).
+extracted). The power row holds at tt alone: the dark power is 457 uW at tt
+and 1.32 V, and 243 to 536 uW over the other four corners, the most at
+ff_cold (`signoff sim signoff/risefalltia.toml power`, nominal, every block
+extracted; the datasheet's Supply note).
 
 Supply rejection and phase margin are the lowest of dark, mid-scale and full
 scale on each range. The gain error at the slow and fast corners is mostly the
@@ -225,17 +228,29 @@ Design runs outside CI (`bench/design.toml`, every block extracted, nominal,
 every mirror 0.158 V or more above its source rail from 1.0 to 1.32 V at
 ss_cold and ss_hot. `make blocks` runs the OTA, feedback and buffer benches at
 the five corners, and `make crossings` runs them with ac, thd, noise,
-function, slew, stability, psrr and pulse at ss 85 C 1.32 V, ff 85 C 1.08 V,
-ff with wcs passives and ss with bcs passives. At the crossings the bandwidth
-is 1.45 and 5.89 MHz or more, THD -64.3 dBc or better, rejection 47.6 dB or
-more, rise over fall 0.86 to 1.15 and the buffer's 10 mV step overshoot 17.6%
-at most. One crossing misses one of the project's own figures and is listed
-in `signoff/pending`: at ss 85 C 1.08 V with bcs passives the 10 kOhm loop
-keeps 58.3 deg (against 60); its 10 kOhm pulse overshoots by 8.7%. Two OTA
+function, slew, stability, psrr and pulse at six crossings: ss 85 C 1.32 V
+with bcs and with wcs passives, ff 85 C 1.08 V with wcs and with bcs
+passives, ff -20 C 1.32 V with wcs passives and ss 85 C 1.08 V with bcs
+passives. At the crossings the bandwidth is 1.45 and 5.89 MHz or more, THD
+-64.2 dBc or better, rejection 45.4 dB or more and rise over fall 0.86 to
+1.15. Two crossings miss figures and are listed in `signoff/pending`. At ss
+85 C 1.08 V with bcs passives the 10 kOhm loop keeps 58.3 deg against the
+project's 60 (57.0 to 60.0 deg in 16 fixed-seed samples); its 10 kOhm pulse
+overshoots by 8.7% (9.7% at most in the samples). At ff 85 C 1.08 V with bcs
+passives the 10 kOhm pulse overshoots by 9.2% and the buffer's 10 mV step by
+19.5%, but in 16 samples by up to 13.8% against the project's 10% and 20.3%
+against the specification's 20%; that loop keeps 62.2 deg (60.8 deg or more
+in the samples). The pulse's excess there is on the rising edge, in samples
+2, 7, 9 and 14, the same four that lead at ff_hot, where the 10 kOhm pulse,
+a nominal row at 6.15%, reaches 4.8 to 10.3% in 16 samples (`signoff sim
+bench/design.toml pulse --corner ff_hot --samples 16`). Its cause is not
+traced yet. The samples at the crossings come from `signoff sim
+bench/design.toml pulse` and `stability` with `--samples 16`. Two OTA
 budgets are missed with no row missed: its DC gain falls to 64.2 dB at ff
-85 C 1.08 V on the 10 kOhm range at full scale, where its output-side cascode
-leaves saturation, and its effective second pole is 2.39 and 2.55 times its
-gain-bandwidth at ff_hot and ff_cold on that range at full scale, against 3.
+85 C 1.08 V with wcs passives on the 10 kOhm range at full scale, where its
+output-side cascode leaves saturation, and its effective second pole is 2.39,
+2.55 and 2.80 times its gain-bandwidth at ff_hot, ff_cold and ff 85 C 1.08 V
+with bcs passives on that range at full scale, against 3.
 With OUT held at mid-scale and the input 150 mV off balance, the buffer
 sources 1.35 to 1.48 times its idle current and sinks 2.27 to 3.68 times it.
 
