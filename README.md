@@ -75,8 +75,8 @@ and usage notes.
 ## Results
 
 Every figure below is from `bash .ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, on 2026-12-26 at commit 1334221, which took
-22 min 31 s on 8 cores. It runs `make check`: the pytest tests, the model's compilation,
+beside it and an empty HOME, on 2026-12-26 at commit 6a81da1, which took
+19 min 4 s on 8 cores. It runs `make check`: the pytest tests, the model's compilation,
 the rule check on every drawn cell, and `signoff run` on each configuration
 in `signoff/` at the five corners, tt (1.2 V, 27 C), ss_cold and ss_hot
 (1.08 V, -20 and 85 C, wcs passives), ff_cold and ff_hot (1.32 V, -20 and
@@ -169,10 +169,10 @@ the 10 kOhm pulse at ff_hot with mismatch (below), the tool row for the
 kit's LU.b and wide-metal deck code, for which the project's own rule check
 (`make rules`) stands in (it finds the farthest N+ area 13.2 um from a substrate tie, in the
 bias block and so in the top, and no wide-metal space under its rule), and
-the fully differential channel's open items (below). Of the CI run's 22 min
-31 s, the fully differential channel's rows took 11 min 9 s and its fault
-5 s, the single-ended channel's rows 4 min 52 s and its three faults 2 min
-57 s, the five drawn configurations 3 min 17 s together, and the installs,
+the fully differential channel's open items (below). Of the CI run's 19 min
+4 s, the fully differential channel's rows took 9 min 24 s and its fault
+4 s, the single-ended channel's rows 4 min 20 s and its three faults 2 min
+34 s, the five drawn configurations 2 min 31 s together, and the installs,
 tests, drawing, extraction and rule check the rest.
 
 The slew rows step OTA_OUT and the 100 kOhm force node by 250 mV with 1 ns
@@ -426,7 +426,7 @@ output's own mid-scale level.
 `signoff/risefalltia_fd.toml` holds every row of the specification read on
 the differential output, with function, both differential loops and the
 common-mode loop. Its figures are from the same clean-clone run as the
-single-ended channel's (commit 1334221, five corners, 16 fixed-seed
+single-ended channel's (commit 6a81da1, five corners, 16 fixed-seed
 mismatch samples a corner where a row has samples), with bias_fd, ota_fd,
 cmfb and buffer_lean from their schematics and the feedback network from its
 extraction. The rows after range_switch_settling are the project's own. The
