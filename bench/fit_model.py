@@ -134,7 +134,8 @@ def fit_buffer(folder):
     gain_plot = load_plot(folder / "buffer_gain.raw", "AC Analysis")
     frequency = gain_plot.scale
     sense = gain_plot.complex("v(sense)")
-    parameters = second_order_parameters(frequency, gain_plot.complex("v(out)") / sense, BUFFER_FIT_HIGH)
+    buffer_gain = gain_plot.complex("v(out)") / sense
+    parameters = second_order_parameters(frequency, buffer_gain, BUFFER_FIT_HIGH)
     parameters["buffer_error"] = parameters.pop("error")
     parameters["vshift"] = point["v(out)"] - parameters["gbuf"] * point["v(sense)"]
     parameters["buffer_supply_current"] = point["i(vbufsupply)"]
@@ -144,7 +145,7 @@ def fit_buffer(folder):
     force_plot = load_plot(folder / "buffer_force.raw", "AC Analysis")
     if len(force_plot.scale) != len(frequency) or not np.allclose(force_plot.scale, frequency):
         raise MeasureError("buffer_force.raw and buffer_gain.raw have other frequencies")
-    shape = gain_plot.complex("v(out)") / sense / parameters["gbuf"]
+    shape = buffer_gain / parameters["gbuf"]
     boost = force_plot.complex("v(out)") / force_plot.complex("v(force)") / shape
     fitted = band_pass_parameters(frequency, boost, BOOST_FIT_LOW, BOOST_FIT_HIGH, "boost path")
     parameters.update(

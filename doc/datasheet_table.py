@@ -13,10 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = "tt"
 
 
+def is_area(spec):
+    return spec["figure"].endswith(".area_um2")
+
+
 def netlist_text(spec, config):
     if spec["figure"].startswith("model."):
         return "model against transistors"
-    if spec["figure"].endswith(".area_um2"):
+    if is_area(spec):
         return "layout"
     if config == "risefalltia":
         return "transistors, blocks extracted"
@@ -62,7 +66,7 @@ def corner_conditions(config):
 def parameter_text(entries, spec, conditions):
     """A row run once at one corner names that corner, since min and max are over corners."""
     about = spec.get("about", spec["name"])
-    if len(entries) == 1 and len(spec.get("corners", [])) == 1 and not spec["figure"].endswith(".area_um2"):
+    if len(entries) == 1 and len(spec.get("corners", [])) == 1 and not is_area(spec):
         corner = spec["corners"][0]
         if corner not in conditions:
             sys.exit(f"row {spec['name']}: corner {corner} is not among {sorted(conditions)}")
@@ -75,7 +79,7 @@ def typical(entries, spec):
 
     Blank for a row whose corners leave tt out.
     """
-    if spec["figure"].endswith(".area_um2"):
+    if is_area(spec):
         return entries[0][1]
     if TYPICAL not in spec.get("corners", [TYPICAL]):
         return None
